@@ -1,0 +1,56 @@
+# palisade build and benches
+
+PYTHON ?= python3
+CORNER ?= typ
+SEED ?= 1
+VCM ?= 0.3
+CONFIG := signoff/palisade.toml
+CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/palisade.limits.toml | head -4)
+COSIM := build/sar_cal_cosim.so
+
+.PHONY: all setup tables bench cal test check-corner check-seed clean
+
+all: $(COSIM)
+
+# Python packages that the scripts and tests import
+setup: build/.setup
+build/.setup: requirements.txt
+	$(PYTHON) -m pip install --no-cache-dir -q -r requirements.txt
+	mkdir -p build && touch $@
+
+tables: build/.setup
+	$(PYTHON) -m palisade.tables --out build/tables
+
+# Verilator build of the SAR for d_cosim. vlnggen names its output after a .v argument and
+# exits 0 when Verilator fails, so the move is the check.
+$(COSIM): rtl/sar_cal.sv rtl/sar_cal_cosim.sv
+	rm -rf build/sar_cal_cosim && mkdir -p build/sar_cal_cosim
+	cd build/sar_cal_cosim && ngspice vlnggen -- --top-module sar_cal_cosim ../../rtl/sar_cal_cosim.sv ../../rtl/sar_cal.sv
+	mv build/sar_cal_cosim/.so $@
+
+check-corner:
+	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; choose one of: $(CORNERS)" >&2; exit 2;; esac
+
+check-seed:
+	@case "$(SEED)" in ''|*[!0-9]*) echo "SEED must be a whole number, not '$(SEED)'" >&2; exit 2;; esac
+
+# every bench at one corner, at each condition that its rows name
+bench: check-corner $(COSIM)
+	signoff sim $(CONFIG) function --corner $(CORNER)
+	signoff sim $(CONFIG) trim --corner $(CORNER) --at vcm=0.05,0.3
+	signoff sim $(CONFIG) delay --corner $(CORNER) --at vcm=0.05,0.3
+	signoff sim $(CONFIG) gain --corner $(CORNER) --at vcm=0.05,0.3
+	signoff sim $(CONFIG) cmfb --corner $(CORNER) --at vcm=0.05,0.3
+	signoff sim $(CONFIG) startup --corner $(CORNER) --at temp=-40,125
+	signoff sim $(CONFIG) noise --corner $(CORNER) --at temp=125
+	signoff sim $(CONFIG) current --corner $(CORNER)
+	signoff sim $(CONFIG) cal --corner $(CORNER) --at vcm=0.05,0.3
+
+cal: check-corner check-seed build/.setup $(COSIM)
+	$(PYTHON) -m palisade.cal --corner $(CORNER) --seed $(SEED) --vcm $(VCM)
+
+test: build/.setup $(COSIM)
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

@@ -1,0 +1,25 @@
+* palisade supply current with the clock running after calibration
+.include $ROOT/spice/palisade.spice
+.include $ROOT/spice/preamp.spice
+.include $ROOT/benches/harness.spice
+
+* Whole-circuit transients run at reltol 1e-3, which is 1.7 times faster than 1e-4
+* and gave the same decisions at typ.
+.option reltol=1e-3
+
+.param vcm=0.3
+.param t0=10.55u
+
+* input flips by +-3 mV every clock after calibration
+vinn inn_source 0 {vcm}
+rinn inn_source inn 1k
+vinp inp_source 0 pulse({vcm-3m} {vcm+3m} {t0+1n} 1n 1n 99n 200n)
+rinp inp_source inp 1k
+
+.tran 5n {t0+2.1u}
+.meas tran calibrated find v(done) at={t0}
+.meas tran analog_avg avg i(vsupply) from={t0+0.1u} to={t0+2.1u}
+.meas tran logic_avg avg i(vlogic) from={t0+0.1u} to={t0+2.1u}
+.meas tran supply_ua param='-(analog_avg+logic_avg)*1e6'
+.meas tran analog_ua param='-analog_avg*1e6'
+.end

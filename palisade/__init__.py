@@ -1,0 +1,1 @@
+"""palisade: self-trimming clocked comparator on SG13G2."""

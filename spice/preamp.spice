@@ -1,0 +1,31 @@
+* preamp
+.subckt preamp vdd vss in_p in_n out_p out_n fold_p fold_n vb_tail vb_pcas vb_pload vb_ncas ib_cmfb vcm_ref
+xsplit vdd vss in_p in_n out_p out_n fold_p fold_n vb_tail vb_pcas vb_pload vb_ncas ib_cmfb vcm_ref vcmfb vcmfb preamp_split
+.ends preamp
+
+* The CMFB loop is opened between the error amplifier output (vcmfb_amp) and the sink gates (vcmfb)
+* so that the loop-gain bench can put its probe there; preamp joins the two.
+.subckt preamp_split vdd vss in_p in_n out_p out_n fold_p fold_n vb_tail vb_pcas vb_pload vb_ncas ib_cmfb vcm_ref vcmfb_amp vcmfb
+
+* tail, 8 units; gm/ID 14 at L=1u, 0.63 uA/um
+xmt1 tail vb_tail vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmt2 tail vb_tail vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmt3 tail vb_tail vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmt4 tail vb_tail vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmt5 tail vb_tail vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmt6 tail vb_tail vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmt7 tail vb_tail vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmt8 tail vb_tail vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+
+xcore vdd vss tail in_p in_n fold_p fold_n out_p out_n cm_sense vb_pcas vb_pload vb_ncas vcmfb preamp_core
+
+* summing resistor bypass, 30 fF
+xcs_p out_p cm_sense cap_cmim w=4.4u l=4.4u
+xcs_n out_n cm_sense cap_cmim w=4.4u l=4.4u
+
+* CMFB Miller compensation, 12 fF from the sink gates to each output
+xcc_p out_p vcmfb cap_cmim w=2.8u l=2.8u
+xcc_n out_n vcmfb cap_cmim w=2.8u l=2.8u
+
+xamp vdd vss cm_sense vcm_ref ib_cmfb vcmfb_amp cmfb_amp
+.ends preamp_split

@@ -1,0 +1,51 @@
+* preamp_core
+.subckt preamp_core vdd vss tail in_p in_n fold_p fold_n out_p out_n cm_sense vb_pcas vb_pload vb_ncas vcmfb
+
+* input pair, n-well at vdd; gm/ID 23 at L=0.5u, 0.19 uA/um
+* The well is tied to vdd, not to tail: the body effect lifts vsg by about 50 mV, which the pair
+* needs for drain headroom at vcm 0.05 V and 125 C; the tail still has 0.28 V at cold and vcm 0.3 V.
+xmp1a fold_n in_p tail vdd sg13_lv_pmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=41.04u
+xmp1b fold_n in_p tail vdd sg13_lv_pmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=41.04u
+xmp1c fold_n in_p tail vdd sg13_lv_pmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=41.04u
+xmp1d fold_n in_p tail vdd sg13_lv_pmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=41.04u
+xmp2a fold_p in_n tail vdd sg13_lv_pmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=41.04u
+xmp2b fold_p in_n tail vdd sg13_lv_pmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=41.04u
+xmp2c fold_p in_n tail vdd sg13_lv_pmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=41.04u
+xmp2d fold_p in_n tail vdd sg13_lv_pmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=41.04u
+
+* folding sinks; gm/ID 16 at L=1u, 1.5 uA/um
+xms_p fold_p vcmfb vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
+xms_n fold_n vcmfb vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
+
+* NMOS cascodes; gm/ID 20 at L=0.13u, 2.2 uA/um
+xmc_p out_p vb_ncas fold_p vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u
+xmc_n out_n vb_ncas fold_n vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u
+
+* PMOS loads; gm/ID 13 at L=0.5u, 1.25 uA/um
+xml_pa load_p vb_pload vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xml_pb load_p vb_pload vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xml_na load_n vb_pload vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xml_nb load_n vb_pload vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+
+* PMOS cascodes; gm/ID 13 at L=0.13u, 5 uA/um
+xmpc_p out_p vb_pcas load_p vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+xmpc_n out_n vb_pcas load_n vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+
+* summing resistors, 4 x 637 squares each
+xrp1 out_p sum_p1 vss rhigh w=0.5u l=293u
+xrp2 sum_p1 sum_p2 vss rhigh w=0.5u l=293u
+xrp3 sum_p2 sum_p3 vss rhigh w=0.5u l=293u
+xrp4 sum_p3 cm_sense vss rhigh w=0.5u l=293u
+xrn1 out_n sum_n1 vss rhigh w=0.5u l=293u
+xrn2 sum_n1 sum_n2 vss rhigh w=0.5u l=293u
+xrn3 sum_n2 sum_n3 vss rhigh w=0.5u l=293u
+xrn4 sum_n3 cm_sense vss rhigh w=0.5u l=293u
+
+* wiring
+xcw_tail tail vss cparasitic c=4f
+xcw_fp fold_p vss cparasitic c=2f
+xcw_fn fold_n vss cparasitic c=2f
+xcw_op out_p vss cparasitic c=2f
+xcw_on out_n vss cparasitic c=2f
+xcw_cm cm_sense vss cparasitic c=2f
+.ends preamp_core
