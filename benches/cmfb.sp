@@ -21,7 +21,7 @@ xbufr round logic_lo vdd 0 sg13g2_buf_1
 xref vdd 0 ib_ref vb_dac trim_ref
 xdac vdd 0 vb_dac code5 code4 code3 code2 code1 code0 round fold_p fold_n trim_dac
 
-* preamp with its latch load, clock held low; CMFB loop opened at the error amplifier output
+* preamp with its latch load, clock held low, CMFB loop open at the error amplifier output
 xpre vdd 0 in_p in_n out_p out_n fold_p fold_n vb_tail vb_pcas vb_pload vb_ncas ib_cmfb vcm_ref amp_out loop_in preamp_split
 xbufclk clk logic_lo vdd 0 sg13g2_buf_1
 xlatch vdd 0 clk out_p out_n latch_p latch_n strongarm
@@ -40,7 +40,7 @@ eservo servo_in 0 out_n out_p 100
 rservo servo_in servo 1g noisy=0
 cservo servo 0 1
 
-* probe: series voltage and shunt current injection
+* loop probe, series voltage and shunt current
 vprobe loop_in amp_out dc 0 ac 1
 iprobe 0 loop_in dc 0 ac 0
 
@@ -48,7 +48,6 @@ iprobe 0 loop_in dc 0 ac 0
 ac dec 40 10 10g
 let v_out = v(amp_out)
 let v_in = v(loop_in)
-let i_probe = i(vprobe)
 alter vprobe ac = 0
 alter iprobe ac = 1
 ac dec 40 10 10g
@@ -57,10 +56,15 @@ let t_current = i(vprobe) / (1 - i(vprobe))
 let loop_gain = (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
 let loop_mag = mag(loop_gain)
 let loop_phase = 180 / pi * cph(loop_gain)
-meas ac crossover_hz when loop_mag=1 fall=last
-meas ac crossover_phase find loop_phase at=crossover_hz
-let phase_margin_deg = 180 + crossover_phase
-let crossover_mhz = crossover_hz / 1e6
+* A loop that is positive at DC or never reaches unity gain has no margin.
+let phase_margin_deg = 0
+let crossover_mhz = 0
+if loop_mag[0] > 1 and abs(loop_phase[0]) < 90
+  meas ac crossover_hz when loop_mag=1 fall=last
+  meas ac crossover_phase find loop_phase at=crossover_hz
+  let phase_margin_deg = 180 + crossover_phase
+  let crossover_mhz = crossover_hz / 1e6
+end
 let dc_loop_gain_db = db(loop_mag[0])
 print phase_margin_deg crossover_mhz dc_loop_gain_db
 .endc

@@ -13,10 +13,10 @@ xpdrive g2 ib_ref vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u
 xrstep g2 g1 vss rppd w=0.5u l=49.7u b=0
 xrlevel g1 vss vss rhigh w=0.5u l=68u b=0
 
-* replica pair
-* gm/ID 20 at L=1u, 0.19 uA/um, the input pair's current per square
-xmplus y g1 common common sg13_lv_pmos w=26u l=1u ng=4 as=5.66p ad=3.77p ps=33.2u pd=24.1u
-xmminus x g2 common common sg13_lv_pmos w=26u l=1u ng=4 as=5.66p ad=3.77p ps=33.2u pd=24.1u
+* replica pair, well at vdd as the input pair's
+* gm/ID 20 at L=1u, 0.1 uA/um, the input pair's current per square
+xmplus y g1 common vdd sg13_lv_pmos w=52u l=1u ng=8 as=9.9p ad=8.8p ps=60.3u pd=53.8u
+xmminus x g2 common vdd sg13_lv_pmos w=52u l=1u ng=8 as=9.9p ad=8.8p ps=60.3u pd=53.8u
 
 * branch subtraction
 * gm/ID 14 at L=4u, 0.63 uA/um
