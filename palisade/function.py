@@ -1,6 +1,6 @@
 """Wrong decisions of the function bench, from its decision log.
 
-Usage: python3 -m palisade.function LOG --vdd V --start SECONDS --count N
+Usage: python3 -m palisade.function LOG --vdd V --start SECONDS --count N [--residual V]
 """
 
 import argparse
@@ -13,17 +13,18 @@ from . import offset
 PERIOD = 100e-9
 
 
-def wrong_decisions(path, vdd, start, count, period=PERIOD):
+def wrong_decisions(path, vdd, start, count, residual=0.0, period=PERIOD):
     """Decisions after `start` whose output is wrong, undecided or late, and decisions that never came.
 
-    Each decision must be the sign of the input at its clock edge, half a period after the edge
-    and again just before the next edge, where the SAR and the flip-flop read it."""
+    Each decision must be the sign of the input at its clock edge plus the residual that the bench
+    took off it, half a period after the edge and again just before the next edge, where the SAR
+    and the flip-flop read it."""
     time, (vin, out, clock) = offset.read_waveforms(path, 3, until=start + (count + 1) * period)
     edges = offset.rising_edges(time, clock, vdd / 2)
     edges = edges[edges > start + period / 2][:count]
     wrong = [(None, "missing")] * (count - len(edges))
     for edge in edges:
-        expected = float(np.interp(edge, time, vin)) > 0
+        expected = float(np.interp(edge, time, vin)) + residual > 0
         for when in (edge + period / 2, edge + period - 2e-9):
             level = float(np.interp(when, time, out))
             if not (level > 0.8 * vdd if expected else level < 0.2 * vdd):
@@ -38,8 +39,9 @@ def main():
     parser.add_argument("--vdd", type=float, required=True)
     parser.add_argument("--start", type=float, required=True)
     parser.add_argument("--count", type=int, required=True)
+    parser.add_argument("--residual", type=float, default=0.0, help="volts taken off the input pattern by the bench")
     args = parser.parse_args()
-    wrong = wrong_decisions(args.log, args.vdd, args.start, args.count)
+    wrong = wrong_decisions(args.log, args.vdd, args.start, args.count, args.residual)
     for edge, why in wrong:
         print(f"wrong decision at {'-' if edge is None else f'{edge * 1e9:.1f} ns'}: {why}", file=sys.stderr)
     print(f"wrong_decisions = {len(wrong)}")

@@ -3,40 +3,7 @@ import pytest
 
 from palisade import offset
 
-VDD = 1.2
-PERIOD = 100e-9
-STEP = 1e-9
-
-
-def staircase_mv():
-    coarse_up = [-3.0, -2.5, -2.0, -1.5]
-    fine = [round(-1.0 + 0.1 * k, 1) for k in range(21)]
-    coarse_top = [1.5, 2.0, 2.5, 3.0]
-    up = coarse_up + fine + coarse_top
-    return up + up[::-1][1:]
-
-
-def synthetic_log(path, offset_mv, hysteresis_mv=0.0, delay=3e-9, levels=None):
-    """A comparator with a known trip point, written as ngspice's wrdata writes the bench's vectors."""
-    levels = staircase_mv() if levels is None else levels
-    clocks = len(levels) + 2
-    time = np.arange(0, clocks * PERIOD, STEP)
-    phase = np.mod(time, PERIOD)
-    clock = np.where(phase < PERIOD / 2, VDD, 0.0)
-    vin = np.full_like(time, levels[0] * 1e-3)
-    out = np.zeros_like(time)
-    bit = 0
-    for k in range(clocks):
-        edge = k * PERIOD
-        level = levels[min(k, len(levels) - 1)] * 1e-3
-        vin[time >= edge + 1e-9] = level
-        applied = levels[min(max(k - 1, 0), len(levels) - 1)] * 1e-3 if k else levels[0] * 1e-3
-        threshold = (offset_mv + (hysteresis_mv / 2 if bit == 0 else -hysteresis_mv / 2)) * 1e-3
-        bit = int(applied > threshold)
-        out[time >= edge + delay] = bit * VDD
-    columns = np.column_stack([time, vin, time, out, time, clock])
-    np.savetxt(path, columns, fmt="%.9e")
-    return path
+from synthetic import PERIOD, VDD, staircase_mv, synthetic_log
 
 
 @pytest.mark.parametrize("known", [0.73, -1.21, 0.05, -0.35])

@@ -1,6 +1,6 @@
 # Trim reference and DAC
 
-The trim DAC injects a differential current at the preamp's folded nodes, and its unit current comes from a scaled copy of the input pair. A replica pair in trim_ref runs at the input pair's current per square with W/L a quarter of the pair's and L doubled, so its gate area equals the pair's (4 fingers of 6.5 um by 1 um a side, against 4 fingers of 13 um by 0.5 um in the preamp core). Its gates are held about 25 mV apart by a 1 uA copy of the bench current in an rppd resistor. The difference of its two branch currents is then gm/4 times that step, and half of it, split over five unit devices, is the DAC unit. One step of the trim code moves one unit from fold_p to fold_n, so it is worth 2 units over the input pair's gm, and gm cancels out of the ratio. What is left is the rppd sheet resistance and its temperature coefficient, which set the 25 mV.
+The trim DAC injects a differential current at the preamp's folded nodes, and its unit current comes from a scaled copy of the input pair. A replica pair in trim_ref runs at the input pair's current per square with W/L a quarter of the pair's and L doubled, so its gate area equals the pair's (8 fingers of 6.5 um by 1 um a side, against 16 fingers of 6.5 um by 0.5 um in the preamp core, both with the well at vdd). Its gates are held about 25 mV apart by a 1 uA copy of the bench current in an rppd resistor. The difference of its two branch currents is then gm/4 times that step, and half of it, split over five unit devices, is the DAC unit. One step of the trim code moves one unit from fold_p to fold_n, so it is worth 2 units over the input pair's gm, and gm cancels out of the ratio. What is left is the rppd sheet resistance and its temperature coefficient, which set the 25 mV.
 
 ## trim_ref
 
@@ -22,7 +22,7 @@ The copy that pulls vb_dac has a cascode whose gate sits on the replica's source
 | round | in | half unit to fold_p when 1, to fold_n when 0 |
 | fold_p, fold_n | out | folded nodes of the preamp |
 
-Each unit is the same PMOS device (0.5 um by 4 um, gm/ID about 8 for matching), repeated 63 times, and the half unit is two of them in series. Every bit drives a pair of PMOS switches with their gates at the code line and its complement, made by an inverter inside the cell. The switch pair of bit k has 2^k fingers of 0.15 um, so every bit's source node sits near 0.55 V and all units see the same drain voltage. The folded nodes see only the switch drains, about 5 fF each from the junction areas given, plus wiring.
+Each unit is a 0.5 um by 4 um PMOS finger (gm/ID about 8 for matching). Bit k's 2^k units are the fingers of one device, and the half unit is two units in series. Every bit drives a pair of PMOS switches with their gates at the code line and its complement, made by an inverter inside the cell. The switch pair of bit k has 2^k fingers of 0.15 um, so every bit's source node sits near 0.55 V and all units see the same drain voltage. The folded nodes see only the switch drains, about 5 fF each from the junction areas given, plus wiring.
 
 With round off the trip point is (code - 31.25) steps. Round on lowers it by half a step, which the SAR uses during the search.
 
@@ -40,6 +40,8 @@ All figures below come from the schematic, printed by the trim testbench with th
 | fast | 0.05 | 37.9 | 38.3 | 1.164 | 0.581 |
 | cold | 0.3 | 44.6 | 45.6 | 1.349 | 0.678 |
 | cold | 0.05 | 44.6 | 45.3 | 1.350 | 0.678 |
+
+After the input pair was widened to 16 fingers with its well at vdd, the replica was widened to 8 fingers with its well at vdd too. The same testbench then gave 42.1 and 42.8 mV of range with a 1.270 mV step at typ (vcm 0.3 V), and 37.8 and 38.5 mV with a 1.129 mV step at fast (vcm 0.3 V).
 
 The range is a little wider than 31.25 steps, because at the end codes the input pair carries a 16 uA imbalance out of 40 uA and its large-signal transconductance is lower than gm.
 
