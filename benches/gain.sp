@@ -48,5 +48,6 @@ let corner_db = dc_gain_db - 3
 meas ac f3db when gain=corner_db fall=1
 let tau_ns = 1e9 / (2 * pi * f3db)
 print tau_ns
+wrdata gain.txt gain
 .endc
 .end

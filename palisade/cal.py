@@ -49,7 +49,7 @@ def deck(header, netlist, vcm):
 .include {spice.ROOT / 'spice/preamp.spice'}
 .include {spice.ROOT / 'spice/palisade.spice'}
 {harness}
-.option reltol=1e-3
+.option reltol=1e-3 abstol=1e-10
 .param vcm={vcm}
 vinn inn_source 0 {{vcm}}
 rinn inn_source inn 1k
@@ -59,9 +59,10 @@ rinn inn_source inn 1k
 .meas tran done_level find v(done) at={START:.5e}
 {code_meas}
 .control
-save v(inp) v(inn) v(out) v(clk) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(inp) v(inn) v(out) v(clk) v(done) v(cal) v(round) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 run
 wrdata decisions.txt v(inp)-v(inn) v(out) v(clk)
+wrdata search.txt v(cal) v(round) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end
 """, stop
@@ -114,8 +115,8 @@ def main():
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     log = result.stdout + result.stderr
     (folder / "cal.log").write_text(log)
-    if result.returncode != 0:
-        sys.exit(f"ngspice failed with exit code {result.returncode}; see {folder / 'cal.log'}")
+    if result.returncode != 0 or "simulation(s) aborted" in log:
+        sys.exit(f"ngspice failed (exit code {result.returncode}); see {folder / 'cal.log'}")
 
     if measured(log, "done_level") < vdd / 2:
         sys.exit(f"calibration had not finished at {START * 1e6:.2f} us; see {folder / 'cal.log'}")
