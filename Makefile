@@ -8,7 +8,7 @@ CONFIG := signoff/palisade.toml
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/palisade.limits.toml | head -4)
 COSIM := build/sar_cal_cosim.so
 
-.PHONY: all setup tables bench cal test check-corner check-seed clean
+.PHONY: all setup tables bench cal plots test check-corner check-seed clean
 
 all: $(COSIM)
 
@@ -48,6 +48,13 @@ bench: check-corner $(COSIM)
 
 cal: check-corner check-seed build/.setup $(COSIM)
 	$(PYTHON) -m palisade.cal --corner $(CORNER) --seed $(SEED) --vcm $(VCM)
+
+# datasheet plots, from a calibration run and a gain run at typ
+plots: build/.setup $(COSIM)
+	$(PYTHON) -m palisade.cal --corner typ --seed 1 --vcm 0.3
+	$(PYTHON) -m palisade.plots cal build/cal/typ_seed1_vcm0.3 doc/cal_typ.png
+	signoff sim $(CONFIG) gain --corner typ --at vcm=0.3 --out build/signoff/plots
+	$(PYTHON) -m palisade.plots gain build/signoff/plots/spec/gain/typ_vcm_0.3/gain.txt doc/gain_typ.png
 
 test: build/.setup $(COSIM)
 	$(PYTHON) -m pytest -q tests

@@ -49,7 +49,7 @@ def deck(header, netlist, vcm):
 .include {spice.ROOT / 'spice/preamp.spice'}
 .include {spice.ROOT / 'spice/palisade.spice'}
 {harness}
-.option reltol=1e-3 abstol=1e-10
+.option reltol=1e-3 abstol=1e-10 method=trap
 .param vcm={vcm}
 vinn inn_source 0 {{vcm}}
 rinn inn_source inn 1k
