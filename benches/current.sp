@@ -3,11 +3,6 @@
 .include $ROOT/spice/preamp.spice
 .include $ROOT/benches/harness.spice
 
-* Whole-circuit transients run at reltol 1e-3, twice as fast as 1e-4 with the same
-* decisions at typ. At that tolerance gear integration can collapse the timestep at a
-* clock edge, so they integrate with trap.
-.option reltol=1e-3 abstol=1e-10 method=trap
-
 .param vcm=0.3
 .param t0=10.55u
 

@@ -68,3 +68,16 @@ The table keeps each fault that held, with its fix and the run that covers it.
      - After each input change the clock is held low until the preamp has settled, then restarted. The first rising
        edge is timed to the change of out, for both polarities, and a missing or negative delay fails.
      - delay row at slow at both vcm ends
+
+Changes since the review
+------------------------
+
+The first cut departs from the reviewed plan in three places. They have not been through a review of their own.
+
+- The input pair is twice as wide (4 x 26 um by 0.5 um a side) and its n-well is tied to vdd rather than to the tail.
+  The body effect gives the pair the headroom that it lacked at vcm 0.05 V and 125 C, and the tail keeps 0.28 V at
+  cold with vcm 0.3 V. The trim replica pair follows both changes, so its gate area still equals the pair's.
+- The common-mode feedback integrates on the sink gates, with 12 fF from the sink gates to each output, because a
+  proportional loop could not absorb the trim DAC's 16 uA without 0.2 V of common-mode error.
+- The gain window between 40 dB and a 65 ns output time constant is narrow over temperature (see the design note on
+  the preamp gain window). The ff, 1.08 V, 125 C crossing gives 40.5 dB at vcm 0.05 V.

@@ -5,19 +5,13 @@ Under signoff the corner, seed, condition and netlist come from its SIGNOFF_ var
 """
 
 import argparse
-import os
 import re
-import resource
-import subprocess
 import sys
-from pathlib import Path
 
-from . import offset, spice
+from . import closed_loop, offset, spice
 
 PERIOD = 100e-9
 START = 10.55e-6
-LEAF_CELLS = ["bias_tree", "cal_switch", "preamp_core", "cmfb_amp", "trim_ref", "trim_dac", "strongarm", "sr_latch"]
-STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
 def staircase_mv():
@@ -37,19 +31,14 @@ def stimulus(levels):
     return "vinp inp_source 0 pwl(\n+ " + "\n+ ".join(lines) + ")\n"
 
 
-def deck(header, netlist, vcm):
+def body(vcm):
     levels = staircase_mv()
     stop = START + (len(levels) + 1.5) * PERIOD
-    harness = (spice.ROOT / "benches/harness.spice").read_text().replace("$ROOT", str(spice.ROOT))
+    harness = closed_loop.project_text("benches/harness.spice")
     code_meas = "\n".join(f".meas tran code{k}_level find v(code{k}) at={START:.5e}" for k in range(6))
-    return f"""* palisade calibration and staircase
-.include {header}
-.include {netlist}
-.include {spice.pdk_root() / STDCELLS}
-.include {spice.ROOT / 'spice/preamp.spice'}
+    return f""".include {spice.ROOT / 'spice/preamp.spice'}
 .include {spice.ROOT / 'spice/palisade.spice'}
 {harness}
-.option reltol=1e-3 abstol=1e-10 method=trap
 .param vcm={vcm}
 vinn inn_source 0 {{vcm}}
 rinn inn_source inn 1k
@@ -68,30 +57,6 @@ wrdata search.txt v(cal) v(round) v(code5) v(code4) v(code3) v(code2) v(code1) v
 """, stop
 
 
-def measured(log, name):
-    match = re.search(rf"(?m)^\s*{name}\s*=\s*(\S+)", log)
-    if not match:
-        raise RuntimeError(f"ngspice printed no {name}")
-    return float(match[1])
-
-
-def setup(args):
-    """Header, netlist, folder, vdd and vcm: signoff's where it runs us, else our own."""
-    if os.environ.get("SIGNOFF_HEADER"):
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vcm = float(os.environ.get("SIGNOFF_VCM", args.vcm))
-        return Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]), folder, float(os.environ["SIGNOFF_VDD"]), vcm
-    entry = spice.corner(args.corner)
-    folder = (Path(args.out) / f"{args.corner}_seed{args.seed}_vcm{args.vcm}").resolve()
-    folder.mkdir(parents=True, exist_ok=True)
-    spice.spiceinit(folder)
-    header = folder / "header.spice"
-    header.write_text(spice.header(args.corner, mismatch=args.seed > 0) + f".option seed={max(args.seed, 1)}\n")
-    netlist = folder / "cells.spice"
-    netlist.write_text("".join((spice.ROOT / f"spice/{cell}.spice").read_text() for cell in LEAF_CELLS))
-    return header, netlist, folder, entry["vdd"], args.vcm
-
-
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--corner", default="typ")
@@ -101,30 +66,21 @@ def main():
     args = parser.parse_args()
     if not re.fullmatch(r"\d+", str(args.seed)):
         parser.error(f"SEED must be a whole number, not {args.seed!r}")
-    args.seed = int(args.seed)
     try:
-        header, netlist, folder, vdd, vcm = setup(args)
+        setup = closed_loop.Setup(args.corner, int(args.seed), args.out, f"{args.corner}_seed{args.seed}_vcm{args.vcm}")
     except ValueError as error:
         parser.error(str(error))
+    vcm = closed_loop.condition("vcm", args.vcm)
 
-    text, stop = deck(header, netlist, vcm)
-    (folder / "cal.sp").write_text(text)
-    (folder / "decisions.txt").unlink(missing_ok=True)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", "cal.sp"], cwd=folder, capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = result.stdout + result.stderr
-    (folder / "cal.log").write_text(log)
-    if result.returncode != 0 or "simulation(s) aborted" in log:
-        sys.exit(f"ngspice failed (exit code {result.returncode}); see {folder / 'cal.log'}")
-
-    if measured(log, "done_level") < vdd / 2:
-        sys.exit(f"calibration had not finished at {START * 1e6:.2f} us; see {folder / 'cal.log'}")
-    code = sum(int(measured(log, f"code{k}_level") > vdd / 2) << k for k in range(6))
-    trip = offset.measure(folder / "decisions.txt", vdd, first=START + PERIOD / 2, until=stop)
-    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    text, stop = body(vcm)
+    (setup.folder / "decisions.txt").unlink(missing_ok=True)
+    log, setting, cpu = closed_loop.simulate(setup, text, "cal")
+    if closed_loop.measured(log, "done_level") < setup.vdd / 2:
+        sys.exit(f"calibration had not finished at {START * 1e6:.2f} us; see {setup.folder / 'cal.log'}")
+    code = sum(int(closed_loop.measured(log, f"code{k}_level") > setup.vdd / 2) << k for k in range(6))
+    trip = offset.measure(setup.folder / "decisions.txt", setup.vdd, first=START + PERIOD / 2, until=stop)
     print(f"cal at vcm {vcm} V: trim code {code}, trip points {trip.up * 1e3:+.3f} mV rising and {trip.down * 1e3:+.3f} mV falling, "
-          f"residual {trip.residual * 1e3:+.3f} mV; ngspice CPU time {cpu:.0f} s")
+          f"residual {trip.residual * 1e3:+.3f} mV; ngspice with {setting}, {cpu:.0f} CPU seconds")
     print(f"trim_code = {code}")
     print(f"residual_mv = {abs(trip.residual) * 1e3:.4f}")
     print(f"hysteresis_mv = {abs(trip.hysteresis) * 1e3:.4f}")

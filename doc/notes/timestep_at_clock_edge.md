@@ -1,9 +1,16 @@
 # Timestep collapse at a clock edge
 
-The first full sign-off run lost two whole-circuit transients to "Timestep too small": the function bench at cold at 4.05 us, and one calibration sample at slow (vcm 0.3 V, sample 2) at 3.35 us. Both stopped at the start of a rising clock edge during the wait phase, where the inputs are tied and the StrongARM resolves an input of a few microvolts. The timestep was cut down to 6e-21 s at that breakpoint, with no device named as the cause. The calibration script caught the short decision log and failed the run, as it should.
+The first full sign-off run lost two whole-circuit transients to "Timestep too small": the function bench at cold at 4.05 us, and one calibration sample at slow (vcm 0.3 V, sample 2) at 3.35 us. Both stopped at the start of a rising clock edge during the wait phase. The timestep was cut down to 6e-21 s at that breakpoint, with no device named as the cause. The calibration script caught the short decision log and failed the run, as it should.
 
-Both decks ran with gear integration at reltol 1e-3. With reltol 1e-4 they pass at twice the CPU time. With abstol raised to 100 pA they passed too, but the next sign-off run lost two other samples (typ, vcm 0.05 V, samples 1 and 2) the same way at 3.55 us, so that was no fix. Equal adc_bridge thresholds and a larger d_cosim delay did not help either.
+No single integration setting cured it. Each of the settings below went through the runs that had failed under another, and then lost other runs of its own at other edges (about one run in twenty):
 
-With trapezoidal integration at reltol 1e-3, all four failing runs went through, at the same CPU time. The closed-loop benches (function, current and the calibration command) now use method=trap, and keep abstol at 100 pA, which is under 0.3 uV input-referred at any node of the preamp. The other benches keep the project's gear setting.
+| setting | failed on |
+|---|---|
+| gear, reltol 1e-3 | function at cold, one slow sample |
+| gear, reltol 1e-3, abstol 100 pA | two typ samples at vcm 0.05 V |
+| trap, reltol 1e-3, abstol 100 pA | one sample each at typ, fast and cold |
+| gear, reltol 1e-4 | one cold sample during the supply ramp (in a scratch rerun) |
 
-The calibration script now also fails on ngspice's "simulation(s) aborted" line, rather than on the short log that follows it.
+KLU, rshunt of 1e12 ohm, equal adc_bridge thresholds, a larger d_cosim delay and a larger itl4 did not help. The collapse is deterministic for a given deck, so a rerun with the same setting fails at the same time point.
+
+The whole-circuit benches (function, current and cal) are now run by one Python runner, which tries gear at reltol 1e-3 first, then trap at reltol 1e-3, then gear at reltol 1e-4, all with abstol 100 pA (under 0.3 uV input-referred at any node of the preamp). A run that stops on a timestep collapse is repeated with the next setting, and the bench output names the setting that finished and any that did not. For the deck of one failing typ sample, the second setting gave code 33 and a residual of +0.649 mV, equal to the gear result at vcm 0.3 V within 1 uV. Any other ngspice error fails the run at once.
