@@ -37,7 +37,22 @@ With round on during the search, the search ends on the highest code whose lower
 
 ## Performance
 
-PERFORMANCE_TABLE
+Worst figures over the four sign-off corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.08 V, 125 C; fast: ff, 1.32 V, -40 C; cold: ss, 1.08 V, -40 C) and both input common modes, from the CI sign-off, schematic.
+
+| parameter | condition | limit | worst | unit |
+|---|---|---|---|---|
+| residual offset after calibration | 4 mismatch samples a corner | at most 1.5 | 0.649 | mV |
+| trim step | typ | | 1.27 | mV |
+| trim range | fast, either side | at least 30 | 37.8 | mV |
+| clock-to-output delay | 2 mV overdrive, slow, flip-flop load | at most 15 | 0.81 | ns |
+| preamp DC gain | latch load | at least 40 | 42.0 | dB |
+| preamp output time constant | latch load | at most 65 | 58.1 | ns |
+| CMFB phase margin | | at least 55 | 66.3 | deg |
+| start-up, supply ramp to common mode within 10 mV | -40 C and 125 C | at most 2.0 | 1.52 | us |
+| input-referred noise | 125 C, 1 Hz to 100 MHz | at most 400 | 59.2 | uV rms |
+| supply current | typ, 10 MHz, output toggling | at most 200 | 135.5 | uA |
+
+The trim step is from the trim bench at typ and vcm 0.3 V. At typ the preamp takes 59 uA, the bias tree 23 uA, the CMFB amplifier 5 uA, trim_ref 17 uA and trim_dac 16 uA (block runs of the schematic).
 
 The noise figure is an estimate from `.noise` of the preamp, integrated from 1 Hz to 100 MHz and divided by the DC gain, because ngspice has no periodic noise analysis and its devices are silent in a transient.
 The latch's own noise is divided by the preamp gain and is left out.
