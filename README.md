@@ -49,7 +49,7 @@ The 32 calibrations ended on codes 31 to 33, because the input pair is large and
 Rows not yet met or built stand in `signoff/pending`, which `.ci/run` prints.
 
 One calibration run (about 16.4 us of the whole circuit with the SAR in d_cosim) takes 113 to 140 CPU seconds on this machine, and the function run 116 to 154.
-The whole `.ci/run`, build and tests included, took 16 minutes of wall time on 8 cores.
+The whole `.ci/run`, build and tests included, took 13 to 16 minutes of wall time on 8 cores.
 ngspice sometimes collapses its timestep at a clock edge in this circuit, and the whole-circuit benches then repeat the run with another integration setting and say so in their output; two of the 32 calibration runs needed that.
 
 ## Use
