@@ -1,10 +1,4 @@
-"""Wrong decisions of the function bench, from its decision log.
-
-Usage: python3 -m palisade.function LOG --vdd V --start SECONDS --count N [--residual V]
-"""
-
-import argparse
-import sys
+"""Wrong decisions of the function bench, from its decision log."""
 
 import numpy as np
 
@@ -31,21 +25,3 @@ def wrong_decisions(path, vdd, start, count, residual=0.0, period=PERIOD):
                 wrong.append((edge, f"out {level:.3f} V at {when * 1e9:.1f} ns, expected {int(expected)}"))
                 break
     return wrong
-
-
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("log")
-    parser.add_argument("--vdd", type=float, required=True)
-    parser.add_argument("--start", type=float, required=True)
-    parser.add_argument("--count", type=int, required=True)
-    parser.add_argument("--residual", type=float, default=0.0, help="volts taken off the input pattern by the bench")
-    args = parser.parse_args()
-    wrong = wrong_decisions(args.log, args.vdd, args.start, args.count, args.residual)
-    for edge, why in wrong:
-        print(f"wrong decision at {'-' if edge is None else f'{edge * 1e9:.1f} ns'}: {why}", file=sys.stderr)
-    print(f"wrong_decisions = {len(wrong)}")
-
-
-if __name__ == "__main__":
-    main()

@@ -2,17 +2,11 @@
 
 import numpy as np
 
+from palisade.cal import staircase_mv
+
 VDD = 1.2
 PERIOD = 100e-9
 STEP = 1e-9
-
-
-def staircase_mv():
-    coarse_up = [-3.0, -2.5, -2.0, -1.5]
-    fine = [round(-1.0 + 0.1 * k, 1) for k in range(21)]
-    coarse_top = [1.5, 2.0, 2.5, 3.0]
-    up = coarse_up + fine + coarse_top
-    return up + up[::-1][1:]
 
 
 def synthetic_log(path, offset_mv, hysteresis_mv=0.0, delay=3e-9, levels=None):
