@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by readers who worked concrete cases through it by hand.
+The plan was reviewed before design work, and each fault below was shown by a concrete case worked through it.
 A second reading of the plan and the specification added two cases (C1 and C2).
 The table keeps each fault that held, with its fix and the run that covers it.
 
