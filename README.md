@@ -24,7 +24,7 @@ A half-unit rounding source is on during the search and off after it, which leav
 ## Results
 
 Every figure below comes from the schematic; no block is drawn yet.
-Each is the worst over the corners and conditions that its row names, from the CI sign-off run of this commit (`signoff run signoff/palisade.toml`, as `.ci/run` calls it), and the bench that printed it is named.
+Each is the worst over the corners and conditions that its row names, from the final CI sign-off run on a clean clone (`signoff run signoff/palisade.toml`, as `.ci/run` calls it; later commits changed only documents), and the bench that printed it is named.
 
 | row | limit | worst figure | where | bench |
 |---|---|---|---|---|
