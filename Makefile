@@ -8,7 +8,7 @@ CONFIG := signoff/palisade.toml
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/palisade.limits.toml | head -4)
 COSIM := build/sar_cal_cosim.so
 
-.PHONY: all setup tables bench cal plots test check-corner check-seed clean
+.PHONY: all setup tables bench cal crossings plots test check-corner check-seed clean
 
 all: $(COSIM)
 
@@ -49,14 +49,25 @@ bench: check-corner $(COSIM)
 cal: check-corner check-seed build/.setup $(COSIM)
 	$(PYTHON) -m palisade.cal --corner $(CORNER) --seed $(SEED) --vcm $(VCM)
 
-# datasheet plots, from a calibration run and a gain run at typ
+# shortest benches at the process, supply, temperature and passive crossings, outside CI
+crossings: build/.setup $(COSIM) build/preamp_core.gds
+	$(PYTHON) -m palisade.crossings $(if $(JOBS),--jobs $(JOBS))
+
+# datasheet plots, from a calibration run and a gain run at typ, and the drawn core
 plots: build/.setup $(COSIM)
+	$(PYTHON) -m palisade.layout --png doc/preamp_core.png
 	$(PYTHON) -m palisade.cal --corner typ --seed 1 --vcm 0.3
 	$(PYTHON) -m palisade.plots cal build/cal/typ_seed1_vcm0.3 doc/cal_typ.png
 	signoff sim $(CONFIG) gain --corner typ --at vcm=0.3 --out build/signoff/plots
 	$(PYTHON) -m palisade.plots gain build/signoff/plots/spec/gain/typ_vcm_0.3/gain.txt doc/gain_typ.png
 
-test: build/.setup $(COSIM)
+# drawn preamp core from the kit's PCells; always redrawn, as it takes seconds
+.PHONY: layout build/preamp_core.gds
+layout: build/preamp_core.gds
+build/preamp_core.gds: build/.setup
+	$(PYTHON) -m palisade.layout --out $@
+
+test: build/.setup $(COSIM) build/preamp_core.gds
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -19,8 +19,9 @@ xbufr round 0 vdd 0 sg13g2_buf_1
 xref vdd 0 ib_ref vb_dac trim_ref
 xdac vdd 0 vb_dac code5 code4 code3 code2 code1 code0 round fold_p fold_n trim_dac
 
-* preamp with its latch load, clock held low
-xpre vdd 0 in_p in_n out_p out_n fold_p fold_n vb_tail vb_pcas vb_pload vb_ncas ib_cmfb vcm_ref preamp
+* preamp with its latch load, clock held low; its own supply source shows its current
+vpre vdd vdd_pre 0
+xpre vdd_pre 0 in_p in_n out_p out_n fold_p fold_n vb_tail vb_pcas vb_pload vb_ncas ib_cmfb vcm_ref preamp
 xbufclk clk 0 vdd 0 sg13g2_buf_1
 xlatch vdd 0 clk out_p out_n latch_p latch_n strongarm
 xcl_p out_p 0 cparasitic c=20f
@@ -35,10 +36,24 @@ rsrc_n cm_in in_n 1k
 .control
 run
 let out_cm = (v(out_p) + v(out_n)) / 2
+let cm_error = abs(out_cm - v(vcm_ref))
 meas tran cm_final avg out_cm from=4.5u to=5u
-let cm_error = abs(out_cm - cm_final)
-meas tran settle_s when cm_error=0.01 cross=last
-let settle_us = settle_s * 1e6
-print settle_us cm_final
+meas tran ref_final avg v(vcm_ref) from=4.5u to=5u
+meas tran preamp_a avg i(vpre) from=4.5u to=5u
+let final_error_mv = abs(cm_final - ref_final) * 1e3
+let preamp_ua = preamp_a * 1e6
+print final_error_mv preamp_ua
+
+* A preamp stuck at a rail can settle fast to the wrong place, so the settling time counts only
+* when the output common mode ends near vcm_ref and the preamp draws its operating current
+* (tail and loads about 60 uA; with the CMFB inverted both branches starve).
+if (final_error_mv > 20) | (preamp_ua < 40) | (preamp_ua > 90)
+  echo "start-up: output common mode or preamp current is off its operating point"
+  let settle_us = 1000
+else
+  meas tran settle_s when cm_error=0.01 cross=last
+  let settle_us = settle_s * 1e6
+end
+print settle_us
 .endc
 .end

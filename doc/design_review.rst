@@ -23,7 +23,7 @@ The table keeps each fault that held, with its fix and the run that covers it.
      - model bench, rows model_trim_code and model_residual (not built yet)
    * - R2
      - high
-     - At cold the summing resistors are 5.0 MOhm each. With 120 to 150 fF across them the output common mode takes
+     - At cold the summing resistors are 5.5 MOhm each. With 120 to 150 fF across them the output common mode takes
        2.6 to 3.1 us to settle within 10 mV, against 2.0 us.
      - cmim of 30 to 50 fF (R x C at most 0.25 us) and a CMFB crossover above 5 MHz.
      - startup bench at every corner at -40 C and 125 C, run at cold first
@@ -68,16 +68,44 @@ The table keeps each fault that held, with its fix and the run that covers it.
      - After each input change the clock is held low until the preamp has settled, then restarted. The first rising
        edge is timed to the change of out, for both polarities, and a missing or negative delay fails.
      - delay row at slow at both vcm ends
+   * - D1
+     - high
+     - The start-up bench timed the last 10 mV crossing about the run's own final common mode. With the error
+       amplifier's inputs swapped, at cold and -40 C, the outputs sat at the rail and the row read met at 0.99 us.
+     - The bench settles against vcm_ref, and prints 1000 us when the final common mode is more than 20 mV from
+       vcm_ref or the preamp's own supply current is outside 40 to 90 uA. With the inputs swapped it prints 1000 us at
+       cold at both temperature ends (outputs at 1.080 V at -40 C and 0.017 V at 125 C).
+     - bias_startup at every corner and both temperature ends; the fault cmfb_polarity_startup
+   * - D2
+     - medium
+     - The residual staircase had 0.1 mV steps only inside +-1 mV. A die at +1.55 mV with 0.075 mV of settling lag
+       after a 0.5 mV step read 1.75 mV up and 1.25 mV down, so exactly 1.500 mV, and passed.
+     - 0.1 mV steps out to +-2 mV, so the lag after a step is about 0.015 mV. The staircase grows from 57 to 89
+       clocks.
+     - residual_offset; the offset tests with synthetic dies at +-1.55 mV, with and without lag
+   * - D3
+     - medium
+     - function_residual ran at slow only, but cold has the longer output time constant and the smaller linear range,
+       so the case it exists for (C1) was never run where it is hardest.
+     - The row runs at slow and cold. At cold the schematic gave 0 wrong decisions with the pattern shifted by
+       -1.2 mV and by +1.2 mV (`signoff sim signoff/palisade.toml function --corner cold`).
+     - function_residual
 
 Changes since the review
 ------------------------
 
-The first cut departs from the reviewed plan in three places. They have not been through a review of their own.
+The first cut departs from the reviewed plan in three places.
 
 - The input pair is twice as wide (4 x 26 um by 0.5 um a side) and its n-well is tied to vdd rather than to the tail.
   The body effect gives the pair the headroom that it lacked at vcm 0.05 V and 125 C, and the tail keeps 0.28 V at
   cold with vcm 0.3 V. The trim replica pair follows both changes, so its gate area still equals the pair's.
-- The common-mode feedback integrates on the sink gates, with 12 fF from the sink gates to each output, because a
+- The common-mode feedback integrates on the sink gates, with 10.5 fF from the sink gates to each output, because a
   proportional loop could not absorb the trim DAC's 16 uA without 0.2 V of common-mode error.
 - The gain window between 40 dB and a 65 ns output time constant is narrow over temperature (see the design note on
-  the preamp gain window). The ff, 1.08 V, 125 C crossing gives 40.5 dB at vcm 0.05 V.
+  the preamp gain window).
+
+The first cut was then read again from its netlists, benches and runners, with the gain bench run at the four
+corners and five crossings, operating points at cold and slow, one start-up with the error amplifier's inputs
+swapped, a trim DAC mismatch probe over 12 seeds and two overload transients. Cases D1 to D3 above came from that
+reading. It found no ideal element inside the IP, no CMFB wind-up after a 250 mV overload, and the DAC's carry step
+at 0.63 to 1.23 of the mean over 12 seeds.

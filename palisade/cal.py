@@ -15,17 +15,20 @@ START = 10.55e-6
 
 
 def staircase_mv():
-    """Coarse 0.5 mV steps outside +-1 mV and 0.1 mV steps inside, up and back down."""
-    fine = [round(-1.0 + 0.1 * k, 1) for k in range(21)]
-    up = [-3.0, -2.5, -2.0, -1.5] + fine + [1.5, 2.0, 2.5, 3.0]
+    """0.5 mV steps outside +-2 mV and 0.1 mV steps inside, up and back down.
+
+    The fine steps reach past the 1.5 mV limit, so that a die just outside it cannot read inside it
+    through the preamp's settling lag on a coarse step."""
+    fine = [round(-2.0 + 0.1 * k, 1) for k in range(41)]
+    up = [-3.0, -2.5] + fine + [2.5, 3.0]
     return up + up[::-1][1:]
 
 
-def stimulus(levels):
+def stimulus(levels, start=START):
     points = ["0 {vcm}"]
     for k, level in enumerate(levels):
         before = "{vcm}" if k == 0 else f"{{vcm+{levels[k - 1]}m}}"
-        at = START + k * PERIOD
+        at = start + k * PERIOD
         points += [f"{at + 1e-9:.5e} {before}", f"{at + 2e-9:.5e} {{vcm+{level}m}}"]
     lines = [" ".join(points[k:k + 4]) for k in range(0, len(points), 4)]
     return "vinp inp_source 0 pwl(\n+ " + "\n+ ".join(lines) + ")\n"

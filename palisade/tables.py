@@ -1,4 +1,4 @@
-"""gm/ID and latch regeneration tables for the sg13_lv devices, swept in ngspice.
+"""gm/ID, latch regeneration and summing resistor tables for the palisade devices, swept in ngspice.
 
 Usage: python3 -m palisade.tables [--corner typ] [--out build/tables]
 """
@@ -17,6 +17,8 @@ VDS = 0.3
 LATCH_WIDTHS_UM = [0.5, 1.0, 2.0, 4.0]
 LATCH_LOAD_F = 5e-15
 GMID_POINTS = [8, 12, 16, 20]
+SUMMING_SEGMENTS = 4
+SUMMING_TEMPS = [-40, 27, 125]
 
 
 def gmid_deck(corner, device, length):
@@ -78,7 +80,34 @@ def regeneration(corner, out):
     return rows
 
 
-def summary(rows, latch, corner):
+def summing_deck(corner, temp):
+    process = spice.corner(corner)
+    segments = "\n".join(f"xr{k} n{k} n{k + 1} 0 rhigh w=0.5u l=293u" for k in range(SUMMING_SEGMENTS))
+    return f"""* summing resistor chain at {temp} C
+.lib {spice.pdk_root()}/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_{process.get('res', 'typ')}
+.temp {temp}
+vtest n0 0 0.1
+{segments}
+vend n{SUMMING_SEGMENTS} 0 0
+.control
+op
+print 0.1 / i(vend)
+.endc
+.end
+"""
+
+
+def summing(corner, out):
+    """One summing resistor (four rhigh segments in series) at the corner's passives and each temperature end."""
+    rows = []
+    for temp in SUMMING_TEMPS:
+        log = spice.run(summing_deck(corner, temp), out / "runs" / corner / f"summing_{temp}", "summing")
+        line = next(line for line in log.splitlines() if "0.1 / i(vend)" in line or line.strip().startswith("0.1/i(vend)"))
+        rows.append((temp, float(line.split("=")[1].split()[0])))
+    return rows
+
+
+def summary(rows, latch, resistors, corner):
     lines = [f"# sg13_lv gm/ID table, corner {corner}, W={WIDTH_UM} um, |VDS|={VDS} V, VSB=0", "",
              "| device | L (um) | gm/ID (1/V) | ID/W (uA/um) | gm/gds | fT (MHz) | |VGS| (V) |", "|---|---|---|---|---|---|---|"]
     for device in ("nmos", "pmos"):
@@ -96,6 +125,10 @@ def summary(rows, latch, corner):
     lines += ["", f"# StrongARM-style regeneration, cross-coupled pair, PMOS 2x NMOS, L=0.13 um, {LATCH_LOAD_F * 1e15:.0f} fF load", "",
               "| Wn (um) | 5 mV to vdd/4 (ps) | tau (ps) |", "|---|---|---|"]
     lines += [f"| {width} | {t * 1e12:.1f} | {tau * 1e12:.1f} |" for width, t, tau in latch]
+    res = spice.corner(corner).get("res", "typ")
+    lines += ["", f"# Summing resistor, {SUMMING_SEGMENTS} x 293 um / 0.5 um rhigh in series, passives {res}", "",
+              "| temperature (C) | resistance (MOhm) |", "|---|---|"]
+    lines += [f"| {temp} | {ohms / 1e6:.3f} |" for temp, ohms in resistors]
     return "\n".join(lines) + "\n"
 
 
@@ -109,11 +142,12 @@ def main():
         spice.corner(corner)
         rows = sweep(corner, out)
         latch = regeneration(corner, out)
+        resistors = summing(corner, out)
         with open(out / f"gmid_{corner}.csv", "w") as handle:
             handle.write("device,l_um,vgs,id_per_w_a_um,gm_id,gm_gds,ft_hz\n")
             for row in rows:
                 handle.write(",".join(str(value) if isinstance(value, str) else f"{value:.6g}" for value in row) + "\n")
-        (out / f"tables_{corner}.md").write_text(summary(rows, latch, corner))
+        (out / f"tables_{corner}.md").write_text(summary(rows, latch, resistors, corner))
         print(f"wrote {out}/gmid_{corner}.csv and {out}/tables_{corner}.md")
 
 

@@ -10,7 +10,7 @@ xpb sense_d sense_d vdd vdd sg13_lv_pmos w=12u l=1u ng=12 ad=2.04p as=2.38p pd=1
 xpa ref_d ref_d vdd vdd sg13_lv_pmos w=12u l=1u ng=12 ad=2.04p as=2.38p pd=16.08u ps=18.76u
 
 * output mirrors at one finger in twelve
-* The 1/12 scale sets the loop crossover near 13 MHz with the 12 fF compensation capacitors.
+* The 1/12 scale sets the loop crossover near 15 MHz with the 10.5 fF compensation capacitors.
 xpbo vcmfb sense_d vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xpao mirror_n ref_d vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xnm mirror_n mirror_n vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u

@@ -40,12 +40,4 @@ xrn1 out_n sum_n1 vss rhigh w=0.5u l=293u
 xrn2 sum_n1 sum_n2 vss rhigh w=0.5u l=293u
 xrn3 sum_n2 sum_n3 vss rhigh w=0.5u l=293u
 xrn4 sum_n3 cm_sense vss rhigh w=0.5u l=293u
-
-* wiring
-xcw_tail tail vss cparasitic c=4f
-xcw_fp fold_p vss cparasitic c=2f
-xcw_fn fold_n vss cparasitic c=2f
-xcw_op out_p vss cparasitic c=2f
-xcw_on out_n vss cparasitic c=2f
-xcw_cm cm_sense vss cparasitic c=2f
 .ends preamp_core

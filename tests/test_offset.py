@@ -26,6 +26,16 @@ def test_offset_outside_fine_steps(tmp_path):
     assert trip.residual * 1e3 == pytest.approx(-2.25, abs=0.01)
 
 
+@pytest.mark.parametrize("known", [1.55, -1.55])
+@pytest.mark.parametrize("lag_mv", [0.0, 0.03, 0.15])
+def test_die_just_past_the_limit(tmp_path, known, lag_mv):
+    # Settling lag reads the rising trip late and the falling one early, as hysteresis does.
+    # At cold it is about 0.015 mV after a 0.1 mV step, and 0.075 mV after a 0.5 mV one.
+    trip = offset.measure(synthetic_log(tmp_path / "log.txt", known, hysteresis_mv=lag_mv), VDD)
+    assert abs(trip.residual) * 1e3 > 1.5
+    assert trip.residual * 1e3 == pytest.approx(known, abs=0.06)
+
+
 def test_decision_read_before_next_edge(tmp_path):
     time, (vin, out, clock) = offset.read_waveforms(synthetic_log(tmp_path / "log.txt", 0.0))
     log = offset.decisions(time, vin, out, clock, VDD)

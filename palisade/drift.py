@@ -1,0 +1,167 @@
+"""Residual offset drift of one calibrated sample with its trim code frozen, 27 C to -40 C and 125 C.
+
+Usage: python3 -m palisade.drift [--corner typ] [--seed N] [--vcm 0.3] [--out build/drift] [--check]
+Under signoff the corner, seed, condition and netlist come from its SIGNOFF_ variables.
+"""
+
+import argparse
+import copy
+import re
+import sys
+
+from . import cal, closed_loop, offset, spice
+
+CAL_TEMP = 27
+ENDS = {"m40": -40, "125": 125}
+
+# The frozen runs start their staircase 2 us after the supply ramp, once the bias tree and the
+# common-mode feedback have settled (start-up is at most 2.0 us from the start of the ramp).
+FROZEN_START = 3.05e-6
+
+SAR_LINE = re.compile(r"(?m)^asar \[(?P<inputs>[^\]]*)\] \[(?P<outputs>[^\]]*)\] sar_cal\n")
+SAR_MODEL = re.compile(r"(?m)^\.model sar_cal d_cosim .*\n")
+
+
+def largest_change(base, residuals):
+    """The change from the 27 C residual of largest magnitude, over the residuals at the ends."""
+    values = list(residuals)
+    if not values:
+        raise ValueError("no residuals at the temperature ends")
+    return max(abs(residual - base) for residual in values)
+
+
+def fail(message):
+    sys.exit(f"drift: {message}")
+
+
+def at_temperature(setup, temp, label):
+    """A copy of the setup whose header sets this temperature in place of the corner's own."""
+    text = setup.header.read_text()
+    if len(re.findall(r"(?im)^\s*\.temp\b", text)) != 1 or re.search(r"(?im)^\s*\.options?\b.*\btemp\s*=", text):
+        fail(f"{setup.header} must set the temperature in exactly one .temp line")
+    header = setup.folder / f"header_{label}.spice"
+    header.write_text(re.sub(r"(?im)^\s*\.temp\b.*$", f".temp {temp}", text))
+    moved = copy.copy(setup)
+    moved.header = header
+    return moved
+
+
+def frozen_harness(code):
+    """The harness with the SAR's d_cosim instance replaced by constant logic at the frozen code.
+
+    Only that one instance changes, and every analog and kit-cell instance keeps its place, so the
+    mismatch draw of a seed is the same device for device as in the calibration run. XSPICE pull-ups
+    and pull-downs draw nothing."""
+    harness = closed_loop.project_text("benches/harness.spice")
+    sar = SAR_LINE.findall(harness)
+    if len(sar) != 1 or len(SAR_MODEL.findall(harness)) != 1:
+        fail("benches/harness.spice no longer holds exactly one asar instance and its d_cosim model")
+    outputs = sar[0][1].split()
+    if len(outputs) != 9:
+        fail(f"the SAR drives {len(outputs)} lines where done, round, cal and six code bits were expected")
+    levels = [1, 0, 0] + [(code >> bit) & 1 for bit in range(5, -1, -1)]
+    sources = "".join(f"afrozen_{net} {net} {'logic_one' if level else 'logic_zero'}\n" for net, level in zip(outputs, levels))
+    harness = SAR_LINE.sub(lambda match: sources, harness)
+    return SAR_MODEL.sub(".model logic_one d_pullup\n.model logic_zero d_pulldown\n", harness)
+
+
+def frozen_body(vcm, code, name):
+    levels = cal.staircase_mv()
+    stop = FROZEN_START + (len(levels) + 1.5) * cal.PERIOD
+    code_meas = "\n".join(f".meas tran code{k}_level find v(code{k}) at={FROZEN_START:.5e}" for k in range(6))
+    return f""".include {spice.ROOT / 'spice/preamp.spice'}
+.include {spice.ROOT / 'spice/palisade.spice'}
+{frozen_harness(code)}
+.param vcm={vcm}
+vinn inn_source 0 {{vcm}}
+rinn inn_source inn 1k
+{cal.stimulus(levels, FROZEN_START)}rinp inp_source inp 1k
+
+.tran 5n {stop:.5e}
+{code_meas}
+{bias_meas(FROZEN_START)}.control
+save v(inp) v(inn) v(out) v(clk) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.vb_tail) v(xdut.vb_dac)
+run
+wrdata decisions_{name}.txt v(inp)-v(inn) v(out) v(clk)
+.endc
+.end
+""", stop
+
+
+def bias_meas(at):
+    """Two bias voltages, which show the temperature of a run and, at equal temperature, its mismatch draw."""
+    return "".join(f".meas tran {net} find v(xdut.{net}) at={at:.5e}\n" for net in ("vb_tail", "vb_dac"))
+
+
+def biases(log):
+    return f"tail bias {closed_loop.measured(log, 'vb_tail'):.6f} V, DAC bias {closed_loop.measured(log, 'vb_dac'):.6f} V"
+
+
+def read_code(log, vdd):
+    return sum(int(closed_loop.measured(log, f"code{k}_level") > vdd / 2) << k for k in range(6))
+
+
+def calibrate(setup, vcm):
+    text, stop = cal.body(vcm)
+    text = text.replace(".control\nsave ", bias_meas(cal.START) + ".control\nsave v(xdut.vb_tail) v(xdut.vb_dac) ", 1)
+    if "save v(xdut.vb_tail)" not in text:
+        fail("palisade.cal's deck no longer has the control block that the bias measurements go into")
+    (setup.folder / "decisions.txt").unlink(missing_ok=True)
+    log, setting, cpu = closed_loop.simulate(setup, text, "cal")
+    if closed_loop.measured(log, "done_level") < setup.vdd / 2:
+        fail(f"calibration had not finished at {cal.START * 1e6:.2f} us; see {setup.folder / 'cal.log'}")
+    code = read_code(log, setup.vdd)
+    trip = offset.measure(setup.folder / "decisions.txt", setup.vdd, first=cal.START + cal.PERIOD / 2, until=stop)
+    print(f"cal at {CAL_TEMP} C: trim code {code}, residual {trip.residual * 1e3:+.4f} mV, {biases(log)}; "
+          f"ngspice with {setting}, {cpu:.0f} CPU seconds")
+    return code, trip.residual
+
+
+def frozen(setup, vcm, code, temp, label):
+    name = f"frozen_{label}"
+    text, stop = frozen_body(vcm, code, name)
+    (setup.folder / f"decisions_{name}.txt").unlink(missing_ok=True)
+    log, setting, cpu = closed_loop.simulate(setup, text, name)
+    if read_code(log, setup.vdd) != code:
+        fail(f"the {name} run did not hold code {code}; see {setup.folder / name}.log")
+    trip = offset.measure(setup.folder / f"decisions_{name}.txt", setup.vdd, first=FROZEN_START + cal.PERIOD / 2, until=stop)
+    print(f"frozen at {temp} C: residual {trip.residual * 1e3:+.4f} mV, {biases(log)}; "
+          f"ngspice with {setting}, {cpu:.0f} CPU seconds")
+    return trip.residual
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--corner", default="typ")
+    parser.add_argument("--seed", default="1", help="mismatch sample, 1 or more; 0 runs without mismatch")
+    parser.add_argument("--vcm", type=float, default=0.3)
+    parser.add_argument("--out", default="build/drift")
+    parser.add_argument("--check", action="store_true", help="also run the frozen code at 27 C against the calibration run")
+    args = parser.parse_args()
+    if not re.fullmatch(r"\d+", str(args.seed)):
+        parser.error(f"SEED must be a whole number, not {args.seed!r}")
+    try:
+        setup = closed_loop.Setup(args.corner, int(args.seed), args.out, f"{args.corner}_seed{args.seed}_vcm{args.vcm}")
+    except ValueError as error:
+        parser.error(str(error))
+    vcm = closed_loop.condition("vcm", args.vcm)
+
+    try:
+        code, base = calibrate(at_temperature(setup, CAL_TEMP, str(CAL_TEMP)), vcm)
+        if args.check:
+            again = frozen(at_temperature(setup, CAL_TEMP, str(CAL_TEMP)), vcm, code, CAL_TEMP, str(CAL_TEMP))
+            print(f"frozen run at {CAL_TEMP} C against the calibration run: {(again - base) * 1e6:+.2f} uV")
+        ends = {label: frozen(at_temperature(setup, temp, label), vcm, code, temp, label) for label, temp in ENDS.items()}
+    except offset.LogError as error:
+        fail(str(error))
+
+    drift = largest_change(base, ends.values())
+    print(f"drift_mv = {drift * 1e3:.4f}")
+    print(f"residual_27_mv = {base * 1e3:.4f}")
+    for label, residual in ends.items():
+        print(f"residual_{label}_mv = {residual * 1e3:.4f}")
+    print(f"trim_code = {code}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,13 +1,13 @@
 # Preamp, CMFB and bias tree
 
-The preamp is a PMOS-input folded cascode. The input pair carries 20 uA a side from a 40 uA PMOS tail, the NMOS folding sinks take the pair current, the trim DAC current and the 10 uA of each output branch, and NMOS cascodes fold the signal up into PMOS cascoded loads. Two rhigh summing resistors of 2,550 squares sense the output common mode, and a 30 fF cap_cmim across each one carries the fast part of it. The CMFB amplifier compares cm_sense with vcm_ref (0.5 vdd) and drives the sink gates, so the sinks always carry whatever the rest of the circuit puts into the folded nodes. The bias tree is a plain mirror tree from the 10 uA bench current.
+The preamp is a PMOS-input folded cascode. The input pair carries 20 uA a side from a 40 uA PMOS tail, the NMOS folding sinks take the pair current, the trim DAC current and the 10 uA of each output branch, and NMOS cascodes fold the signal up into PMOS cascoded loads. Two rhigh summing resistors of 2,550 squares sense the output common mode, and a 27 fF cap_cmim across each one carries the fast part of it. The CMFB amplifier compares cm_sense with vcm_ref (0.5 vdd) and drives the sink gates, so the sinks always carry whatever the rest of the circuit puts into the folded nodes. The bias tree is a plain mirror tree from the 10 uA bench current.
 
 ## Cells
 
 | cell | contents |
 |---|---|
 | preamp_core | input pair, sinks, NMOS and PMOS cascodes, PMOS loads, summing resistors |
-| preamp | preamp_core, PMOS tail (8 units), two 30 fF summing capacitors, two 12 fF CMFB compensation capacitors, cmfb_amp |
+| preamp | preamp_core, PMOS tail (8 units), two 27 fF summing capacitors, two 10.5 fF CMFB compensation capacitors, cmfb_amp |
 | preamp_split | the body of preamp with the CMFB loop open between vcmfb_amp and vcmfb, used by the loop-gain testbench |
 | cmfb_amp | NMOS pair on ib_cmfb, PMOS diode loads, output mirrors scaled 1 to 12 |
 | bias_tree | cascoded NMOS diode stack on ibias, 5 uA sinks, PMOS diodes for vb_tail and vb_pload, cascode replicas for vb_pcas and vb_ncas, rppd divider for vcm_ref |
@@ -24,9 +24,9 @@ preamp is not a leaf cell. A testbench reads it with `.include $ROOT/spice/pream
 | NMOS cascodes | 4.5 um / 0.13 um | 10 uA |
 | PMOS loads | 2 x 4 um / 0.5 um | 10 uA |
 | PMOS cascodes | 2 um / 0.13 um | 10 uA |
-| summing resistors | 4 x 293 um / 0.5 um rhigh each | 3.45 MOhm typ, 2.0 MOhm at bcs and 125 C |
+| summing resistors | 4 x 293 um / 0.5 um rhigh each | 3.80 MOhm at typ, 5.52 MOhm at wcs and -40 C, 2.26 MOhm at bcs and 125 C (`make tables`) |
 
-The CMFB amplifier is a symmetrical OTA. Its NMOS pair sits on the 5 uA ib_cmfb sink, each side feeds a 12-finger PMOS diode, and one-finger copies of the two diodes (the vcm_ref side through an NMOS mirror) meet at vcmfb. The amplifier integrates on the sink gates, and the two 12 fF capacitors from vcmfb to the outputs split the poles (see the note CMFB compensation). The loop is non-inverting from cm_sense to vcmfb, as the sinks invert.
+The CMFB amplifier is a symmetrical OTA. Its NMOS pair sits on the 5 uA ib_cmfb sink, each side feeds a 12-finger PMOS diode, and one-finger copies of the two diodes (the vcm_ref side through an NMOS mirror) meet at vcmfb. The amplifier integrates on the sink gates, and the two 10.5 fF capacitors from vcmfb to the outputs split the poles (see the note CMFB compensation). The loop is non-inverting from cm_sense to vcmfb, as the sinks invert.
 
 ## Operating points
 
@@ -72,7 +72,7 @@ A lone rhigh segment was checked in `.noise` first. It gave 125 nV/rtHz, against
 
 ## Start-up
 
-Every bias line is a mirror of the bench current, so none of them has a zero-current state. The CMFB loop starts with the sink gates low, the outputs pulled up by the loads, cm_sense above vcm_ref, and the amplifier driving vcmfb up, which is the right direction. During the 1 us ramp the output common mode runs ahead of cm_sense, which follows through the summing resistors (5 MOhm each at the cold corner). Once vdd is flat the common mode falls back, dips by about 20 mV below its final value and settles by 1.53 us at worst.
+Every bias line is a mirror of the bench current, so none of them has a zero-current state. The CMFB loop starts with the sink gates low, the outputs pulled up by the loads, cm_sense above vcm_ref, and the amplifier driving vcmfb up, which is the right direction. During the 1 us ramp the output common mode runs ahead of cm_sense, which follows through the summing resistors (5.52 MOhm each at the cold corner, from `make tables`). Once vdd is flat the common mode falls back, dips by about 20 mV below its final value and settles by 1.53 us at worst.
 
 ## Other crossings
 
