@@ -35,7 +35,7 @@ check-seed:
 	@case "$(SEED)" in ''|*[!0-9]*) echo "SEED must be a whole number, not '$(SEED)'" >&2; exit 2;; esac
 
 # every bench at one corner, at each condition that its rows name
-bench: check-corner $(COSIM)
+bench: check-corner $(COSIM) build/preamp_core.gds
 	signoff sim $(CONFIG) function --corner $(CORNER)
 	signoff sim $(CONFIG) trim --corner $(CORNER) --at vcm=0.05,0.3
 	signoff sim $(CONFIG) delay --corner $(CORNER) --at vcm=0.05,0.3
@@ -45,6 +45,8 @@ bench: check-corner $(COSIM)
 	signoff sim $(CONFIG) noise --corner $(CORNER) --at temp=125
 	signoff sim $(CONFIG) current --corner $(CORNER)
 	signoff sim $(CONFIG) cal --corner $(CORNER) --at vcm=0.05,0.3
+	signoff sim $(CONFIG) drift --corner $(CORNER)
+	signoff sim signoff/preamp_core.toml core_gain --corner $(CORNER) --at vcm=0.05,0.3
 
 cal: check-corner check-seed build/.setup $(COSIM)
 	$(PYTHON) -m palisade.cal --corner $(CORNER) --seed $(SEED) --vcm $(VCM)

@@ -60,20 +60,31 @@ wrdata search.txt v(cal) v(round) v(code5) v(code4) v(code3) v(code2) v(code1) v
 """, stop
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+def sample_parser(description, out):
+    """Command line of a run on one mismatch sample at one corner and input common mode."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--corner", default="typ")
     parser.add_argument("--seed", default="1", help="mismatch sample, 1 or more; 0 runs without mismatch")
     parser.add_argument("--vcm", type=float, default=0.3)
-    parser.add_argument("--out", default="build/cal")
-    args = parser.parse_args()
+    parser.add_argument("--out", default=out)
+    return parser
+
+
+def sample_setup(parser, args):
+    """Run folder, header and netlist of that sample, and its input common mode."""
     if not re.fullmatch(r"\d+", str(args.seed)):
         parser.error(f"SEED must be a whole number, not {args.seed!r}")
     try:
         setup = closed_loop.Setup(args.corner, int(args.seed), args.out, f"{args.corner}_seed{args.seed}_vcm{args.vcm}")
     except ValueError as error:
         parser.error(str(error))
-    vcm = closed_loop.condition("vcm", args.vcm)
+    return setup, closed_loop.condition("vcm", args.vcm)
+
+
+def main():
+    parser = sample_parser(__doc__.splitlines()[0], "build/cal")
+    args = parser.parse_args()
+    setup, vcm = sample_setup(parser, args)
 
     text, stop = body(vcm)
     (setup.folder / "decisions.txt").unlink(missing_ok=True)

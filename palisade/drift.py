@@ -4,7 +4,6 @@ Usage: python3 -m palisade.drift [--corner typ] [--seed N] [--vcm 0.3] [--out bu
 Under signoff the corner, seed, condition and netlist come from its SIGNOFF_ variables.
 """
 
-import argparse
 import copy
 import re
 import sys
@@ -131,20 +130,10 @@ def frozen(setup, vcm, code, temp, label):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--corner", default="typ")
-    parser.add_argument("--seed", default="1", help="mismatch sample, 1 or more; 0 runs without mismatch")
-    parser.add_argument("--vcm", type=float, default=0.3)
-    parser.add_argument("--out", default="build/drift")
+    parser = cal.sample_parser(__doc__.splitlines()[0], "build/drift")
     parser.add_argument("--check", action="store_true", help="also run the frozen code at 27 C against the calibration run")
     args = parser.parse_args()
-    if not re.fullmatch(r"\d+", str(args.seed)):
-        parser.error(f"SEED must be a whole number, not {args.seed!r}")
-    try:
-        setup = closed_loop.Setup(args.corner, int(args.seed), args.out, f"{args.corner}_seed{args.seed}_vcm{args.vcm}")
-    except ValueError as error:
-        parser.error(str(error))
-    vcm = closed_loop.condition("vcm", args.vcm)
+    setup, vcm = cal.sample_setup(parser, args)
 
     try:
         code, base = calibrate(at_temperature(setup, CAL_TEMP, str(CAL_TEMP)), vcm)

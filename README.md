@@ -23,33 +23,49 @@ A half-unit rounding source is on during the search and off after it, which leav
 
 ## Results
 
-Every figure below comes from the schematic; no block is drawn yet.
-Each is the worst over the corners and conditions that its row names, from the final CI sign-off run on a clean clone (`signoff run signoff/palisade.toml`, as `.ci/run` calls it; later commits changed only documents), and the bench that printed it is named.
+The preamp core (input pair, folding sinks, cascodes, loads and summing resistors) is drawn, and every row below simulates its Magic extraction with every other block from its schematic.
+signoff's own table labels these rows "schematic", because the latch, DAC, bias and SAR interface cells are not drawn.
+Each figure is the worst over the corners and conditions that its row names, from the final CI run on a clean clone (`.ci/run`, which calls `signoff run` on `signoff/palisade.toml` and `signoff/preamp_core.toml`; later commits changed only documents), and the bench that printed it is named.
 
 | row | limit | worst figure | where | bench |
 |---|---|---|---|---|
 | wrong decisions after calibration, typ | 0 | 0 | typ | function |
 | wrong decisions after calibration, every corner | 0 | 0 | all four corners | function |
-| wrong decisions with the pattern shifted by 1.2 mV either way (own row) | 0 | 0 | slow | function |
-| residual offset after calibration, 4 mismatch samples | at most 1.5 mV | 0.649 mV | typ, vcm 0.3 V, sample 1 | cal |
+| wrong decisions with the pattern shifted by 1.2 mV either way (own row) | 0 | 0 | slow and cold | function |
+| residual offset after calibration, 4 mismatch samples | at most 1.5 mV | 0.700 mV | cold, vcm 0.3 V, sample 4 | cal |
 | trim range, negative side | at least 30 mV | 37.8 mV | fast, vcm 0.3 V | trim |
 | trim range, positive side | at least 30 mV | 38.5 mV | fast, vcm 0.3 V | trim |
-| clock-to-output delay at 2 mV overdrive | at most 15 ns | 0.81 ns | slow, vcm 0.05 V | delay |
+| clock-to-output delay at 2 mV overdrive | at most 15 ns | 0.83 ns | slow, vcm 0.05 V | delay |
 | preamp DC gain | at least 40 dB | 42.0 dB | slow, vcm 0.05 V | gain |
-| preamp output time constant (own row) | at most 65 ns | 58.1 ns | cold, vcm 0.3 V | gain |
-| CMFB phase margin | at least 55 deg | 66.3 deg | fast, vcm 0.05 V | cmfb |
-| start-up to output common mode within 10 mV | at most 2.0 us | 1.52 us | slow, -40 C | startup |
-| input-referred noise at 125 C (estimate from .noise) | at most 400 uV (stretch 250 uV) | 59.2 uV | slow | noise |
-| supply current at 10 MHz | at most 200 uA | 135.5 uA | typ | current |
-| residual drift, trim code frozen (stretch) | at most 2 mV | not built | | drift |
+| preamp output time constant (own row) | at most 65 ns | 56.9 ns | cold, vcm 0.3 V | gain |
+| CMFB phase margin | at least 55 deg | 66.2 deg | fast, vcm 0.05 V | cmfb |
+| start-up to output common mode within 10 mV of vcm_ref | at most 2.0 us | 1.82 us | slow and cold, -40 C | startup |
+| input-referred noise at 125 C (estimate from .noise) | at most 400 uV (stretch 250 uV) | 60.0 uV | slow | noise |
+| supply current at 10 MHz | at most 200 uA | 135.6 uA | typ | current |
+| residual drift, trim code frozen, 2 samples (stretch) | at most 2 mV | 0.251 mV | typ, sample 2 | drift |
 | error model against transistors | 1 step, 1 mV | not built | | model |
 | SAR bench, reset test and flow | 0 failures, no negative slack | not built | | sar, sar_flow |
 
-The 32 calibrations ended on codes 31 to 33, because the input pair is large and the raw offset is small at these samples.
-Rows not yet met or built stand in `signoff/pending`, which `.ci/run` prints.
+The drawn core has its own configuration, `signoff/preamp_core.toml`, which ended in SIGNOFF PASS in the same run.
 
-One calibration run (about 16.4 us of the whole circuit with the SAR in d_cosim) takes 113 to 140 CPU seconds on this machine, and the function run 116 to 154.
-The whole `.ci/run`, build and tests included, took 13 to 16 minutes of wall time on 8 cores.
+| check or row | result |
+|---|---|
+| DRC, the kit's KLayout deck | 0 errors |
+| LVS, Magic and netgen | match, 26 devices and 14 ports |
+| area | 86.2 x 97.4 um (8,394 um2) |
+| preamp DC gain with the extracted core (own row) | at least 40 dB: 42.0 dB at slow, vcm 0.05 V |
+| output time constant at ss, 1.32 V, -40 C (own row) | at most 65 ns: 63.3 ns at vcm 0.3 V |
+| planted fault resistor_segment (one summing segment drawn 40 um short) | caught by LVS |
+
+Our own check of the kit rules LU.b and wide-metal spacing (`python3 -m palisade.rules build/preamp_core.gds`, run by `make test`) finds no violation in the core.
+The planted fault cmfb_polarity (error amplifier inputs swapped) fails both the CMFB phase margin and the start-up rows.
+
+The 32 calibrations ended on codes 30 to 34.
+Rows not yet met or built stand in `signoff/pending`, which `.ci/run` prints.
+The crossings of process, supply, temperature and passives that the specification's ranges allow are in `doc/crossings.md`, made by `make crossings` outside CI.
+
+One calibration run (about 19.6 us of the whole circuit with the SAR in d_cosim and the extracted core) took 176 to 282 CPU seconds in that run, which is over the 3 CPU minutes that the plan allowed, and a function run 140 to 181.
+The whole `.ci/run`, build and tests included, took 24.4 minutes of wall time on 8 cores.
 ngspice sometimes collapses its timestep at a clock edge in this circuit, and the whole-circuit benches then repeat the run with another integration setting and say so in their output; two of the 32 calibration runs needed that.
 
 ## Use
@@ -62,23 +78,27 @@ make test           # the project's tests
 ```
 
 `make cal SEED=3 CORNER=slow VCM=0.05` picks another sample and condition and prints the trim code and the residual offset.
-`make tables` sweeps the gm/ID and latch regeneration tables into `build/tables`, and `make bench CORNER=slow` runs every bench at one corner through `signoff sim`.
+`make tables` sweeps the gm/ID, latch regeneration and summing resistor tables into `build/tables`, and `make bench CORNER=slow` runs every bench at one corner through `signoff sim`.
+`make cal` simulates every block from its schematic, the preamp core included, while the sign-off benches simulate the extracted core.
 
 | command | does |
 |---|---|
-| `make tables` | gm/ID, ID/W, gm/gds and fT over the lengths in use, and latch regeneration time against size, at every corner |
+| `make tables` | gm/ID, ID/W, gm/gds and fT over the lengths in use, latch regeneration time against size, and the summing resistor at both temperature ends, at every corner |
 | `make bench CORNER=typ` | every bench at one corner, at the conditions that its rows name |
 | `make cal SEED=1` | one mismatch sample: power-up, calibration, staircase, trim code and residual |
-| `make plots` | the datasheet plots in doc/, from a calibration run and a gain run at typ |
-| `make test` | pytest, with the SAR built through Verilator |
+| `make layout` | the drawn preamp core, `build/preamp_core.gds`, from the kit's PCells (palisade/layout.py) |
+| `make crossings` | the shortest benches at the crossings of process, supply, temperature and passives, into `doc/crossings.md` |
+| `make plots` | the datasheet plots in doc/, from a calibration run and a gain run at typ, and the drawn core |
+| `make test` | pytest, with the SAR built through Verilator and the core drawn; includes our own LU.b and wide-metal checks on the core |
 
 ## Sign-off
 
 The project needs the `signoff` command, which is installed on the machines that this project runs on.
 `signoff run signoff/palisade.toml` runs every bench at every corner and holds each figure to the specification's limits in `signoff/palisade.limits.toml`, an unchanged copy of the locked limits.
+`signoff run signoff/preamp_core.toml` runs the kit's DRC, LVS and extraction on the drawn core, and the core's own rows.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every row, cell and fault that is not built yet.
-`.ci/run` installs what it uses, builds the SAR from source, runs `make test`, then the whole sign-off, and prints `signoff/pending`.
+`.ci/run` installs what it uses (the Python packages in requirements.txt, gdstk and klayout among them), builds the SAR and the core's layout from source, runs `make test`, then `signoff run` on every configuration in signoff/, and prints `signoff/pending`.
 
 ## Files
 
@@ -87,7 +107,7 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 | spice/ | one subcircuit a file; palisade.spice is the analog top |
 | rtl/ | sar_cal.sv and its d_cosim wrapper |
 | benches/ | ngspice decks for the sign-off benches |
-| palisade/ | Python: tables, the whole-circuit runner, calibration run, offset measurement, function check, plots |
-| signoff/ | the sign-off configuration, the locked limits copy and the pending list |
-| tests/ | pytest |
+| palisade/ | Python: tables, the whole-circuit runner, calibration and drift runs, offset measurement, function check, layout script, our own rule checks, crossings, plots |
+| signoff/ | the sign-off configurations (palisade and the drawn preamp_core), the locked limits copy and the pending list |
+| tests/ | pytest; tests/cases holds the small layouts of the rule tests, tests/faults the planted faults |
 | doc/ | datasheet, design review table, design notes, plots |

@@ -44,14 +44,14 @@ Supply currents at typ are 59.4 uA for the preamp, 5.4 uA for cmfb_amp (its 5 uA
 
 ## Results
 
-All figures come from the schematic with the real trim_ref, trim_dac and strongarm cells, printed by `signoff sim signoff/palisade.toml BENCH --corner CORNER`. The gain and loop-gain testbenches run at vcm 0.05 V and 0.3 V, the start-up testbench at -40 C and 125 C, and the noise testbench at 125 C.
+All figures come from the CI sign-off (`signoff run signoff/palisade.toml`), with the extracted preamp core and the real trim_ref, trim_dac and strongarm cells as schematics. The gain and loop-gain testbenches run at vcm 0.05 V and 0.3 V, the start-up testbench at -40 C and 125 C, and the noise testbench at 125 C. Slow and cold differ only in temperature, so their start-up and noise figures are the same.
 
-| corner | dc_gain_db (0.05 / 0.3) | tau_ns (0.05 / 0.3) | phase_margin_deg | crossover (MHz) | settle_us (-40 / 125 C) | input_noise_uv |
-|---|---|---|---|---|---|---|
-| typ | 45.0 / 45.6 | 52.8 / 55.7 | 72.8 | 13.4 | 1.45 / 1.34 | 57.4 |
-| slow | 42.2 / 42.8 | 51.4 / 54.9 | 80.8 | 8.7 | 1.53 / 1.42 | 58.4 |
-| fast | 47.0 / 47.6 | 51.7 / 54.5 | 66.2 | 18.8 | 1.33 / 1.25 | 56.4 |
-| cold | 47.0 / 47.4 | 56.6 / 59.5 | 69.5 | 15.0 | 1.53 / 1.42 | 58.4 |
+| corner | dc_gain_db (0.05 / 0.3) | tau_ns (0.05 / 0.3) | phase_margin_deg | settle_us (-40 / 125 C) | input_noise_uv |
+|---|---|---|---|---|---|
+| typ | 44.9 / 45.4 | 51.3 / 54.1 | 72.7 | 1.26 / 1.56 | 58.9 |
+| slow | 42.0 / 42.6 | 49.8 / 53.2 | 81.2 | 1.82 / 1.27 | 60.0 |
+| fast | 46.8 / 47.4 | 50.4 / 53.1 | 66.2 | 1.51 / 1.43 | 57.7 |
+| cold | 46.8 / 47.2 | 54.1 / 56.9 | 69.5 | 1.82 / 1.27 | 60.0 |
 
 The phase margin is the same within 0.1 degree at both input common modes.
 
@@ -61,7 +61,7 @@ Every testbench drives the inputs from 1 kOhm, feeds 10 uA into ibias, sets the 
 
 - gain: `.ac` from 1 Hz to 1 GHz. The DC gain is read at 10 Hz and tau from the -3 dB frequency.
 - cmfb: the loop is opened at the CMFB amplifier output with a series 0 V source and a shunt current source. Two `.ac` runs inject voltage and then current, and the loop gain is T = (Tv Ti - 1) / (Tv + Ti + 2) (Middlebrook's double injection). The formula was checked on a loop of known gain before use. A loop that is positive at DC or never reaches unity gain prints a phase margin of 0. With the amplifier inputs swapped in a scratch copy, the outputs go to a rail, the loop gain at 10 Hz is -267 dB and the testbench prints 0, so the row fails with a figure rather than a failed measure.
-- startup: vdd ramps from 0 in 1 us with the bench current on from the start. The settling time runs from the start of the ramp to the last time the output common mode is 10 mV away from its mean over 4.5 us to 5 us.
+- startup: vdd ramps from 0 in 1 us with the bench current on from the start. The settling time runs from the start of the ramp to the last time the output common mode is 10 mV away from vcm_ref. The preamp has a supply source of its own, and when the final common mode is more than 20 mV from vcm_ref or the preamp draws outside 40 to 90 uA (61 to 68 uA in healthy runs), the testbench prints 1000 us, so a preamp stuck at a rail fails the row.
 - noise: `.noise` of the differential output from 1 Hz to 100 MHz, integrated and divided by the gain at 10 Hz. The source resistors and the servo are noiseless, so the figure is the preamp's own.
 
 The open-loop testbenches hold the inputs at the preamp's own trip point with a servo (a controlled source and a 1 GOhm, 1 F low-pass from the output difference to the input difference), which is open above a few microhertz.
@@ -72,14 +72,13 @@ A lone rhigh segment was checked in `.noise` first. It gave 125 nV/rtHz, against
 
 ## Start-up
 
-Every bias line is a mirror of the bench current, so none of them has a zero-current state. The CMFB loop starts with the sink gates low, the outputs pulled up by the loads, cm_sense above vcm_ref, and the amplifier driving vcmfb up, which is the right direction. During the 1 us ramp the output common mode runs ahead of cm_sense, which follows through the summing resistors (5.52 MOhm each at the cold corner, from `make tables`). Once vdd is flat the common mode falls back, dips by about 20 mV below its final value and settles by 1.53 us at worst.
+Every bias line is a mirror of the bench current, so none of them has a zero-current state. The CMFB loop starts with the sink gates low, the outputs pulled up by the loads, cm_sense above vcm_ref, and the amplifier driving vcmfb up, which is the right direction. During the 1 us ramp the output common mode runs ahead of cm_sense, which follows through the summing resistors (5.52 MOhm each at the cold corner, from `make tables`). Once vdd is flat the common mode falls back and undershoots, because the error amplifier slews the sink gates with its small output current. With the 27 fF summing capacitors it dips by 50 to 75 mV below vcm_ref at cold, overshoots by up to 14 mV, and stays within 10 mV of vcm_ref from 1.82 us (the startup bench in the CI sign-off, extracted core).
 
-## Other crossings
+## Crossings
 
-The gain and loop-gain testbenches were also run once at corner crossings with ad-hoc model headers (not sign-off rows). The worst gain is 40.5 dB at ff, 1.08 V, 125 C with wcs passives and vcm 0.05 V, because the input pair has the least gate-source voltage there. The worst time constant is 66.2 ns at ss, 1.32 V, -40 C with wcs passives and vcm 0.3 V, just over the 65 ns target, with 48.6 dB of gain. The other crossings tried (ss at -40 C with bcs passives, sf and fs at 27 C, tt with wcs and bcs passives) give 44.8 dB to 47.1 dB, 49 ns to 59 ns and a phase margin of at least 71 degrees.
+The crossings of process, supply, temperature and passives that the ranges allow are run by `make crossings`, with the extracted core, and listed in `doc/crossings.md`. The worst gain there is 40.4 dB at ff, 1.08 V, 125 C with wcs passives and vcm 0.05 V, because the input pair has the least gate-source voltage there. The worst time constant is at ss, 1.32 V, -40 C with wcs passives, which needed smaller summing and Miller capacitors once the core was extracted (see the note Output time constant at ss, 1.32 V, -40 C).
 
 ## Open points
 
-- The input pair's n-well is at vdd (see the note Preamp gain window over temperature). The trim replica pair must use the same well connection and the pair's current per square, which is now half the earlier figure because the pair is twice as wide. Until it does, the replica no longer tracks the pair. The trim testbench run against this preamp gave a step of 1.07 mV and a range of -34.8 mV to +35.4 mV at typ, and -30.6 mV to +31.1 mV at fast.
-- Gain margins are thin at hot corners with vcm 0.05 V (42.2 dB at slow, 40.5 dB at the ff 1.08 V 125 C crossing), and the time constant is 66.2 ns at the ss 1.32 V -40 C crossing.
-- The extracted core, mismatch and the cal and model runs have not been run against this design.
+- Gain margins are thin at hot corners with vcm 0.05 V (42.0 dB at slow, 40.4 dB at the ff 1.08 V 125 C crossing). A gain that does not depend on temperature would need a bias current that follows the pair's gm.
+- Start-up at cold is slew-limited by the error amplifier's one-in-twelve output current, and takes 1.82 us against 2.0 us.
