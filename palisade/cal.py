@@ -34,30 +34,49 @@ def stimulus(levels, start=START):
     return "vinp inp_source 0 pwl(\n+ " + "\n+ ".join(lines) + ")\n"
 
 
-def body(vcm):
+def body(vcm, harness=None, start=START, name="cal", probes=()):
+    """Deck of one sample: power-up through the harness, then the staircase from `start`.
+
+    The harness defaults to the bench harness with the SAR; `probes` are nets inside the top cell
+    whose voltages are measured as the staircase starts."""
     levels = staircase_mv()
-    stop = START + (len(levels) + 1.5) * PERIOD
-    harness = closed_loop.project_text("benches/harness.spice")
-    code_meas = "\n".join(f".meas tran code{k}_level find v(code{k}) at={START:.5e}" for k in range(6))
+    stop = start + (len(levels) + 1.5) * PERIOD
+    harness = closed_loop.project_text("benches/harness.spice") if harness is None else harness
+    measures = [f".meas tran done_level find v(done) at={start:.5e}"]
+    measures += [f".meas tran code{k}_level find v(code{k}) at={start:.5e}" for k in range(6)]
+    measures += [f".meas tran {net} find v(xdut.{net}) at={start:.5e}" for net in probes]
+    saved = " ".join(["v(inp) v(inn) v(out) v(clk) v(done) v(cal) v(round)"] + [f"v(code{k})" for k in range(5, -1, -1)]
+                     + [f"v(xdut.{net})" for net in probes])
     return f""".include {spice.ROOT / 'spice/preamp.spice'}
 .include {spice.ROOT / 'spice/palisade.spice'}
 {harness}
 .param vcm={vcm}
 vinn inn_source 0 {{vcm}}
 rinn inn_source inn 1k
-{stimulus(levels)}rinp inp_source inp 1k
+{stimulus(levels, start)}rinp inp_source inp 1k
 
 .tran 5n {stop:.5e}
-.meas tran done_level find v(done) at={START:.5e}
-{code_meas}
+{chr(10).join(measures)}
 .control
-save v(inp) v(inn) v(out) v(clk) v(done) v(cal) v(round) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save {saved}
 run
-wrdata decisions.txt v(inp)-v(inn) v(out) v(clk)
-wrdata search.txt v(cal) v(round) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+wrdata {name}_decisions.txt v(inp)-v(inn) v(out) v(clk)
+wrdata {name}_search.txt v(cal) v(round) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .endc
 .end
 """, stop
+
+
+def run(setup, vcm, harness=None, start=START, name="cal", probes=()):
+    """Simulates one sample; returns its trim code at `start`, the staircase's trip points and the run's log."""
+    text, stop = body(vcm, harness, start, name, probes)
+    (setup.folder / f"{name}_decisions.txt").unlink(missing_ok=True)
+    log, setting, cpu = closed_loop.simulate(setup, text, name)
+    if closed_loop.measured(log, "done_level") < setup.vdd / 2:
+        sys.exit(f"{name}: calibration had not finished at {start * 1e6:.2f} us; see {setup.folder / name}.log")
+    code = sum(int(closed_loop.measured(log, f"code{k}_level") > setup.vdd / 2) << k for k in range(6))
+    trip = offset.measure(setup.folder / f"{name}_decisions.txt", setup.vdd, first=start + PERIOD / 2, until=stop)
+    return code, trip, log, f"ngspice with {setting}, {cpu:.0f} CPU seconds"
 
 
 def sample_parser(description, out):
@@ -86,15 +105,9 @@ def main():
     args = parser.parse_args()
     setup, vcm = sample_setup(parser, args)
 
-    text, stop = body(vcm)
-    (setup.folder / "decisions.txt").unlink(missing_ok=True)
-    log, setting, cpu = closed_loop.simulate(setup, text, "cal")
-    if closed_loop.measured(log, "done_level") < setup.vdd / 2:
-        sys.exit(f"calibration had not finished at {START * 1e6:.2f} us; see {setup.folder / 'cal.log'}")
-    code = sum(int(closed_loop.measured(log, f"code{k}_level") > setup.vdd / 2) << k for k in range(6))
-    trip = offset.measure(setup.folder / "decisions.txt", setup.vdd, first=START + PERIOD / 2, until=stop)
+    code, trip, _, cost = run(setup, vcm)
     print(f"cal at vcm {vcm} V: trim code {code}, trip points {trip.up * 1e3:+.3f} mV rising and {trip.down * 1e3:+.3f} mV falling, "
-          f"residual {trip.residual * 1e3:+.3f} mV; ngspice with {setting}, {cpu:.0f} CPU seconds")
+          f"residual {trip.residual * 1e3:+.3f} mV; {cost}")
     print(f"trim_code = {code}")
     print(f"residual_mv = {abs(trip.residual) * 1e3:.4f}")
     print(f"hysteresis_mv = {abs(trip.hysteresis) * 1e3:.4f}")

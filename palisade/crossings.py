@@ -144,11 +144,6 @@ def read_bench(bench):
             "netlist": "extracted " + ", ".join(extracted) if extracted else "schematic"}
 
 
-def verdict(row, value):
-    low, high = row.get("min"), row.get("max")
-    return (low is None or value >= low) and (high is None or value <= high)
-
-
 def limit_text(row):
     unit = f" {row['unit']}" if row.get("unit") else ""
     parts = []
@@ -166,7 +161,7 @@ def document(rows, results):
         "",
         "The sign-off corners pair slow transistors with slow passives and fast with fast. "
         "Before the corners count as closed, each block's shortest bench also runs once at the crossings that the "
-        "ranges allow, outside CI, and every figure is held to its row's limit. "
+        "ranges allow, outside CI, and signoff holds every figure to its row's limit. "
         f"This table was made by `{COMMAND}`, which writes its own signoff configuration to "
         "`build/crossings/crossings.toml` and runs `signoff sim` on it bench by bench, with the run folders in "
         "`build/crossings/BENCH/spec/`.",
@@ -183,12 +178,13 @@ def document(rows, results):
         "0.05 V and 0.3 V. The netlist column names the blocks that the run simulated from their extracted layout "
         "(every other block is its schematic), as the bench's run folder holds them. Note that signoff's own label in "
         "`spec/values.csv` and in its row lines below says schematic even where the extracted core was simulated. "
-        "A run that failed or printed no figure is listed as a failure.",
+        "A run that failed or printed no figure is listed as a failure, and a row is missed where signoff's own line "
+        "for it says so (last section).",
         "",
         "## Results",
         "",
-        "| crossing | bench | condition | row | figure | limit | netlist | result |",
-        "|---|---|---|---|---|---|---|---|",
+        "| crossing | bench | condition | row | figure | limit | netlist |",
+        "|---|---|---|---|---|---|---|",
     ]
     misses = []
     for corner in CORNERS:
@@ -201,23 +197,24 @@ def document(rows, results):
                     entry = values.get((name, where))
                     shown = condition or "-"
                     if entry is None:
-                        lines.append(f"| {corner['name']} | {bench} | {shown} | {name} | none | {limit_text(row)} | - | "
-                                     f"failed: no figure ({results[bench]['status']}, see build/crossings/{bench}.log) |")
+                        lines.append(f"| {corner['name']} | {bench} | {shown} | {name} | failed: no figure "
+                                     f"({results[bench]['status']}, see build/crossings/{bench}.log) | {limit_text(row)} | - |")
                         misses.append((corner["name"], bench, shown, name, "no figure"))
                         continue
-                    value = float(entry["value"])
-                    met = verdict(row, value)
                     unit = f" {entry['unit']}" if entry.get("unit") else ""
-                    lines.append(f"| {corner['name']} | {bench} | {shown} | {name} | {value:.4g}{unit} | {limit_text(row)} | "
-                                 f"{results[bench]['netlist']} | {'met' if met else 'missed'} |")
-                    if not met:
-                        misses.append((corner["name"], bench, shown, name, f"{value:.4g}{unit}"))
+                    lines.append(f"| {corner['name']} | {bench} | {shown} | {name} | {float(entry['value']):.4g}{unit} | "
+                                 f"{limit_text(row)} | {results[bench]['netlist']} |")
+    for bench in ROWS:
+        for line in results[bench]["verdicts"]:
+            missed = re.match(r"row (\S+), missed\b[^:]*: (.*)$", line)
+            if missed:
+                misses.append(("-", bench, "-", missed[1], missed[2]))
     lines += ["", "## Misses", ""]
     if misses:
-        lines += ["| crossing | bench | condition | row | figure |", "|---|---|---|---|---|"]
+        lines += ["| crossing | bench | condition | row | figure or signoff's line |", "|---|---|---|---|---|"]
         lines += [f"| {' | '.join(miss)} |" for miss in misses]
     else:
-        lines.append("Every figure met its row's limit at every crossing.")
+        lines.append("signoff met every row at every crossing, and every run printed its figures.")
     lines += ["", "## Signoff's row summaries", "", "Each bench's run ended with these lines, the worst of each row over the crossings.", "", "```"]
     for bench in ROWS:
         lines += results[bench]["verdicts"] or [f"{bench}: no row line ({results[bench]['status']})"]

@@ -8,7 +8,7 @@ import copy
 import re
 import sys
 
-from . import cal, closed_loop, offset, spice
+from . import cal, closed_loop, offset
 
 CAL_TEMP = 27
 ENDS = {"m40": -40, "125": 125}
@@ -64,68 +64,26 @@ def frozen_harness(code):
     return SAR_MODEL.sub(".model logic_one d_pullup\n.model logic_zero d_pulldown\n", harness)
 
 
-def frozen_body(vcm, code, name):
-    levels = cal.staircase_mv()
-    stop = FROZEN_START + (len(levels) + 1.5) * cal.PERIOD
-    code_meas = "\n".join(f".meas tran code{k}_level find v(code{k}) at={FROZEN_START:.5e}" for k in range(6))
-    return f""".include {spice.ROOT / 'spice/preamp.spice'}
-.include {spice.ROOT / 'spice/palisade.spice'}
-{frozen_harness(code)}
-.param vcm={vcm}
-vinn inn_source 0 {{vcm}}
-rinn inn_source inn 1k
-{cal.stimulus(levels, FROZEN_START)}rinp inp_source inp 1k
-
-.tran 5n {stop:.5e}
-{code_meas}
-{bias_meas(FROZEN_START)}.control
-save v(inp) v(inn) v(out) v(clk) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(xdut.vb_tail) v(xdut.vb_dac)
-run
-wrdata decisions_{name}.txt v(inp)-v(inn) v(out) v(clk)
-.endc
-.end
-""", stop
-
-
-def bias_meas(at):
-    """Two bias voltages, which show the temperature of a run and, at equal temperature, its mismatch draw."""
-    return "".join(f".meas tran {net} find v(xdut.{net}) at={at:.5e}\n" for net in ("vb_tail", "vb_dac"))
+PROBES = ("vb_tail", "vb_dac")
 
 
 def biases(log):
+    """Two bias voltages, which show the temperature of a run and, at equal temperature, its mismatch draw."""
     return f"tail bias {closed_loop.measured(log, 'vb_tail'):.6f} V, DAC bias {closed_loop.measured(log, 'vb_dac'):.6f} V"
 
 
-def read_code(log, vdd):
-    return sum(int(closed_loop.measured(log, f"code{k}_level") > vdd / 2) << k for k in range(6))
-
-
 def calibrate(setup, vcm):
-    text, stop = cal.body(vcm)
-    text = text.replace(".control\nsave ", bias_meas(cal.START) + ".control\nsave v(xdut.vb_tail) v(xdut.vb_dac) ", 1)
-    if "save v(xdut.vb_tail)" not in text:
-        fail("palisade.cal's deck no longer has the control block that the bias measurements go into")
-    (setup.folder / "decisions.txt").unlink(missing_ok=True)
-    log, setting, cpu = closed_loop.simulate(setup, text, "cal")
-    if closed_loop.measured(log, "done_level") < setup.vdd / 2:
-        fail(f"calibration had not finished at {cal.START * 1e6:.2f} us; see {setup.folder / 'cal.log'}")
-    code = read_code(log, setup.vdd)
-    trip = offset.measure(setup.folder / "decisions.txt", setup.vdd, first=cal.START + cal.PERIOD / 2, until=stop)
-    print(f"cal at {CAL_TEMP} C: trim code {code}, residual {trip.residual * 1e3:+.4f} mV, {biases(log)}; "
-          f"ngspice with {setting}, {cpu:.0f} CPU seconds")
+    code, trip, log, cost = cal.run(setup, vcm, probes=PROBES)
+    print(f"cal at {CAL_TEMP} C: trim code {code}, residual {trip.residual * 1e3:+.4f} mV, {biases(log)}; {cost}")
     return code, trip.residual
 
 
 def frozen(setup, vcm, code, temp, label):
     name = f"frozen_{label}"
-    text, stop = frozen_body(vcm, code, name)
-    (setup.folder / f"decisions_{name}.txt").unlink(missing_ok=True)
-    log, setting, cpu = closed_loop.simulate(setup, text, name)
-    if read_code(log, setup.vdd) != code:
+    held, trip, log, cost = cal.run(setup, vcm, frozen_harness(code), FROZEN_START, name, PROBES)
+    if held != code:
         fail(f"the {name} run did not hold code {code}; see {setup.folder / name}.log")
-    trip = offset.measure(setup.folder / f"decisions_{name}.txt", setup.vdd, first=FROZEN_START + cal.PERIOD / 2, until=stop)
-    print(f"frozen at {temp} C: residual {trip.residual * 1e3:+.4f} mV, {biases(log)}; "
-          f"ngspice with {setting}, {cpu:.0f} CPU seconds")
+    print(f"frozen at {temp} C: residual {trip.residual * 1e3:+.4f} mV, {biases(log)}; {cost}")
     return trip.residual
 
 

@@ -16,10 +16,10 @@ from . import cal, offset
 
 
 def calibration(folder, png, vdd):
-    time, lines = offset.read_waveforms(f"{folder}/search.txt", 8)
+    time, lines = offset.read_waveforms(f"{folder}/cal_search.txt", 8)
     bits = [line > vdd / 2 for line in lines]
     code = sum(bit.astype(int) << (5 - k) for k, bit in enumerate(bits[2:]))
-    steps, (vin, out, clock) = offset.read_waveforms(f"{folder}/decisions.txt", 3)
+    steps, (vin, out, clock) = offset.read_waveforms(f"{folder}/cal_decisions.txt", 3)
     log = offset.decisions(steps, vin, out, clock, vdd, first=cal.START + cal.PERIOD / 2)
     trip = offset.trip_points(log)
 
