@@ -64,8 +64,8 @@ The 32 calibrations ended on codes 30 to 34.
 Rows not yet met or built stand in `signoff/pending`, which `.ci/run` prints.
 The crossings of process, supply, temperature and passives that the specification's ranges allow are in `doc/crossings.md`, made by `make crossings` outside CI.
 
-One calibration run (about 19.6 us of the whole circuit with the SAR in d_cosim and the extracted core) took 187 to 282 CPU seconds in that run, which is over the 3 CPU minutes that the plan allowed, and a function run 142 to 179.
-The whole `.ci/run`, build and tests included, took 24.7 minutes of wall time on 8 cores.
+One calibration run (about 19.6 us of the whole circuit with the SAR in d_cosim and the extracted core) took 177 to 245 CPU seconds in that run, mostly over the 3 CPU minutes that the plan allowed, and a function run 149 to 195.
+The whole `.ci/run`, build and tests included, took 24.6 minutes of wall time on 8 cores.
 ngspice sometimes collapses its timestep at a clock edge in this circuit, and the whole-circuit benches then repeat the run with another integration setting and say so in their output; two of the 32 calibration runs needed that.
 
 ## Use
