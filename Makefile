@@ -8,7 +8,7 @@ CONFIG := signoff/palisade.toml
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/palisade.limits.toml | head -4)
 COSIM := build/sar_cal_cosim.so
 
-.PHONY: all setup tables bench cal crossings plots test check-corner check-seed clean
+.PHONY: all setup tables bench cal model crossings plots test check-corner check-seed clean
 
 all: $(COSIM)
 
@@ -46,28 +46,56 @@ bench: check-corner $(COSIM) build/preamp_core.gds
 	signoff sim $(CONFIG) current --corner $(CORNER)
 	signoff sim $(CONFIG) cal --corner $(CORNER) --at vcm=0.05,0.3
 	signoff sim $(CONFIG) drift --corner $(CORNER)
+	signoff sim $(CONFIG) model --corner $(CORNER)
+	signoff sim $(CONFIG) model_range --corner $(CORNER)
 	signoff sim signoff/preamp_core.toml core_gain --corner $(CORNER) --at vcm=0.05,0.3
 
 cal: check-corner check-seed build/.setup $(COSIM)
 	$(PYTHON) -m palisade.cal --corner $(CORNER) --seed $(SEED) --vcm $(VCM)
 
+# error model: block runs without mismatch at every corner (a minute or two each, `make -j4 model`),
+# then 100,000 samples a corner before and after trim
+FITS := $(foreach corner,$(CORNERS),build/model/$(corner)/fit.json)
+model: $(FITS)
+	$(PYTHON) -m palisade.model stats --plot build/model/offset_histograms.png
+
+build/model/%/fit.json: build/.setup palisade/model.py benches/harness.spice $(wildcard spice/*.spice)
+	$(PYTHON) -m palisade.model fit --corner $*
+
 # shortest benches at the process, supply, temperature and passive crossings, outside CI
 crossings: build/.setup $(COSIM) build/preamp_core.gds
 	$(PYTHON) -m palisade.crossings $(if $(JOBS),--jobs $(JOBS))
 
-# datasheet plots, from a calibration run and a gain run at typ, and the drawn core
-plots: build/.setup $(COSIM)
+# datasheet plots: calibration on the schematic, the bench plots on the extracted core, and the drawn core
+PLOTS := build/plots
+plots: build/.setup $(COSIM) build/preamp_core.gds $(FITS)
 	$(PYTHON) -m palisade.layout --png doc/preamp_core.png
-	$(PYTHON) -m palisade.cal --corner typ --seed 1 --vcm 0.3
-	$(PYTHON) -m palisade.plots cal build/cal/typ_seed1_vcm0.3 doc/cal_typ.png
-	signoff sim $(CONFIG) gain --corner typ --at vcm=0.3 --out build/signoff/plots
-	$(PYTHON) -m palisade.plots gain build/signoff/plots/spec/gain/typ_vcm_0.3/gain.txt doc/gain_typ.png
+	$(PYTHON) -m palisade.cal --corner typ --seed 1 --vcm 0.3 --out $(PLOTS)/cal
+	$(PYTHON) -m palisade.plots cal $(PLOTS)/cal/typ_seed1_vcm0.3 doc/cal_typ.png
+	signoff sim $(CONFIG) gain --corner typ --at vcm=0.3 --out $(PLOTS)/gain
+	$(PYTHON) -m palisade.plots gain $(PLOTS)/gain/spec/gain/typ_vcm_0.3 doc/gain_typ.png
+	signoff sim $(CONFIG) cmfb --corner typ --at vcm=0.3 --out $(PLOTS)/cmfb
+	$(PYTHON) -m palisade.plots cmfb $(PLOTS)/cmfb/spec/cmfb/typ_vcm_0.3 doc/cmfb_typ.png
+	signoff sim $(CONFIG) startup --corner typ --at temp=-40,125 -j 2 --out $(PLOTS)/startup
+	$(PYTHON) -m palisade.plots startup $(PLOTS)/startup/spec/startup/typ_temp_-40.0 $(PLOTS)/startup/spec/startup/typ_temp_125.0 doc/startup_typ.png
+	signoff sim $(CONFIG) trip_code --corner typ,slow,fast --at vcm=0.3 -j 3 --out $(PLOTS)/trip_code
+	$(PYTHON) -m palisade.plots trip_code $(foreach corner,typ slow fast,$(PLOTS)/trip_code/spec/trip_code/$(corner)_vcm_0.3) doc/trip_code.png
+	$(PYTHON) -m palisade.model stats --plot doc/offset_histograms.png
 
 # drawn preamp core from the kit's PCells; always redrawn, as it takes seconds
 .PHONY: layout build/preamp_core.gds
 layout: build/preamp_core.gds
 build/preamp_core.gds: build/.setup
 	$(PYTHON) -m palisade.layout --out $@
+
+# SAR bench in Verilator and reset test in Icarus, into build/sar
+.PHONY: sar flow
+sar:
+	$(PYTHON) tb/run_sar.py
+
+# stock ORFS flow of sar_cal with its slow and fast corners, into build/flow (about 2 minutes)
+flow:
+	$(PYTHON) flow/run_flow.py
 
 test: build/.setup $(COSIM) build/preamp_core.gds
 	$(PYTHON) -m pytest -q tests

@@ -56,6 +56,7 @@ let t_current = i(vprobe) / (1 - i(vprobe))
 let loop_gain = (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
 let loop_mag = mag(loop_gain)
 let loop_phase = 180 / pi * cph(loop_gain)
+wrdata cmfb_loop.txt loop_mag loop_phase
 * A loop that is positive at DC or never reaches unity gain has no margin.
 let phase_margin_deg = 0
 let crossover_mhz = 0

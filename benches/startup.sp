@@ -37,6 +37,7 @@ rsrc_n cm_in in_n 1k
 run
 let out_cm = (v(out_p) + v(out_n)) / 2
 let cm_error = abs(out_cm - v(vcm_ref))
+wrdata startup_cm.txt out_cm v(vcm_ref) v(vdd)
 meas tran cm_final avg out_cm from=4.5u to=5u
 meas tran ref_final avg v(vcm_ref) from=4.5u to=5u
 meas tran preamp_a avg i(vpre) from=4.5u to=5u

@@ -1,0 +1,86 @@
+#!/usr/bin/env python3
+"""SAR bench in Verilator and reset test in Icarus for the sar bench of signoff."""
+
+import argparse
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl" / "sar_cal.sv"
+BENCH = ROOT / "tb" / "sar_cal_tb.sv"
+RESET_TEST = ROOT / "tb" / "sar_cal_reset_tb.sv"
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def run(command, cwd, log_name):
+    result = subprocess.run(command, cwd=cwd, capture_output=True, text=True)
+    log = Path(cwd) / log_name
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{command[0]} exited with {result.returncode}, see {log}")
+    return result.stdout
+
+
+def figure(text, name):
+    """The one integer printed as 'name = N'."""
+    values = re.findall(rf"^{name} = (\d+)\s*$", text, re.MULTILINE)
+    if len(values) != 1:
+        raise BenchError(f"expected one '{name} = N' line, found {len(values)}")
+    return int(values[0])
+
+
+def bench_failures(rtl, work):
+    """Build the self-checking bench in Verilator, run it, return its failure count."""
+    build = Path(work) / "verilator"
+    shutil.rmtree(build, ignore_errors=True)
+    build.mkdir(parents=True)
+    run(["verilator", "--binary", "--timing", "--build-jobs", "2",
+         "--top-module", "sar_cal_tb", "-Mdir", str(build), "-o", "sar_cal_tb",
+         str(BENCH), str(rtl)], work, "verilator_build.log")
+    output = run([str(build / "sar_cal_tb")], work, "sar_cal_tb.log")
+    for line in output.splitlines():
+        if line.startswith("FAIL "):
+            print(line)
+    return figure(output, "failures")
+
+
+def reset_unknowns(rtl, work):
+    """Run the Icarus reset test, return the number of unknown output bits."""
+    image = Path(work) / "sar_cal_reset.vvp"
+    image.unlink(missing_ok=True)
+    run(["iverilog", "-g2012", "-o", str(image), str(RESET_TEST), str(rtl)],
+        work, "iverilog_build.log")
+    output = run(["vvp", "-n", str(image)], work, "sar_cal_reset.log")
+    return figure(output, "unknown_outputs")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--rtl", type=Path, default=RTL)
+    parser.add_argument("--work", type=Path,
+                        default=Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "sar"))
+    args = parser.parse_args()
+    args.work = args.work.resolve()
+    args.work.mkdir(parents=True, exist_ok=True)
+
+    try:
+        failures = bench_failures(args.rtl.resolve(), args.work)
+        unknowns = reset_unknowns(args.rtl.resolve(), args.work)
+    except (BenchError, OSError) as error:
+        print(f"sar bench: {error}", file=sys.stderr)
+        return 1
+
+    print(f"failures = {failures}")
+    print(f"unknown_outputs = {unknowns}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
