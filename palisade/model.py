@@ -131,11 +131,11 @@ def code_params(code, rounding):
 
 
 def trip_codes():
-    """Labels and (code, round) of the servo operating points."""
-    points = {"start": (START, 1), "start_off": (START, 0), "below": (START - 1, 1)}
-    for bit in range(BITS - 1):
-        points[f"up{bit}"] = (START + (1 << bit), 1)
-        points[f"down{bit}"] = (START - 1 - (1 << bit), 1)
+    """Labels and (code, round) of the servo operating points, ordered so that each moves the trip point little."""
+    points = {"start": (START, 1), "start_off": (START, 0)}
+    points.update({f"up{bit}": (START + (1 << bit), 1) for bit in range(BITS - 1)})
+    points["below"] = (START - 1, 1)
+    points.update({f"down{bit}": (START - 1 - (1 << bit), 1) for bit in range(BITS - 1)})
     return points
 
 
@@ -143,25 +143,31 @@ def trip_codes():
 NULL_LIMIT = 1e-6
 
 
-def servo_deck(vcm, points, devices=()):
+def code_levels(code, rounding, vdd):
+    """alter lines that set the code and round sources; unlike alterparam they need no reset, which
+    re-reads the whole netlist."""
+    levels = [(f"vcode{bit}", (code >> bit) & 1) for bit in range(BITS)] + [("vround", rounding)]
+    return [f"alter {source} dc = {level * vdd:g}" for source, level in levels]
+
+
+def servo_deck(vcm, vdd, points, devices=(), noise=True):
     """Trip points by a DC servo on the preamp outputs, then gain, bandwidth and noise at the start code.
 
     The servo is clipped at 200 mV so that an operating point cannot settle with one input device
-    cut off, and its 1 GOhm, 1 F filter opens it above a nanohertz, so the .ac and .noise see the
-    preamp open."""
+    cut off. Its filter (1 kOhm into 1 MF) opens it above a nanohertz, so the .ac and .noise see the
+    preamp open, and it keeps the servo node well tied for the operating points."""
     control = []
     for label, (code, rounding) in points.items():
-        control += [f"alterparam {pair}" for pair in code_params(code, rounding).split()]
-        control += ["reset", "op",
+        control += code_levels(code, rounding, vdd)
+        control += ["op",
                     f"let trip_{label} = v(inp) - v(inn)",
                     f"let null_{label} = v(xdut.pre_p) - v(xdut.pre_n)",
                     f"print trip_{label} null_{label}"]
         if label == "start":
             control += [f"let {name}_{label} = @{device}[{name.split('_')[0]}]" for name, device in devices]
             control += [f"print {name}_{label}" for name, _ in devices]
-    control += [f"alterparam {pair}" for pair in code_params(START, 1).split()]
-    control += ["reset",
-                "ac dec 20 1 1g",
+    control += code_levels(START, 1, vdd)
+    control += ["ac dec 20 1 1g",
                 "set ac_plot = $curplot",
                 "let gain = mag(v(xdut.pre_p) - v(xdut.pre_n))",
                 "meas ac gain_lf find gain at=10",
@@ -169,10 +175,11 @@ def servo_deck(vcm, points, devices=()):
                 "meas ac f3db when gain=corner fall=1",
                 "let tau_ns = 1e9 / (2 * pi * f3db)",
                 "let gain_db = 20 * log10(gain_lf)",
-                "print gain_db tau_ns",
-                "noise v(xdut.pre_p, xdut.pre_n) vshift dec 20 1 100meg",
-                "let noise_uv = onoise_total * 1e6 / {$ac_plot}.gain_lf",
-                "print noise_uv"]
+                "print gain_db tau_ns"]
+    if noise:
+        control += ["noise v(xdut.pre_p, xdut.pre_n) vshift dec 20 1 100meg",
+                    "let noise_uv = onoise_total * 1e6 / {$ac_plot}.gain_lf",
+                    "print noise_uv"]
     return f""".include {spice.ROOT / 'spice/preamp.spice'}
 .include {spice.ROOT / 'spice/palisade.spice'}
 .param {code_params(START, 1)}
@@ -182,8 +189,8 @@ def servo_deck(vcm, points, devices=()):
 vinn inn_source 0 {{vcm}}
 rinn inn_source inn 1k noisy=0
 bservo servo_raw 0 v = 0.2 * tanh(5e4 * (v(xdut.pre_n) - v(xdut.pre_p)))
-rservo servo_raw servo 1g noisy=0
-cservo servo 0 1
+rservo servo_raw servo 1k noisy=0
+cservo servo 0 1meg
 vshift inp_source servo dc {{vcm}} ac 1
 rinp inp_source inp 1k noisy=0
 
@@ -240,7 +247,7 @@ def measured(log, name):
         raise ModelError(f"{error}; the block run was cut short or failed") from None
 
 
-def read_servo(log, points, devices=()):
+def read_servo(log, points, devices=(), noise=True):
     """Trip points, gain, time constant, noise and device values from a servo run's log."""
     values = {"gain_db": measured(log, "gain_db")}
     gain = 10 ** (values["gain_db"] / 20)
@@ -252,8 +259,8 @@ def read_servo(log, points, devices=()):
     for name, _ in devices:
         values[name] = measured(log, f"{name}_start")
     values["tau"] = measured(log, "tau_ns") * 1e-9
-    values["noise"] = measured(log, "noise_uv") * 1e-6
-    for name in ("gain_db", "tau", "noise"):
+    values["noise"] = measured(log, "noise_uv") * 1e-6 if noise else 0.0
+    for name in ("gain_db", "tau", "noise")[:3 if noise else 2]:
         if not math.isfinite(values[name]) or values[name] <= 0:
             raise ModelError(f"the servo run gave {name} = {values[name]}")
     return values
@@ -277,11 +284,11 @@ LATCH_STEPS = 7
 LATCH_SPAN = 200e-6
 
 
-def block_runs(setup, vcm, latch=True, devices=()):
+def block_runs(setup, vcm, latch=True, devices=(), noise=True):
     """Servo and latch runs of one sample; returns the servo values, the latch shift and the CPU time."""
     points = trip_codes()
-    log, _, cpu = closed_loop.simulate(setup, servo_deck(vcm, points, devices), "model_servo")
-    servo = read_servo(log, points, devices)
+    log, _, cpu = closed_loop.simulate(setup, servo_deck(vcm, setup.vdd, points, devices, noise), "model_servo")
+    servo = read_servo(log, points, devices, noise)
     shift = 0.0
     if latch:
         text = latch_deck(vcm, setup.vdd, servo["start"], LATCH_EDGES, LATCH_STEPS, LATCH_SPAN)
@@ -297,7 +304,8 @@ def describe(model):
     weights = ", ".join(f"{up * 1e3:.4f}/{down * 1e3:.4f}" for up, down in zip(model.upper, model.lower))
     return (f"trip at the start code {model.trip_start * 1e3:+.4f} mV, bits 0 to 4 above/below mid-scale {weights} mV, "
             f"mid-scale step {model.midstep * 1e3:.4f} mV, MSB {model.msb_weight * 1e3:.4f} mV, "
-            f"round unit {model.round_unit * 1e3:.4f} mV, tau {model.tau * 1e9:.1f} ns, noise {model.noise * 1e6:.1f} uV")
+            f"round unit {model.round_unit * 1e3:.4f} mV, tau {model.tau * 1e9:.1f} ns"
+            + (f", noise {model.noise * 1e6:.1f} uV" if model.noise else ""))
 
 
 def run_bench(args, parser):
@@ -326,7 +334,7 @@ def run_bench(args, parser):
 def run_range(args, parser):
     setup, vcm = cal.sample_setup(parser, args)
     try:
-        servo, _, cpu = block_runs(setup, vcm, latch=False)
+        servo, _, cpu = block_runs(setup, vcm, latch=False, noise=False)
     except ModelError as error:
         fail(str(error))
     predicted = comparator(servo)
@@ -346,6 +354,10 @@ DEVICES = {
     "subtract": ("n.xdut.xref.xnminus.nsg13_lv_nmos", "trim_ref", "xnminus"),
     "difference": ("n.xdut.xref.xndiff.nsg13_lv_nmos", "trim_ref", "xndiff"),
     "drive": ("n.xdut.xref.xpdrive.nsg13_lv_pmos", "trim_ref", "xpdrive"),
+    "sink_bias": ("n.xdut.xbias.xntail.nsg13_lv_nmos", "bias_tree", "xntail"),
+    "tail_diode": ("n.xdut.xbias.xptail.nsg13_lv_pmos", "bias_tree", "xptail"),
+    "tail": ("n.xdut.xpreamp.xsplit.xmt1.nsg13_lv_pmos", "preamp", "xmt1"),
+    "reference": ("n.xdut.xref.xpref.nsg13_lv_pmos", "trim_ref", "xpref"),
 }
 LATCH_INPUT = ("strongarm", "xinp")
 KIT_MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
@@ -434,8 +446,9 @@ def raw_offset(fit, draw):
 
 
 def step_factor(fit, draw):
-    """Relative error of the DAC unit: the replica pair and its drive against the 25 mV step, the
-    subtraction mirror against the branch difference, and the copy into the unit diode."""
+    """Relative error of one step: the replica pair and its drive against the 25 mV step, the
+    subtraction mirror against the branch difference, the copy into the unit diode, and the bias
+    currents of the replica and the input pair."""
     ratio = {role: fit[f"gm_{role}"] / fit[f"ids_{role}"] for role in DEVICES}
     difference = fit["ids_difference"]
     replica = draw.current("trim_ref", "xmplus", ratio["replica"])[0] - draw.current("trim_ref", "xmminus", ratio["replica"])[0]
@@ -443,8 +456,15 @@ def step_factor(fit, draw):
     subtract = draw.current("trim_ref", "xnminus", ratio["subtract"])[0] - draw.current("trim_ref", "xnmirror", ratio["subtract"])[0]
     copy = draw.current("trim_ref", "xnout", ratio["difference"])[0] - draw.current("trim_ref", "xndiff", ratio["difference"])[0]
     diode = draw.current("trim_ref", "xpunit1", ratio["unit"], 5).mean(0)
+
+    # The replica's and the input pair's transconductance follow their own currents, which two
+    # mirror paths of the bias tree set, so their ratio errors scale the step too.
+    reference = (draw.current("bias_tree", "xnref", ratio["sink_bias"])[0] - draw.current("trim_ref", "xpref", ratio["reference"])[0]
+                 + draw.current("trim_ref", "xptail", ratio["reference"])[0])
+    tail = (draw.current("bias_tree", "xntail", ratio["sink_bias"])[0] - draw.current("bias_tree", "xptail", ratio["tail_diode"])[0]
+            + draw.current("preamp", "xmt1", ratio["tail"], 8).mean(0))
     return (1 + fit["ids_replica"] * replica / difference + drive
-            + fit["ids_subtract"] * subtract / difference + copy + diode)
+            + fit["ids_subtract"] * subtract / difference + copy + diode + reference - tail)
 
 
 def sample_comparators(fit, draw, with_noise=True):

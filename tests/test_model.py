@@ -172,7 +172,8 @@ def fit():
         values[f"up{bit}"] = nominal.trip_start + STEP * 2 ** bit
         values[f"down{bit}"] = nominal.trip_start - STEP - STEP * 2 ** bit
     devices = {"pair": (119e-6, 5e-6), "sink": (290e-6, 18e-6), "load": (65e-6, 5e-6), "unit": (2.2e-6, 0.27e-6),
-               "replica": (20e-6, 5e-6), "subtract": (70e-6, 5e-6), "difference": (8e-6, 0.6e-6), "drive": (11e-6, 1e-6)}
+               "replica": (20e-6, 5e-6), "subtract": (70e-6, 5e-6), "difference": (8e-6, 0.6e-6), "drive": (11e-6, 1e-6),
+               "sink_bias": (90e-6, 5e-6), "tail_diode": (70e-6, 5e-6), "tail": (70e-6, 5e-6), "reference": (55e-6, 5e-6)}
     for role, (gm, current) in devices.items():
         values[f"gm_{role}"] = gm
         values[f"ids_{role}"] = current

@@ -1,13 +1,18 @@
 # palisade datasheet
 
-palisade is a clocked comparator with a self-trimmed input offset, for SG13G2 low-voltage devices.
-At power-up its SAR shorts the inputs, searches a 6-bit trim code that nulls the offset, and then freezes it.
-After that, `out` is the sign of inp - inn at each rising clock edge, read one clock later.
+palisade is a clocked comparator for SG13G2 low-voltage devices that trims its own input offset at power-up.
+A PMOS-input folded-cascode preamp with resistor-summing common-mode feedback drives a StrongARM latch and an SR latch.
+A 6-bit current-steering DAC injects a differential current at the preamp's folded nodes, and its unit current comes from a replica of the input pair, so one trim step follows the pair's transconductance over process, supply and temperature.
+At power-up the SAR (`rtl/sar_cal.sv`) shorts the inputs, searches the code that nulls the offset and then freezes it.
+From then on, `out` is the sign of inp - inn against the trimmed trip point at each rising clock edge.
 
-The preamp core (input pair, folding sinks, cascodes, loads and summing resistors) is drawn. Every figure below names the run that made it and says whether it comes from the extracted core, with the other blocks as schematics, or from the schematic alone.
-"CI sign-off" means `signoff run signoff/palisade.toml` as `.ci/run` calls it, with results in `build/signoff/palisade/spec/table.md`, and "core sign-off" means `signoff run signoff/preamp_core.toml` in the same CI run.
+The preamp core (input pair, folding sinks, cascodes, loads and summing resistors) is drawn.
+Every figure below names the run that made it and says whether it comes from the extracted core (with the other blocks as schematics), from the schematic alone or from the error model.
+"CI sign-off" means `signoff run signoff/palisade.toml` as `.ci/run` calls it on a clean clone, and "core sign-off" means `signoff run signoff/preamp_core.toml` in the same run.
 
 ## Pins
+
+The analog top (`spice/palisade.spice`):
 
 | pin | direction | description |
 |---|---|---|
@@ -20,47 +25,85 @@ The preamp core (input pair, folding sinks, cascodes, loads and summing resistor
 | round | input | high during the search, lowers the trip point by half a step |
 | out | output | 1 when inp - inn is above the trip point |
 
-The SAR (`rtl/sar_cal.sv`) drives cal, code and round through kit buffers, and reads out.
-It has clk, rst_n and comp as inputs and cal, code, round and done as outputs.
+The SAR logic drives cal, code and round through kit buffers (sg13g2_buf_1) and reads out:
+
+| port | direction | description |
+|---|---|---|
+| clk | input | the comparator clock |
+| rst_n | input | asynchronous reset, low active; a new calibration starts when it is released |
+| comp | input | the comparator output, sampled on each rising edge |
+| cal, code[5:0], round | output | to the analog top; reset values 1, 100000 and 1 |
+| done | output | high once the code is frozen |
 
 ## Operation
+
+The comparator decides on each rising edge and its output settles about 1 ns later, so the SAR, sampling comp on a rising edge, reads the decision of the edge before.
 
 | phase | clocks | what happens |
 |---|---|---|
 | wait | 32 | bias tree and common-mode feedback start, the preamp settles with its inputs tied |
-| search | 6 x 8 | each bit from the MSB down is set, held for 7 clocks and kept if out is 1 |
-| release | 2 | round off, then cal low |
-| done | - | done high, code frozen until the next reset |
+| search | 6 x 8 | each bit from the MSB down is set, held for 8 clocks and kept if the decision made 7 clocks after the change is 1 |
+| release | 2 | round falls, then cal falls and done rises |
+| done | - | code frozen until the next reset |
 
-The trip point is (code - 31.25) steps with round off, and half a step lower with round on, so no code puts it exactly at zero.
-With round on during the search, the search ends on the highest code whose lowered trip point is below zero, and releasing round leaves the trip point within half a step of zero.
+Without mismatch the trip point is (code - 31.25) steps with round off, and half a step lower with round on, so no code puts it exactly at zero.
+With the inputs shorted, a 1 means the trip point is still below zero, so the search ends on the highest code whose lowered trip point is below zero.
+Releasing round then leaves the trip point within half a step of zero.
+For example, a die whose offset puts the trip point at -2.9 mV at the start code (step 1.27 mV) keeps the MSB, drops bits 4 to 2, keeps bit 1 and drops bit 0, and ends on code 34 with a residual of +0.27 mV.
+
+The whole calibration takes 82 clocks from the release of rst_n, 8.2 us at 10 MHz.
+The supply and bias current must be up for the first 32 of them, and the bias start-up row allows 2 us from the start of the supply ramp.
 
 ## Performance
 
-Worst figures over the four sign-off corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.08 V, 125 C; fast: ff, 1.32 V, -40 C; cold: ss, 1.08 V, -40 C) and both input common modes, from the CI sign-off, with the extracted preamp core and every other block as its schematic.
+Worst figures over the four sign-off corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.08 V, 125 C; fast: ff, 1.32 V, -40 C; cold: ss, 1.08 V, -40 C, the last three with the passives at their worst case) and both input common modes, from the CI sign-off, with the extracted preamp core and every other block as its schematic.
 
-| parameter | condition | limit | worst | unit |
-|---|---|---|---|---|
-| residual offset after calibration | 4 mismatch samples a corner | at most 1.5 | 0.700 | mV |
-| residual drift, code frozen, 27 C to -40 C and 125 C | typ, 2 mismatch samples | at most 2 (stretch) | 0.251 | mV |
-| trim step | typ | | 1.27 | mV |
-| trim range | fast, either side | at least 30 | 37.8 | mV |
-| clock-to-output delay | 2 mV overdrive, slow, flip-flop load | at most 15 | 0.83 | ns |
-| preamp DC gain | latch load | at least 40 | 42.0 | dB |
-| preamp output time constant | latch load | at most 65 | 56.9 | ns |
-| CMFB phase margin | | at least 55 | 66.2 | deg |
-| start-up, supply ramp to common mode within 10 mV of vcm_ref | -40 C and 125 C | at most 2.0 | 1.82 | us |
-| input-referred noise | 125 C, 1 Hz to 100 MHz | at most 400 | 60.0 | uV rms |
-| supply current | typ, 10 MHz, output toggling | at most 200 | 135.6 | uA |
+| parameter | condition | limit | worst | unit | bench |
+|---|---|---|---|---|---|
+FIGURES
 
-The core sign-off adds the preamp's gain with the extracted core at each corner (42.0 dB at worst, slow and vcm 0.05 V) and its output time constant at ss, 1.32 V, -40 C, the worst crossing for it (63.3 ns against 65 ns). The drawn core passes the kit's DRC and matches its schematic in LVS.
+The core sign-off adds the preamp's gain with the extracted core at each corner (CORE_GAIN) and its output time constant at ss, 1.32 V, -40 C, the worst crossing for it (CORE_TAU against 65 ns). The drawn core passes the kit's DRC and matches its schematic in LVS.
 
-The trim step is from the trim bench at typ and vcm 0.3 V. At typ the preamp takes 59 uA, the bias tree 23 uA, the CMFB amplifier 5 uA, trim_ref 17 uA and trim_dac 16 uA (block runs of the schematic).
-
+At typ the preamp takes 59 uA, the bias tree 23 uA, the CMFB amplifier 5 uA, trim_ref 17 uA and trim_dac 16 uA (block runs of the schematic).
 The noise figure is an estimate from `.noise` of the preamp, integrated from 1 Hz to 100 MHz and divided by the DC gain, because ngspice has no periodic noise analysis and its devices are silent in a transient.
 The latch's own noise is divided by the preamp gain and is left out.
-The supply current is the analog top and its kit interface cells (buffers and the flip-flop load) with the 10 uA bench current, averaged over 20 clocks after calibration with the output toggling every clock.
-The SAR logic itself is simulated in Verilator and is not in that figure; its estimate is 5 uA.
+The supply current is the analog top and its kit interface cells with the 10 uA bench current, averaged over 20 clocks after calibration with the output toggling every clock.
+The SAR logic itself is not in that figure, because it runs in Verilator.
+
+## SAR logic
+
+| check | result | run |
+|---|---|---|
+SARFIGURES
+
+The testbench (`tb/sar_cal_tb.sv`) wraps the SAR in a comparator model with a known offset and the one-clock read latency. It sweeps offsets from -50 to +50 mV at steps of 1.07, 1.2 and 1.34 mV, puts offsets 1 uV either side of every rounding boundary, checks the final code, the residual, the order of round, cal and done, and resets the SAR in each phase.
+The flow figures come from the routed block with extracted parasitics, the worst of the slow and fast Liberty corners with a 5% derate. The flow's KLayout check reports the kit's global and windowed density rules on a block this small. These are met by fill over the whole chip, so the flow script prints them by name and leaves them out of the violation count.
+
+## Error model
+
+`palisade/model.py` predicts the trim code and the residual of a die from block runs of the same die at the same corner.
+Its trip point against the code is the trip point at the start code, measured to about 2 uV (a DC servo on the preamp outputs, plus the latch's own shift found by bisecting the clocked comparator's input), plus each bit's weight.
+The lower five bits are measured both above and below mid-scale, because the input pair bends the servo-measured step from 1.25 mV at mid-scale to 1.55 mV at the ends of the range.
+The search is the SAR's own, with the rounding unit, the preamp's settling over the seven clocks before each read and a Gaussian decision noise sized from `.noise`.
+
+On three shared mismatch samples at each corner the model bench runs the block runs, the model with decision noise off and the same calibration on the transistors with the extracted core:
+
+| row | limit | worst | where |
+|---|---|---|---|
+MODELFIGURES
+
+For the statistics the model draws each device's threshold, current factor, width and length from the kit's own mismatch coefficients, and takes the operating points, gain, time constant, noise and bit weights from block runs without mismatch at each corner (schematic, `make model`).
+The raw offset is the input pair's, plus the sinks' and loads' current errors over the pair's transconductance, plus the latch's offset over the preamp gain, plus the DAC's own imbalance at the start code.
+The step is drawn per sample from the replica pair, its drive and its mirrors, and each bit from its unit sources.
+`make model`, 100,000 samples a corner with decision noise on (mV):
+
+STATS
+
+"Before" is the trip point at the power-up code with round on, "after" the trip point once round has fallen.
+Every sample ends within 1.5 mV at every corner, with the worst at about 1.2 mV, where decision noise has flipped the last bit.
+The trim range is half the span of the trip point over the codes.
+At fast, a few samples in 100,000 fall just under 30 mV, because the step's spread from the replica and its mirrors (about 4%) adds to the corner's smaller step. The trim range rows judge the transistors without mismatch, where the least is 37.8 mV.
+The statistics take about a second after the block runs, which take 77 to 97 CPU seconds a corner.
 
 ## Crossings
 
@@ -68,16 +111,32 @@ The sign-off corners pair slow transistors with slow passives. The crossings tha
 
 ## Plots
 
+`make plots` writes every plot below (palisade/plots.py, palisade/model.py and palisade/layout.py) and reruns the simulations that they need.
+
 ![Calibration search and staircase](cal_typ.png)
 
-The left plot shows the code during the search of mismatch sample 1 at typ (vcm 0.3 V), and the right plot the decisions of the staircase that follows, with the residual that `palisade.offset` finds (`make plots`, every block as its schematic). The search ends on code 33 and the residual is +0.65 mV.
+The code during the search of mismatch sample 1 at typ (vcm 0.3 V), and the decisions of the staircase that follows, with the residual that `palisade.offset` finds (`python3 -m palisade.cal --corner typ --seed 1`, every block as its schematic). The search ends on code 33 and the residual is +0.65 mV.
+
+![Trip point against the trim code](trip_code.png)
+
+The DC trip point at every code, round off and on, at typ, slow and fast without mismatch (`benches/trip_code.sp` through `signoff sim`, extracted core). The mean step is 1.35, 1.50 and 1.21 mV, and the step is smallest at mid-scale, where the search works.
 
 ![Preamp gain](gain_typ.png)
 
-Preamp differential gain with its latch load at typ, vcm 0.3 V, from the gain bench with the extracted core (`make plots`): 45.4 dB and a 54.1 ns output time constant.
+Preamp differential gain with its latch load at typ, vcm 0.3 V (gain bench through `signoff sim`, extracted core): 45.4 dB and a 54.1 ns output time constant.
+
+![CMFB loop gain and phase](cmfb_typ.png)
+
+The common-mode feedback loop broken at the error amplifier's output with a Tian probe, at typ and vcm 0.3 V (cmfb bench through `signoff sim`, extracted core): crossover at 15.5 MHz with 72.7 degrees of phase margin.
+
+![Start-up at both temperature ends](startup_typ.png)
+
+Output common mode after a 1 us supply ramp at typ process and supply, -40 C and 125 C (startup bench through `signoff sim`, extracted core). It settles within 10 mV of vcm_ref at 1.26 us and 1.56 us.
+
+![Offset before and after trim](offset_histograms.png)
+
+Offset of 100,000 model samples a corner before trim and after calibration (`make model`, fitted to the schematic). The red lines are the 1.5 mV limit.
 
 ![Drawn preamp core](preamp_core.png)
 
 The drawn preamp core, 86.2 by 97.4 um. The input pair is in two rows, ABBA over BAAB, with dummies at both ends, and the eight summing segments stand to the right as 32 pieces of 73.25 um, interleaved the same way.
-
-All three plots are written by `make plots` (palisade/plots.py and palisade/layout.py), which reruns the two simulations.
