@@ -126,6 +126,14 @@ def block_harness(clocked):
     return harness + "\n* code and round held by the bench, calibration switches open\n" + "\n".join(lines) + "\n"
 
 
+def deck_top(vcm, clocked):
+    return f""".include {spice.ROOT / 'spice/preamp.spice'}
+.include {spice.ROOT / 'spice/palisade.spice'}
+.param {code_params(START, 1)}
+.param vcm={vcm}
+{block_harness(clocked)}"""
+
+
 def code_params(code, rounding):
     return " ".join([f"b{bit}={(code >> bit) & 1}" for bit in range(BITS)] + [f"br={rounding}"])
 
@@ -180,11 +188,7 @@ def servo_deck(vcm, vdd, points, devices=(), noise=True):
         control += ["noise v(xdut.pre_p, xdut.pre_n) vshift dec 20 1 100meg",
                     "let noise_uv = onoise_total * 1e6 / {$ac_plot}.gain_lf",
                     "print noise_uv"]
-    return f""".include {spice.ROOT / 'spice/preamp.spice'}
-.include {spice.ROOT / 'spice/palisade.spice'}
-.param {code_params(START, 1)}
-.param vcm={vcm}
-{block_harness(False)}
+    return f"""{deck_top(vcm, False)}
 * input held at the trip point
 vinn inn_source 0 {{vcm}}
 rinn inn_source inn 1k noisy=0
@@ -205,11 +209,7 @@ def latch_deck(vcm, vdd, held, edges, steps, span):
     """Comparator trip at the start code: the input is bisected about the preamp's own trip point
     `held`, each trial a fresh operating point and `edges` clock edges, judged on the last decision."""
     stop = FIRST_EDGE + (edges - 1) * PERIOD + 0.9 * PERIOD
-    return f""".include {spice.ROOT / 'spice/preamp.spice'}
-.include {spice.ROOT / 'spice/palisade.spice'}
-.param {code_params(START, 1)}
-.param vcm={vcm}
-{block_harness(True)}
+    return f"""{deck_top(vcm, True)}
 * input at the preamp's trip point plus the trial shift
 vinn inn_source 0 {{vcm}}
 rinn inn_source inn 1k
@@ -536,14 +536,16 @@ def run_stats(args, parser):
 
     print(f"Offset statistics of the model, {args.samples} samples a corner, decision noise on (mV; within = share at most 1.5 mV)")
     print()
-    print("| corner | before: mean | sigma | worst | after: mean | sigma | worst | within | codes | trim range: mean | sigma | least | below 30 mV |")
-    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|")
+    print("| corner | before: mean | sigma | worst | after: mean | sigma | worst | within | codes "
+          "| trim range: mean | sigma | least | below 30 mV | normal tail |")
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|---|")
     for corner, (before, after, codes, ranges) in results.items():
         first, last = summary(before), summary(after)
         print(f"| {corner} | {first['mean'] * 1e3:+.3f} | {first['sigma'] * 1e3:.3f} | {first['worst'] * 1e3:+.2f} "
               f"| {last['mean'] * 1e3:+.4f} | {last['sigma'] * 1e3:.4f} | {last['worst'] * 1e3:+.3f} | {last['within'] * 100:.4f}% "
               f"| {codes.min()} to {codes.max()} | {np.mean(ranges) * 1e3:.2f} | {np.std(ranges) * 1e3:.2f} "
-              f"| {ranges.min() * 1e3:.1f} | {np.mean(ranges < 30e-3) * 100:.3f}% |")
+              f"| {ranges.min() * 1e3:.1f} | {np.mean(ranges < 30e-3) * 100:.3f}% "
+              f"| {distributions.norm.cdf(30e-3, np.mean(ranges), np.std(ranges)) * 100:.2g}% |")
     print()
     print(f"statistics took {time.process_time() - started:.1f} CPU seconds after the block runs")
     if args.plot:

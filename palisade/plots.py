@@ -102,30 +102,13 @@ def read_run(folder):
 
 def read_wrdata(path, vectors, least=2):
     """Scale and vectors of an ngspice wrdata file of real vectors."""
-    path = Path(path)
-    if not path.is_file():
-        raise PlotDataError(f"{path}: no data file")
-    rows = []
-    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        if len(words) != 2 * vectors:
-            raise PlotDataError(f"{path}:{number}: {len(words)} columns where wrdata writes {2 * vectors}")
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            raise PlotDataError(f"{path}:{number}: not a number in {line.strip()[:60]!r}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise PlotDataError(f"{path}:{number}: a value is not finite")
-        rows.append(values)
-    if len(rows) < least:
-        raise PlotDataError(f"{path}: {len(rows)} rows, at least {least} expected")
-    table = np.array(rows)
-    scale = table[:, 0]
-    if np.any(np.diff(scale) < 0) or any(not np.array_equal(scale, table[:, 2 * k]) for k in range(1, vectors)):
-        raise PlotDataError(f"{path}: the scale columns are out of order or disagree")
-    return scale, [table[:, 2 * k + 1] for k in range(vectors)]
+    try:
+        scale, columns = offset.read_waveforms(path, vectors)
+    except offset.LogError as error:
+        raise PlotDataError(str(error).replace("no decision log", "no data file")) from None
+    if len(scale) < least:
+        raise PlotDataError(f"{path}: {len(scale)} rows, at least {least} expected")
+    return scale, columns
 
 
 def last_crossing(x, y, level, logarithmic=False):

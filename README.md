@@ -26,6 +26,7 @@ A half-unit rounding source is on during the search and off after it, which leav
 The preamp core (input pair, folding sinks, cascodes, loads and summing resistors) is drawn, and every row below simulates its Magic extraction with every other block from its schematic.
 signoff's own table labels these rows "schematic", because the latch, DAC, bias and SAR interface cells are not drawn.
 Each figure is the worst over the corners and conditions that its row names, from the final CI run on a clean clone (`.ci/run`, which calls `signoff run` on `signoff/palisade.toml` and `signoff/preamp_core.toml`; later commits changed only documents), and the bench that printed it is named.
+The model rows compare the error model (Python, fitted to block runs of the same sample) with the transistors, and the SAR rows come from Verilator, Icarus and the routed SAR.
 
 | row | limit | worst figure | where | bench |
 |---|---|---|---|---|
@@ -43,8 +44,14 @@ Each figure is the worst over the corners and conditions that its row names, fro
 | input-referred noise at 125 C (estimate from .noise) | at most 400 uV (stretch 250 uV) | 60.0 uV | slow | noise |
 | supply current at 10 MHz | at most 200 uA | 135.6 uA | typ | current |
 | residual drift, trim code frozen, 2 samples (stretch) | at most 2 mV | 0.251 mV | typ, sample 2 | drift |
-| error model against transistors | 1 step, 1 mV | not built | | model |
-| SAR bench, reset test and flow | 0 failures, no negative slack | not built | | sar, sar_flow |
+| trim code, error model against transistors, 3 mismatch samples | at most 1 step | 0 steps | all four corners | model |
+| residual offset, error model against transistors, 3 mismatch samples | at most 1 mV | 0.028 mV | cold, sample 3 | model |
+| the model's trim range from each sample's bit weights, 3 mismatch samples (own row) | at least 30 mV | 33.1 mV | fast, sample 3 | model_range |
+| failed checks of the self-checking SAR testbench (Verilator) | 0 | 0 | | sar |
+| SAR outputs unknown after reset (Icarus) | 0 | 0 | | sar |
+| routing and DRC violations of the routed SAR (density rules left to chip fill) | 0 | 0 | | sar_flow |
+| worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 78.3 ns | | sar_flow |
+| worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.095 ns | | sar_flow |
 
 The drawn core has its own configuration, `signoff/preamp_core.toml`, which ended in SIGNOFF PASS in the same run.
 
@@ -58,15 +65,23 @@ The drawn core has its own configuration, `signoff/preamp_core.toml`, which ende
 | planted fault resistor_segment (one summing segment drawn 40 um short) | caught by LVS |
 
 Our own check of the kit rules LU.b and wide-metal spacing (`python3 -m palisade.rules build/preamp_core.gds`, run by `make test`) finds no violation in the core.
-The planted fault cmfb_polarity (error amplifier inputs swapped) fails both the CMFB phase margin and the start-up rows.
+Every planted fault was caught in the same run:
+
+| fault | slip | caught by |
+|---|---|---|
+| cmfb_polarity | CMFB error amplifier inputs swapped | the CMFB phase margin (0 deg) and the start-up rows (no settling) |
+| dac_msb_half | the DAC's MSB drawn with 16 unit fingers, not 32 | the positive trim range (27.8 mV at fast) and the model's own trim range (24.6 mV at fast) |
+| sar_keeps_bit | the SAR keeps the trial bit whatever the decision | the SAR testbench (2886 failed checks) |
+| resistor_segment | one summing resistor segment drawn 40 um short | LVS of the drawn core |
 
 The 32 calibrations ended on codes 30 to 34.
-Rows not yet met or built stand in `signoff/pending`, which `.ci/run` prints.
+`signoff/pending` holds no open item, and `.ci/run` prints it.
 The crossings of process, supply, temperature and passives that the specification's ranges allow are in `doc/crossings.md`, made by `make crossings` outside CI.
 
-One calibration run (about 19.6 us of the whole circuit with the SAR in d_cosim and the extracted core) took 177 to 245 CPU seconds in that run, mostly over the 3 CPU minutes that the plan allowed, and a function run 149 to 195.
-The whole `.ci/run`, build and tests included, took 24.6 minutes of wall time on 8 cores.
-ngspice sometimes collapses its timestep at a clock edge in this circuit, and the whole-circuit benches then repeat the run with another integration setting and say so in their output; two of the 32 calibration runs needed that.
+One calibration run (about 19.6 us of the whole circuit with the SAR in d_cosim and the extracted core) took 153 to 198 CPU seconds in that run, some over the 3 CPU minutes that the plan allowed, and a function run 118 to 164.
+A model run adds its block runs, 65 to 93 CPU seconds, to its own calibration.
+The whole `.ci/run`, build and tests included, took 32.3 minutes of wall time on 8 cores, which is over the 30 minutes that CI aims at. The model bench, whose 12 samples each run a whole calibration beside their block runs, is the largest addition since the last landing, which took 24.6 minutes without the model, SAR and flow benches and three of the faults.
+ngspice sometimes collapses its timestep at a clock edge in this circuit, and the whole-circuit benches then repeat the run with another integration setting and say so in their output; two of the 32 calibration runs and three of the 12 model runs needed that.
 
 ## Use
 
@@ -88,7 +103,10 @@ make test           # the project's tests
 | `make cal SEED=1` | one mismatch sample: power-up, calibration, staircase, trim code and residual |
 | `make layout` | the drawn preamp core, `build/preamp_core.gds`, from the kit's PCells (palisade/layout.py) |
 | `make crossings` | the shortest benches at the crossings of process, supply, temperature and passives, into `doc/crossings.md` |
-| `make plots` | the datasheet plots in doc/, from a calibration run and a gain run at typ, and the drawn core |
+| `make model` | block runs without mismatch at every corner (`make -j4 model`, about a minute), then 100,000 model samples a corner: offset before and after trim and the trim range |
+| `make sar` | the SAR testbench in Verilator and its reset test in Icarus, into `build/sar` |
+| `make flow` | the stock OpenROAD flow on the SAR at 10 MHz with its slow and fast corners, into `build/flow` (about 2 minutes) |
+| `make plots` | the datasheet plots in doc/: calibration, trip point against code, gain, CMFB loop, start-up, offset histograms and the drawn core |
 | `make test` | pytest, with the SAR built through Verilator and the core drawn; includes our own LU.b and wide-metal checks on the core |
 
 ## Sign-off
@@ -98,7 +116,9 @@ The project needs the `signoff` command, which is installed on the machines that
 `signoff run signoff/preamp_core.toml` runs the kit's DRC, LVS and extraction on the drawn core, and the core's own rows.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every row, cell and fault that is not built yet.
-`.ci/run` installs what it uses (the Python packages in requirements.txt, gdstk and klayout among them), builds the SAR and the core's layout from source, runs `make test`, then `signoff run` on every configuration in signoff/, and prints `signoff/pending`.
+`.ci/run` installs what it uses (the Python packages in requirements.txt, gdstk and klayout among them, and Icarus from apt where it is missing), builds the SAR and the core's layout from source, runs `make test`, then `signoff run` on every configuration in signoff/, and prints `signoff/pending`.
+In the final CI run both configurations ended in `SIGNOFF PASS`.
+RELEASE
 
 ## Files
 
@@ -106,8 +126,10 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 |---|---|
 | spice/ | one subcircuit a file; palisade.spice is the analog top |
 | rtl/ | sar_cal.sv and its d_cosim wrapper |
+| tb/ | the SAR testbench (Verilator), its reset test (Icarus) and their runner |
+| flow/ | ORFS configuration, SDC and the flow script for the SAR |
 | benches/ | ngspice decks for the sign-off benches |
-| palisade/ | Python: tables, the whole-circuit runner, calibration and drift runs, offset measurement, function check, layout script, our own rule checks, crossings, plots |
+| palisade/ | Python: tables, the whole-circuit runner, calibration and drift runs, offset measurement, function check, error model, layout script, our own rule checks, crossings, plots |
 | signoff/ | the sign-off configurations (palisade and the drawn preamp_core), the locked limits copy and the pending list |
-| tests/ | pytest; tests/cases holds the small layouts of the rule tests, tests/faults the planted faults |
+| tests/ | pytest; tests/cases holds the small layouts of the rule tests and the flow reports of the flow parser's tests, tests/faults the planted faults |
 | doc/ | datasheet, design review table, design notes, plots |

@@ -60,9 +60,21 @@ Worst figures over the four sign-off corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.
 
 | parameter | condition | limit | worst | unit | bench |
 |---|---|---|---|---|---|
-FIGURES
+| wrong decisions after calibration | 32 decisions at +-3 mV, every corner, and shifted by 1.2 mV at slow and cold | 0 | 0 | | function |
+| residual offset after calibration | 4 mismatch samples a corner, both vcm | at most 1.5 | 0.700 | mV | cal |
+| residual drift, code frozen, 27 C to -40 C and 125 C | typ, 2 mismatch samples | at most 2 (stretch) | 0.251 | mV | drift |
+| trim range, negative side | no mismatch | at least 30 | 37.8 | mV | trim |
+| trim range, positive side | no mismatch | at least 30 | 38.5 | mV | trim |
+| trim step, code 31 to 32 | typ, vcm 0.3 V | | 1.27 | mV | trim |
+| clock-to-output delay | 2 mV overdrive, slow, flip-flop load | at most 15 | 0.83 | ns | delay |
+| preamp DC gain | latch load | at least 40 | 42.0 | dB | gain |
+| preamp output time constant | latch load | at most 65 | 56.9 | ns | gain |
+| CMFB phase margin | | at least 55 | 66.2 | deg | cmfb |
+| start-up, supply ramp to common mode within 10 mV of vcm_ref | -40 C and 125 C | at most 2.0 | 1.82 | us | startup |
+| input-referred noise | 125 C, 1 Hz to 100 MHz | at most 400 (stretch 250) | 60.0 | uV rms | noise |
+| supply current | typ, 10 MHz, output toggling | at most 200 | 135.6 | uA | current |
 
-The core sign-off adds the preamp's gain with the extracted core at each corner (CORE_GAIN) and its output time constant at ss, 1.32 V, -40 C, the worst crossing for it (CORE_TAU against 65 ns). The drawn core passes the kit's DRC and matches its schematic in LVS.
+The core sign-off adds the preamp's gain with the extracted core at each corner (42.0 dB at worst, slow and vcm 0.05 V) and its output time constant at ss, 1.32 V, -40 C, the worst crossing for it (63.3 ns against 65 ns). The drawn core passes the kit's DRC and matches its schematic in LVS.
 
 At typ the preamp takes 59 uA, the bias tree 23 uA, the CMFB amplifier 5 uA, trim_ref 17 uA and trim_dac 16 uA (block runs of the schematic).
 The noise figure is an estimate from `.noise` of the preamp, integrated from 1 Hz to 100 MHz and divided by the DC gain, because ngspice has no periodic noise analysis and its devices are silent in a transient.
@@ -74,10 +86,14 @@ The SAR logic itself is not in that figure, because it runs in Verilator.
 
 | check | result | run |
 |---|---|---|
-SARFIGURES
+| failed checks of the SAR testbench | 0 (limit 0) | Verilator, `sar` bench |
+| outputs unknown after reset | 0 (limit 0) | Icarus, `sar` bench |
+| routing and DRC violations | 0 (limit 0) | stock OpenROAD flow, `sar_flow` bench |
+| worst setup slack, slow and fast, 5% derate | 78.3 ns (limit 0) | routed block with extracted parasitics |
+| worst hold slack, slow and fast, 5% derate | 0.095 ns (limit 0) | routed block with extracted parasitics |
 
 The testbench (`tb/sar_cal_tb.sv`) wraps the SAR in a comparator model with a known offset and the one-clock read latency. It sweeps offsets from -50 to +50 mV at steps of 1.07, 1.2 and 1.34 mV, puts offsets 1 uV either side of every rounding boundary, checks the final code, the residual, the order of round, cal and done, and resets the SAR in each phase.
-The flow figures come from the routed block with extracted parasitics, the worst of the slow and fast Liberty corners with a 5% derate. The flow's KLayout check reports the kit's global and windowed density rules on a block this small. These are met by fill over the whole chip, so the flow script prints them by name and leaves them out of the violation count.
+All figures are from the CI sign-off. The flow figures come from the routed block with extracted parasitics, the worst of the slow and fast Liberty corners with a 5% derate, and the flow took 88 s. The flow's KLayout check reports 15 of the kit's global and windowed density rules on a block this small. These are met by fill over the whole chip, so the flow script prints them by name and leaves them out of the violation count.
 
 ## Error model
 
@@ -90,19 +106,39 @@ On three shared mismatch samples at each corner the model bench runs the block r
 
 | row | limit | worst | where |
 |---|---|---|---|
-MODELFIGURES
+| trim code, model against transistors | at most 1 step | 0 steps on all 12 samples | every corner |
+| residual, model against transistors | at most 1 mV | 0.028 mV | cold, sample 3 |
+| the model's trim range from each sample's bit weights (own row) | at least 30 mV | 33.1 mV | fast, sample 3 |
+
+| corner | codes (model and transistors) | residuals, model / transistors (mV) | latch shift (uV) |
+|---|---|---|---|
+| typ | 31, 30, 33 | +0.632 / +0.648, +0.202 / +0.199, -0.264 / -0.251 | -60.9, +4.7, -26.6 |
+| slow | 31, 30, 33 | +0.461 / +0.450, -0.097 / -0.100, +0.016 / -0.000 | -92.2, -4.7, -35.9 |
+| fast | 30, 30, 34 | -0.472 / -0.455, +0.387 / +0.397, +0.503 / +0.495 | -48.4, -1.6, -20.3 |
+| cold | 31, 30, 33 | +0.664 / +0.651, +0.261 / +0.250, -0.222 / -0.250 | -45.3, +7.8, -17.2 |
+
+The transistors' residual comes from a staircase with 0.1 mV steps, so it is known to about 0.05 mV, and the model's residual falls inside that on every sample.
+A model block run took 65 to 93 CPU seconds beside the calibration's 164 to 231.
 
 For the statistics the model draws each device's threshold, current factor, width and length from the kit's own mismatch coefficients, and takes the operating points, gain, time constant, noise and bit weights from block runs without mismatch at each corner (schematic, `make model`).
 The raw offset is the input pair's, plus the sinks' and loads' current errors over the pair's transconductance, plus the latch's offset over the preamp gain, plus the DAC's own imbalance at the start code.
 The step is drawn per sample from the replica pair, its drive and its mirrors, and each bit from its unit sources.
 `make model`, 100,000 samples a corner with decision noise on (mV):
 
-STATS
+| corner | before: mean | sigma | worst | after: mean | sigma | worst | within 1.5 mV | codes | trim range: mean | sigma | least | below 30 mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| typ | +0.310 | 1.634 | +7.75 | -0.001 | 0.374 | -1.07 | 100% | 26 to 37 | 40.3 | 1.84 | 32.2 | 0 |
+| slow | +0.344 | 1.566 | +7.23 | +0.002 | 0.422 | -1.22 | 100% | 26 to 36 | 45.3 | 1.71 | 37.9 | 0 |
+| fast | +0.291 | 1.652 | +7.30 | -0.004 | 0.333 | -1.10 | 100% | 25 to 38 | 36.0 | 1.95 | 27.7 | 0.12% |
+| cold | +0.322 | 1.669 | +7.71 | +0.000 | 0.385 | -1.19 | 100% | 25 to 37 | 41.7 | 2.08 | 31.6 | 0 |
 
 "Before" is the trip point at the power-up code with round on, "after" the trip point once round has fallen.
 Every sample ends within 1.5 mV at every corner, with the worst at about 1.2 mV, where decision noise has flipped the last bit.
 The trim range is half the span of the trip point over the codes.
-At fast, a few samples in 100,000 fall just under 30 mV, because the step's spread from the replica and its mirrors (about 4%) adds to the corner's smaller step. The trim range rows judge the transistors without mismatch, where the least is 37.8 mV.
+At fast, 0.12% of the samples fall under 30 mV (0.11% from a normal fit), because the step's spread of about 5% from the replica, its drive, its mirrors and the two bias paths adds to the corner's smaller step.
+The trim range rows judge the transistors without mismatch, where the least is 37.8 mV, and the smallest of the 12 CI samples was 33.1 mV.
+Those 12 samples spread wider than the model says (about 7% against 5%, from three dice), so the share at fast may be larger.
+A die with less range still trims, as long as its offset is inside that range. The raw offset has a sigma of 1.65 mV, so no sample of the 100,000 was left outside.
 The statistics take about a second after the block runs, which take 77 to 97 CPU seconds a corner.
 
 ## Crossings
