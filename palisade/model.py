@@ -25,7 +25,6 @@ BITS = 6
 START = 0b100000
 PERIOD = 100e-9
 BIT_CLOCKS = 8
-WAIT_CLOCKS = 32
 FIT_FOLDER = Path("build/model")
 
 
@@ -40,9 +39,9 @@ class Comparator:
     """Input-referred trip point against the code, in volts.
 
     The lower five bits have their own weights above and below mid-scale, because the input pair's
-    transfer bends the servo-measured trip point by up to 20% towards the ends of the range. Codes
-    in the search differ from their neighbours only near the sample's own zero crossing, so the
-    weights on the side that the MSB decision picks are the ones that count."""
+    transfer bends the servo-measured trip point by up to 20% towards the ends of the range. The
+    search only needs the sign of the trip point, which is in doubt only near the sample's own zero
+    crossing, so the weights on the side that the MSB decision picks are the ones that count."""
 
     trip_start: float
     upper: tuple

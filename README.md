@@ -78,9 +78,9 @@ The 32 calibrations ended on codes 30 to 34.
 `signoff/pending` holds no open item, and `.ci/run` prints it.
 The crossings of process, supply, temperature and passives that the specification's ranges allow are in `doc/crossings.md`, made by `make crossings` outside CI.
 
-One calibration run (about 19.6 us of the whole circuit with the SAR in d_cosim and the extracted core) took 153 to 198 CPU seconds in that run, some over the 3 CPU minutes that the plan allowed, and a function run 118 to 164.
-A model run adds its block runs, 65 to 93 CPU seconds, to its own calibration.
-The whole `.ci/run`, build and tests included, took 32.3 minutes of wall time on 8 cores, which is over the 30 minutes that CI aims at. The model bench, whose 12 samples each run a whole calibration beside their block runs, is the largest addition since the last landing, which took 24.6 minutes without the model, SAR and flow benches and three of the faults.
+One calibration run (about 19.6 us of the whole circuit with the SAR in d_cosim and the extracted core) took 158 to 208 CPU seconds in that run, some over the 3 CPU minutes that the plan allowed, and a function run 120 to 141.
+A model run adds its block runs, 60 to 88 CPU seconds, to its own calibration (152 to 195).
+The whole `.ci/run`, build and tests included, took 31.1 minutes of wall time on 8 cores, which is over the 30 minutes that CI aims at. The model bench, whose 12 samples each run a whole calibration beside their block runs, is the largest addition since the last landing, which took 24.6 minutes without the model, SAR and flow benches and three of the faults.
 ngspice sometimes collapses its timestep at a clock edge in this circuit, and the whole-circuit benches then repeat the run with another integration setting and say so in their output; two of the 32 calibration runs and three of the 12 model runs needed that.
 
 ## Use
