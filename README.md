@@ -25,7 +25,7 @@ A half-unit rounding source is on during the search and off after it, which leav
 
 The preamp core (input pair, folding sinks, cascodes, loads and summing resistors) is drawn, and every row below simulates its Magic extraction with every other block from its schematic.
 signoff's own table labels these rows "schematic", because the latch, DAC, bias and SAR interface cells are not drawn.
-Each figure is the worst over the corners and conditions that its row names, from the final CI run on a clean clone (`.ci/run`, which calls `signoff run` on `signoff/palisade.toml` and `signoff/preamp_core.toml`; later commits changed only documents), and the bench that printed it is named.
+Each figure is the worst over the corners and conditions that its row names, from the final CI run on a clean clone (`.ci/run`, which calls `signoff run` on `signoff/palisade.toml` and `signoff/preamp_core.toml`; the commit after it changed only documents, one docstring and an unused constant), and the bench that printed it is named.
 The model rows compare the error model (Python, fitted to block runs of the same sample) with the transistors, and the SAR rows come from Verilator, Icarus and the routed SAR.
 
 | row | limit | worst figure | where | bench |
@@ -118,7 +118,7 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every row, cell and fault that is not built yet.
 `.ci/run` installs what it uses (the Python packages in requirements.txt, gdstk and klayout among them, and Icarus from apt where it is missing), builds the SAR and the core's layout from source, runs `make test`, then `signoff run` on every configuration in signoff/, and prints `signoff/pending`.
 In the final CI run both configurations ended in `SIGNOFF PASS`.
-RELEASE
+`signoff run --release` on commit c4f4cd7 (after which only this README changed), in the working checkout where the locked limits can be compared, ended in `SIGNOFF PASS` on both configurations, with the lock check passed and the same figures as the CI run.
 
 ## Files
 
