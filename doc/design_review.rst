@@ -48,7 +48,7 @@ The table keeps each fault that held, with its fix and the run that covers it.
        so a -2 sigma die at fast keeps only 27 to 29 mV of range.
      - Replica gate area equal to the pair's, a 25 mV drive, long-channel subtraction mirrors and a 1.3 mV typical step.
      - trim_range rows; the model's own trim range row (3 samples at 4 corners) and the statistics of
-       `make model`, which draw the step per sample and put 0.12% of dice at fast below 30 mV
+       `make model`, which draw the step per sample and put 0.11% of dice at fast below 30 mV
    * - R6
      - medium
      - The sign-off CPU time comes to 230 to 290 CPU minutes before layout checks, and twice that if a cal run takes

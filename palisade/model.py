@@ -451,14 +451,16 @@ def step_factor(fit, draw):
     ratio = {role: fit[f"gm_{role}"] / fit[f"ids_{role}"] for role in DEVICES}
     difference = fit["ids_difference"]
     replica = draw.current("trim_ref", "xmplus", ratio["replica"])[0] - draw.current("trim_ref", "xmminus", ratio["replica"])[0]
-    drive = draw.current("trim_ref", "xpdrive", ratio["drive"])[0] - draw.current("trim_ref", "xpref", ratio["drive"])[0]
+    # xpref is one device in two paths (the 1 uA drive and the replica's tail), so it is drawn once
+    reference_diode = draw.current("trim_ref", "xpref", ratio["reference"])[0]
+    drive = draw.current("trim_ref", "xpdrive", ratio["drive"])[0] - reference_diode
     subtract = draw.current("trim_ref", "xnminus", ratio["subtract"])[0] - draw.current("trim_ref", "xnmirror", ratio["subtract"])[0]
     copy = draw.current("trim_ref", "xnout", ratio["difference"])[0] - draw.current("trim_ref", "xndiff", ratio["difference"])[0]
     diode = draw.current("trim_ref", "xpunit1", ratio["unit"], 5).mean(0)
 
     # The replica's and the input pair's transconductance follow their own currents, which two
     # mirror paths of the bias tree set, so their ratio errors scale the step too.
-    reference = (draw.current("bias_tree", "xnref", ratio["sink_bias"])[0] - draw.current("trim_ref", "xpref", ratio["reference"])[0]
+    reference = (draw.current("bias_tree", "xnref", ratio["sink_bias"])[0] - reference_diode
                  + draw.current("trim_ref", "xptail", ratio["reference"])[0])
     tail = (draw.current("bias_tree", "xntail", ratio["sink_bias"])[0] - draw.current("bias_tree", "xptail", ratio["tail_diode"])[0]
             + draw.current("preamp", "xmt1", ratio["tail"], 8).mean(0))

@@ -127,15 +127,15 @@ The step is drawn per sample from the replica pair, its drive and its mirrors, a
 
 | corner | before: mean | sigma | worst | after: mean | sigma | worst | within 1.5 mV | codes | trim range: mean | sigma | least | below 30 mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | +0.310 | 1.634 | +7.75 | -0.001 | 0.374 | -1.07 | 100% | 26 to 37 | 40.3 | 1.84 | 32.2 | 0 |
-| slow | +0.344 | 1.566 | +7.23 | +0.002 | 0.422 | -1.22 | 100% | 26 to 36 | 45.3 | 1.71 | 37.9 | 0 |
-| fast | +0.291 | 1.652 | +7.30 | -0.004 | 0.333 | -1.10 | 100% | 25 to 38 | 36.0 | 1.95 | 27.7 | 0.12% |
-| cold | +0.322 | 1.669 | +7.71 | +0.000 | 0.385 | -1.19 | 100% | 25 to 37 | 41.7 | 2.08 | 31.6 | 0 |
+| typ | +0.319 | 1.630 | +8.02 | -0.001 | 0.375 | -1.33 | 100% | 25 to 37 | 40.3 | 1.85 | 31.9 | 0 |
+| slow | +0.348 | 1.573 | +7.35 | +0.003 | 0.421 | -1.23 | 100% | 26 to 36 | 45.3 | 1.72 | 37.9 | 0 |
+| fast | +0.281 | 1.655 | +7.62 | -0.002 | 0.333 | -1.07 | 100% | 25 to 38 | 36.0 | 1.96 | 27.7 | 0.11% |
+| cold | +0.316 | 1.665 | +7.04 | +0.002 | 0.385 | -1.19 | 100% | 26 to 37 | 41.7 | 2.08 | 33.2 | 0 |
 
 "Before" is the trip point at the power-up code with round on, "after" the trip point once round has fallen.
-Every sample ends within 1.5 mV at every corner, with the worst at about 1.2 mV, where decision noise has flipped the last bit.
+Every sample ends within 1.5 mV at every corner, with the worst at 1.33 mV (typ), where decision noise has flipped the last bit.
 The trim range is half the span of the trip point over the codes.
-At fast, 0.12% of the samples fall under 30 mV (0.11% from a normal fit), because the step's spread of about 5% from the replica, its drive, its mirrors and the two bias paths adds to the corner's smaller step.
+At fast, 0.11% of the samples fall under 30 mV (0.12% from a normal fit), because the step's spread of about 5% from the replica, its drive, its mirrors and the two bias paths adds to the corner's smaller step.
 The trim range rows judge the transistors without mismatch, where the least is 37.8 mV, and the smallest of the 12 CI samples was 33.1 mV.
 Those 12 samples spread wider than the model says (about 7% against 5%, from three dice), so the share at fast may be larger.
 A die with less range still trims, as long as its offset is inside that range. The raw offset has a sigma of 1.65 mV, so no sample of the 100,000 was left outside.
