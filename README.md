@@ -25,7 +25,7 @@ A half-unit rounding source is on during the search and off after it, which leav
 
 The preamp core (input pair, folding sinks, cascodes, loads and summing resistors) is drawn, and every row below simulates its Magic extraction with every other block from its schematic.
 signoff's own table labels these rows "schematic", because the latch, DAC, bias and SAR interface cells are not drawn.
-Each figure is the worst over the corners and conditions that its row names, from the final CI run on a clean clone (`.ci/run`, which calls `signoff run` on `signoff/palisade.toml` and `signoff/preamp_core.toml`; the commit after it changed only documents, one docstring and an unused constant), and the bench that printed it is named.
+Each figure is the worst over the corners and conditions that its row names, from the final CI run on a clean clone (`.ci/run`, which calls `signoff run` on `signoff/palisade.toml` and `signoff/preamp_core.toml`; on the code as it lands; later commits changed only documents), and the bench that printed it is named.
 The model rows compare the error model (Python, fitted to block runs of the same sample) with the transistors, and the SAR rows come from Verilator, Icarus and the routed SAR.
 
 | row | limit | worst figure | where | bench |
@@ -78,9 +78,9 @@ The 32 calibrations ended on codes 30 to 34.
 `signoff/pending` holds no open item, and `.ci/run` prints it.
 The crossings of process, supply, temperature and passives that the specification's ranges allow are in `doc/crossings.md`, made by `make crossings` outside CI.
 
-One calibration run (about 19.6 us of the whole circuit with the SAR in d_cosim and the extracted core) took 158 to 208 CPU seconds in that run, some over the 3 CPU minutes that the plan allowed, and a function run 120 to 141.
-A model run adds its block runs, 60 to 88 CPU seconds, to its own calibration (152 to 195).
-The whole `.ci/run`, build and tests included, took 31.1 minutes of wall time on 8 cores, which is over the 30 minutes that CI aims at. The model bench, whose 12 samples each run a whole calibration beside their block runs, is the largest addition since the last landing, which took 24.6 minutes without the model, SAR and flow benches and three of the faults.
+One calibration run (about 19.6 us of the whole circuit with the SAR in d_cosim and the extracted core) took 153 to 203 CPU seconds in that run, some over the 3 CPU minutes that the plan allowed, and a function run 118 to 138.
+A model run adds its block runs, 59 to 86 CPU seconds, to its own calibration (151 to 201).
+The whole `.ci/run`, build and tests included, took 30.9 minutes of wall time on 8 cores, just over the 30 minutes that CI aims at. The model bench, whose 12 samples each run a whole calibration beside their block runs, is the largest addition since the last landing, which took 24.6 minutes without the model, SAR and flow benches and three of the faults.
 ngspice sometimes collapses its timestep at a clock edge in this circuit, and the whole-circuit benches then repeat the run with another integration setting and say so in their output; two of the 32 calibration runs and three of the 12 model runs needed that.
 
 ## Use
@@ -118,7 +118,7 @@ Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every row, cell and fault that is not built yet.
 `.ci/run` installs what it uses (the Python packages in requirements.txt, gdstk and klayout among them, and Icarus from apt where it is missing), builds the SAR and the core's layout from source, runs `make test`, then `signoff run` on every configuration in signoff/, and prints `signoff/pending`.
 In the final CI run both configurations ended in `SIGNOFF PASS`.
-`signoff run --release` on commit c4f4cd7 (after which only this README changed), in the working checkout where the locked limits can be compared, ended in `SIGNOFF PASS` on both configurations, with the lock check passed and the same figures as the CI run.
+`signoff run --release` on commit c4f4cd7, in the working checkout where the locked limits can be compared, ended in `SIGNOFF PASS` on both configurations, with the lock check passed and the same figures as the CI run. The only code change after that commit draws one device of the trim reference once in the statistics of `make model`, which no sign-off bench runs, and the final CI run was made after it.
 
 ## Files
 

@@ -93,7 +93,7 @@ The SAR logic itself is not in that figure, because it runs in Verilator.
 | worst hold slack, slow and fast, 5% derate | 0.095 ns (limit 0) | routed block with extracted parasitics |
 
 The testbench (`tb/sar_cal_tb.sv`) wraps the SAR in a comparator model with a known offset and the one-clock read latency. It sweeps offsets from -50 to +50 mV at steps of 1.07, 1.2 and 1.34 mV, puts offsets 1 uV either side of every rounding boundary, checks the final code, the residual, the order of round, cal and done, and resets the SAR in each phase.
-All figures are from the CI sign-off. The flow figures come from the routed block with extracted parasitics, the worst of the slow and fast Liberty corners with a 5% derate, and the flow took 83 s. The flow's KLayout check reports 15 of the kit's global and windowed density rules on a block this small. These are met by fill over the whole chip, so the flow script prints them by name and leaves them out of the violation count.
+All figures are from the CI sign-off. The flow figures come from the routed block with extracted parasitics, the worst of the slow and fast Liberty corners with a 5% derate, and the flow took 89 s. The flow's KLayout check reports 15 of the kit's global and windowed density rules on a block this small. These are met by fill over the whole chip, so the flow script prints them by name and leaves them out of the violation count.
 
 ## Error model
 
@@ -118,7 +118,7 @@ On three shared mismatch samples at each corner the model bench runs the block r
 | cold | 31, 30, 33 | +0.664 / +0.651, +0.261 / +0.250, -0.222 / -0.250 | -45.3, +7.8, -17.2 |
 
 The transistors' residual comes from a staircase with 0.1 mV steps, so it is known to about 0.05 mV, and the model's residual falls inside that on every sample.
-A model block run took 60 to 88 CPU seconds beside the calibration's 152 to 195.
+A model block run took 59 to 86 CPU seconds beside the calibration's 151 to 201.
 
 For the statistics the model draws each device's threshold, current factor, width and length from the kit's own mismatch coefficients, and takes the operating points, gain, time constant, noise and bit weights from block runs without mismatch at each corner (schematic, `make model`).
 The raw offset is the input pair's, plus the sinks' and loads' current errors over the pair's transconductance, plus the latch's offset over the preamp gain, plus the DAC's own imbalance at the start code.
