@@ -84,8 +84,8 @@ STRIP_PITCH = 1.4
 VIA = 0.19
 
 
-def make_devices(path, lengths):
-    """Writes each PCell variant and each rhigh piece length to path, one at a time.
+def make_devices(path, devices, lengths=(), prefix="core"):
+    """Writes each PCell variant of `devices` and each rhigh piece length to path, one at a time.
 
     Returns the cell name and the shapes (um) of every variant, and the rhigh cell of every length.
     """
@@ -104,8 +104,8 @@ def make_devices(path, lengths):
         return cell
 
     found = {}
-    for key, (device, params) in DEVICES.items():
-        cell = static(device, params, f"core_{key}")
+    for key, (device, params) in devices.items():
+        cell = static(device, params, f"{prefix}_{key}")
 
         def boxes(layer):
             region = db.Region(cell.begin_shapes_rec(layout.layer(*layer))).merged()
@@ -115,7 +115,7 @@ def make_devices(path, lengths):
         found[key] = dict(name=cell.name, activ=boxes(ACTIV), poly=boxes(POLY), metal=boxes(METAL1))
     pieces = {}
     for length in sorted(set(lengths)):
-        pieces[length] = static("rhigh", {"w": "0.5u", "l": f"{length}u"}, f"core_rhigh_{round(length * 1000)}").name
+        pieces[length] = static("rhigh", {"w": "0.5u", "l": f"{length}u"}, f"{prefix}_rhigh_{round(length * 1000)}").name
     options = db.SaveLayoutOptions()
     options.write_context_info = False
     layout.write(str(path), options)
@@ -177,8 +177,11 @@ def draw_gate(drawing, poly, metal, y0, net, track_y, dummy):
     drawing.track(net, track_y, stub - 0.2, stub + 0.2)
 
 
-def draw_row(drawing, cells, info, row, top, right=None, left=None, gap=GAP):
-    """Places one row with its top at y = top and one end at x = left or right; returns its extent."""
+def draw_row(drawing, cells, info, row, top, right=None, left=None, gap=GAP, stacked=()):
+    """Places one row with its top at y = top and one end at x = left or right; returns its extent.
+
+    Source and drain stripes of the nets in `stacked` get a via stack up to M3 at the row's
+    "out" track instead of an M2 track."""
     device = info[row["device"]]
     activ = device["activ"][0]
     width, height = activ[2] - activ[0], activ[3] - activ[1]
@@ -215,7 +218,7 @@ def draw_row(drawing, cells, info, row, top, right=None, left=None, gap=GAP):
             for k, stripe in enumerate(metal):
                 net = source if k % 2 == 0 else drain
                 middle = (stripe[0] + stripe[2]) / 2
-                if net in STACKED:
+                if net in stacked:
                     drawing.stack(net, middle, upper_y["out"])
                     continue
                 drawing.via1(middle, upper_y[net])
@@ -383,7 +386,7 @@ def build(out):
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     devices_gds = out.with_name(out.stem + "_devices.gds")
-    info, piece_names = make_devices(devices_gds, PIECE_LENGTH + [73.25])
+    info, piece_names = make_devices(devices_gds, DEVICES, PIECE_LENGTH + [73.25])
     library = gdstk.Library("preamp_core")
     cells = {cell.name: cell for cell in gdstk.read_gds(str(devices_gds)).cells}
     piece_cells = {length: cells[name] for length, name in piece_names.items()}
@@ -393,7 +396,7 @@ def build(out):
     top = 0.0
     placed_rows = []
     for index, row in enumerate(ROWS[:COLUMN]):
-        placed_rows.append(draw_row(drawing, cells, info, row, top, right=0.0))
+        placed_rows.append(draw_row(drawing, cells, info, row, top, right=0.0, stacked=STACKED))
         top = placed_rows[-1]["bottom"] - (0.6 if (index, index + 1) in WELLS else 2.0)
 
     # cascodes and loads under the array, the cascode drains under the outputs' first pieces
@@ -409,9 +412,9 @@ def build(out):
         if row["order"][1] and row["order"][1][1] in STACKED:
             gap = STRIP_PITCH - width
             column_left = out_x - (TAP + GAP + width + gap + (drain[0] + drain[2]) / 2 - activ[0])
-            placed_rows.append(draw_row(drawing, cells, info, row, top, left=column_left, gap=gap))
+            placed_rows.append(draw_row(drawing, cells, info, row, top, left=column_left, gap=gap, stacked=STACKED))
         else:
-            placed_rows.append(draw_row(drawing, cells, info, row, top, left=column_left))
+            placed_rows.append(draw_row(drawing, cells, info, row, top, left=column_left, stacked=STACKED))
         top = placed_rows[-1]["bottom"] - (0.6 if (index, index + 1) in WELLS else 0.8)
 
     # wells
@@ -445,7 +448,7 @@ COLOURS = {NWELL: ("NWell", "#bcbd22"), ACTIV: ("Activ", "#2a9d2a"), POLY: ("Gat
            METAL3: ("Metal3", "#ff7f0e")}
 
 
-def picture(cell, png):
+def picture(cell, png, script="palisade/layout.py"):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -463,7 +466,7 @@ def picture(cell, png):
     axes.set_ylim(y0, y1)
     axes.set_aspect("equal")
     axes.set_xlabel("um")
-    axes.set_title(f"preamp_core, {x1 - x0:.1f} x {y1 - y0:.1f} um (palisade/layout.py)", fontsize=9)
+    axes.set_title(f"{cell.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um ({script})", fontsize=9)
     figure.tight_layout()
     figure.savefig(png, dpi=110)
 
