@@ -4,7 +4,7 @@
 .include $ROOT/benches/harness.spice
 
 .param vcm=0.3
-.param t0=10.55u
+.param t0=5.85u
 
 * input flips by +-3 mV every clock after calibration
 vinn inn_source 0 {vcm}
@@ -12,7 +12,7 @@ rinn inn_source inn 1k
 vinp inp_source 0 pulse({vcm-3m} {vcm+3m} {t0+1n} 1n 1n 99n 200n)
 rinp inp_source inp 1k
 
-.tran 5n {t0+2.1u}
+.tran 5n {t0+2.1u} 0 25n
 .meas tran calibrated find v(done) at={t0}
 .meas tran analog_avg avg i(vsupply) from={t0+0.1u} to={t0+2.1u}
 .meas tran logic_avg avg i(vlogic) from={t0+0.1u} to={t0+2.1u}

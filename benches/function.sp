@@ -4,7 +4,7 @@
 .include $ROOT/benches/harness.spice
 
 .param vcm=0.3
-.param t0=10.55u
+.param t0=5.85u
 
 * A residual shifts the whole pattern, as a die whose trip point sits there would see it.
 .param residual=0
@@ -25,11 +25,12 @@ vinp inp_source 0 pwl(
 + {t0+3002n} {vcm-3m-residual} {t0+3101n} {vcm-3m-residual} {t0+3102n} {vcm+3m-residual})
 rinp inp_source inp 1k
 
-.tran 5n {t0+3350n}
+.tran 5n {t0+3350n} 0 25n
 .control
 save v(inp) v(inn) v(out) v(clk) v(done) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 run
 wrdata decisions.txt v(inp)-v(inn) v(out) v(clk)
+quit
 .endc
 .meas tran calibrated find v(done) at={t0}
 .meas tran start param='t0'

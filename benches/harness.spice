@@ -10,8 +10,9 @@ ibias vdd ibias 10u
 vclock clock_source 0 pulse(0 {vdd} 1049.9n 0.2n 0.2n 49.8n 100n)
 rclock clock_source clk 50
 
-* reset released between two edges after the supply has settled
-vreset reset_source 0 pwl(0 0 1.5u 0 1.501u {vdd})
+* reset released after the first clock edge, which the SAR's asynchronous reset needs to be
+* seen in the event-driven simulation
+vreset reset_source 0 pwl(0 0 1.1u 0 1.101u {vdd})
 
 * SAR through d_cosim, with kit buffers on every line into the analog top
 aclock_in [clk reset_source out] [clock_d reset_d comp_d] sar_adc

@@ -56,5 +56,6 @@ else
   let settle_us = settle_s * 1e6
 end
 print settle_us
+quit
 .endc
 .end

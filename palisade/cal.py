@@ -11,7 +11,7 @@ import sys
 from . import closed_loop, offset, spice
 
 PERIOD = 100e-9
-START = 10.55e-6
+START = 5.85e-6
 
 
 def staircase_mv():
@@ -55,13 +55,14 @@ vinn inn_source 0 {{vcm}}
 rinn inn_source inn 1k
 {stimulus(levels, start)}rinp inp_source inp 1k
 
-.tran 5n {stop:.5e}
+.tran 5n {stop:.5e} 0 25n
 {chr(10).join(measures)}
 .control
 save {saved}
 run
 wrdata {name}_decisions.txt v(inp)-v(inn) v(out) v(clk)
 wrdata {name}_search.txt v(cal) v(round) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+quit
 .endc
 .end
 """, stop

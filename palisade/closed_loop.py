@@ -18,11 +18,14 @@ LEAF_CELLS = ["bias_tree", "cal_switch", "preamp_core", "cmfb_amp", "trim_ref", 
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # In this circuit ngspice now and then cuts its timestep to nothing at a clock or logic edge, under
-# any single integration setting (see the design note on the timestep collapse). A run that stops
-# that way is repeated with the next setting, and the output says so.
+# any single integration setting (see the design note on the timestep collapse). The collapse is
+# deterministic but moves with any small change of tolerance, so a run that stops that way is repeated
+# with the next setting, and the output says so.
 SETTINGS = [
-    "method=gear reltol=1e-3 abstol=1e-10",
-    "method=trap reltol=1e-3 abstol=1e-10",
+    "method=trap reltol=1e-3 abstol=1e-10 chgtol=1e-13",
+    "method=trap reltol=1e-3 abstol=1e-10 chgtol=2e-13",
+    "method=gear reltol=1e-3 abstol=1e-10 chgtol=1e-13",
+    "method=gear reltol=1e-3 abstol=1e-10 chgtol=2e-13",
     "method=gear reltol=1e-4 abstol=1e-10",
 ]
 

@@ -24,7 +24,7 @@ from . import cal, closed_loop, spice
 BITS = 6
 START = 0b100000
 PERIOD = 100e-9
-BIT_CLOCKS = 8
+BIT_CLOCKS = 5
 FIT_FOLDER = Path("build/model")
 
 
@@ -222,7 +222,7 @@ let high = {span:.6e}
 repeat {steps}
   let middle = (low + high) / 2
   alter vtrial dc = middle
-  tran 0.5n {stop:.5e}
+  tran 5n {stop:.5e} 0 25n
   meas tran decided find v(out) at={stop - 5e-9:.5e}
   if decided > {vdd / 2:.4f}
     let high = middle
@@ -278,7 +278,7 @@ def comparator(servo, latch_shift=0.0, noise=None):
         noise=servo["noise"] if noise is None else noise)
 
 
-LATCH_EDGES = 7
+LATCH_EDGES = BIT_CLOCKS - 1
 LATCH_STEPS = 7
 LATCH_SPAN = 200e-6
 

@@ -1,7 +1,7 @@
 // Power-up offset calibration for the palisade comparator.
 // While the calibration switches tie the inputs, the module waits for the analog
 // blocks to settle and then searches the trim code from the MSB down, one bit per
-// eight clocks, keeping a bit when the comparator still says 1 (comp is sampled on
+// five clocks, keeping a bit when the comparator still says 1 (comp is sampled on
 // each rising edge and carries the decision of the edge before).
 // It then drops the rounding unit, opens the calibration switches and freezes the code.
 
@@ -20,8 +20,8 @@ module sar_cal (
     localparam logic [1:0] RELEASE = 2'd2;
     localparam logic [1:0] IDLE = 2'd3;
 
-    localparam int WAIT_CLOCKS = 32;
-    localparam int BIT_CLOCKS = 8;
+    localparam int WAIT_CLOCKS = 15;
+    localparam int BIT_CLOCKS = 5;
 
     logic [1:0] phase;
     logic [4:0] count;
@@ -48,7 +48,7 @@ module sar_cal (
                 end
 
                 // The trial bit was set on the edge that started this bit, so the
-                // decision read on the eighth edge was made seven clocks after it.
+                // decision read on the fifth edge was made four clocks after it.
                 SEARCH: begin
                     if (count == 5'(BIT_CLOCKS - 1)) begin
                         code[bit_index] <= comp;

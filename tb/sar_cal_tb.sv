@@ -6,8 +6,8 @@ module sar_cal_tb;
 
     localparam real CLOCK_NS = 100.0;
 
-    // wait, six bits of eight clocks, then round off and cal off on two more edges
-    localparam int LAST_DECISION_EDGE = 32 + 6 * 8;
+    // wait, six bits of five clocks, then round off and cal off on two more edges
+    localparam int LAST_DECISION_EDGE = 15 + 6 * 5;
     localparam int ROUND_EDGE = LAST_DECISION_EDGE + 1;
     localparam int DONE_EDGE = LAST_DECISION_EDGE + 2;
     localparam int IDLE_CLOCKS = 40;

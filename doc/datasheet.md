@@ -41,8 +41,8 @@ The comparator decides on each rising edge and its output settles about 1 ns lat
 
 | phase | clocks | what happens |
 |---|---|---|
-| wait | 32 | bias tree and common-mode feedback start, the preamp settles with its inputs tied |
-| search | 6 x 8 | each bit from the MSB down is set, held for 8 clocks and kept if the decision made 7 clocks after the change is 1 |
+| wait | 15 | bias tree and common-mode feedback start, the preamp settles with its inputs tied |
+| search | 6 x 5 | each bit from the MSB down is set, held for 5 clocks and kept if the decision made 4 clocks after the change is 1 |
 | release | 2 | round falls, then cal falls and done rises |
 | done | - | code frozen until the next reset |
 
@@ -51,8 +51,9 @@ With the inputs shorted, a 1 means the trip point is still below zero, so the se
 Releasing round then leaves the trip point within half a step of zero.
 For example, a die whose offset puts the trip point at -2.9 mV at the start code (step 1.27 mV) keeps the MSB, drops bits 4 to 2, keeps bit 1 and drops bit 0, and ends on code 34 with a residual of +0.27 mV.
 
-The whole calibration takes 82 clocks from the release of rst_n, 8.2 us at 10 MHz.
-The wait gives the bias tree and the common-mode feedback 3.2 us, against the 2 us from the start of the supply ramp that the start-up row allows, so rst_n may be released as soon as the supply is up.
+The whole calibration takes 47 clocks from the release of rst_n, 4.7 us at 10 MHz.
+The start-up row allows 2 us from the start of a 1 us supply ramp, which is 1 us after the supply is up, and the wait adds 0.5 us to that before the first trial, so rst_n may be released as soon as the supply is up.
+Four clocks are 6 output time constants of the preamp at its slowest (65 ns), so a trial that moves the trip point by 5 mV, about where the preamp's output leaves its linear range, leaves less than 15 uV of lag at the read.
 
 ## Performance
 
@@ -100,7 +101,7 @@ All figures are from the CI sign-off. The flow figures come from the routed bloc
 `palisade/model.py` predicts the trim code and the residual of a die from block runs of the same die at the same corner.
 Its trip point against the code is the trip point at the start code, measured to about 2 uV (a DC servo on the preamp outputs, plus the latch's own shift found by bisecting the clocked comparator's input), plus each bit's weight.
 The lower five bits are measured both above and below mid-scale, because the input pair bends the servo-measured step from 1.25 mV at mid-scale to 1.55 mV at the ends of the range.
-The search is the SAR's own, with the rounding unit, the preamp's settling over the seven clocks before each read and a Gaussian decision noise sized from `.noise`.
+The search is the SAR's own, with the rounding unit, the preamp's settling over the four clocks before each read and a Gaussian decision noise sized from `.noise`.
 
 On three shared mismatch samples at each corner the model bench runs the block runs, the model with decision noise off and the same calibration on the transistors with the extracted core:
 
