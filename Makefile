@@ -8,6 +8,12 @@ CONFIG := signoff/palisade.toml
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/palisade.limits.toml | head -4)
 COSIM := build/sar_cal_cosim.so
 
+# drawn blocks and the script that draws each
+DRAWN := preamp_core trim_dac
+script_preamp_core := palisade.layout
+script_trim_dac := palisade.layout_dac
+LAYOUTS := $(DRAWN:%=build/%.gds)
+
 .PHONY: all setup tables bench cal model crossings plots test check-corner check-seed clean
 
 all: $(COSIM)
@@ -35,7 +41,7 @@ check-seed:
 	@case "$(SEED)" in ''|*[!0-9]*) echo "SEED must be a whole number, not '$(SEED)'" >&2; exit 2;; esac
 
 # every bench at one corner, at each condition that its rows name
-bench: check-corner $(COSIM) build/preamp_core.gds
+bench: check-corner $(COSIM) $(LAYOUTS)
 	signoff sim $(CONFIG) function --corner $(CORNER)
 	signoff sim $(CONFIG) trim --corner $(CORNER) --at vcm=0.05,0.3
 	signoff sim $(CONFIG) delay --corner $(CORNER) --at vcm=0.05,0.3
@@ -49,6 +55,7 @@ bench: check-corner $(COSIM) build/preamp_core.gds
 	signoff sim $(CONFIG) model --corner $(CORNER)
 	signoff sim $(CONFIG) model_range --corner $(CORNER)
 	signoff sim signoff/preamp_core.toml core_gain --corner $(CORNER) --at vcm=0.05,0.3
+	signoff sim signoff/trim_dac.toml dac_weights --corner $(CORNER)
 
 cal: check-corner check-seed build/.setup $(COSIM)
 	$(PYTHON) -m palisade.cal --corner $(CORNER) --seed $(SEED) --vcm $(VCM)
@@ -63,13 +70,14 @@ build/model/%/fit.json: build/.setup palisade/model.py benches/harness.spice $(w
 	$(PYTHON) -m palisade.model fit --corner $*
 
 # shortest benches at the process, supply, temperature and passive crossings, outside CI
-crossings: build/.setup $(COSIM) build/preamp_core.gds
+crossings: build/.setup $(COSIM) $(LAYOUTS)
 	$(PYTHON) -m palisade.crossings $(if $(JOBS),--jobs $(JOBS))
 
-# datasheet plots: calibration on the schematic, the bench plots on the extracted core, and the drawn core
+# datasheet plots: calibration on the schematic, the bench plots on the extracted blocks, and the drawn blocks
 PLOTS := build/plots
-plots: build/.setup $(COSIM) build/preamp_core.gds $(FITS)
+plots: build/.setup $(COSIM) $(LAYOUTS) $(FITS)
 	$(PYTHON) -m palisade.layout --png doc/preamp_core.png
+	$(PYTHON) -m palisade.layout_dac --png doc/trim_dac.png
 	$(PYTHON) -m palisade.cal --corner typ --seed 1 --vcm 0.3 --out $(PLOTS)/cal
 	$(PYTHON) -m palisade.plots cal $(PLOTS)/cal/typ_seed1_vcm0.3 doc/cal_typ.png
 	signoff sim $(CONFIG) gain --corner typ --at vcm=0.3 --out $(PLOTS)/gain
@@ -82,11 +90,11 @@ plots: build/.setup $(COSIM) build/preamp_core.gds $(FITS)
 	$(PYTHON) -m palisade.plots trip_code $(foreach corner,typ slow fast,$(PLOTS)/trip_code/spec/trip_code/$(corner)_vcm_0.3) doc/trip_code.png
 	$(PYTHON) -m palisade.model stats --plot doc/offset_histograms.png
 
-# drawn preamp core from the kit's PCells; always redrawn, as it takes seconds
-.PHONY: layout build/preamp_core.gds
-layout: build/preamp_core.gds
-build/preamp_core.gds: build/.setup
-	$(PYTHON) -m palisade.layout --out $@
+# drawn blocks from the kit's PCells, each by its own script; always redrawn, as they take seconds
+.PHONY: layout $(LAYOUTS)
+layout: $(LAYOUTS)
+$(LAYOUTS): build/%.gds: build/.setup
+	$(PYTHON) -m $(script_$*) --out $@
 
 # SAR bench in Verilator and reset test in Icarus, into build/sar
 .PHONY: sar flow
@@ -97,7 +105,7 @@ sar:
 flow:
 	$(PYTHON) flow/run_flow.py
 
-test: build/.setup $(COSIM) build/preamp_core.gds
+test: build/.setup $(COSIM) $(LAYOUTS)
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -180,11 +180,12 @@ def test_layers_a_rule_needs(tmp_path, shapes, message):
         run_check(tmp_path, shapes)
 
 
-# drawn core
+# drawn blocks
 
-def test_preamp_core():
-    core = ROOT / "build" / "preamp_core.gds"
-    if not core.is_file():
-        pytest.fail(f"{core.relative_to(ROOT)} is missing: run `make layout` first")
-    _, violations, summary = rules.check(core, "preamp_core")
+@pytest.mark.parametrize("block", ["preamp_core", "trim_dac"])
+def test_drawn_block(block):
+    layout = ROOT / "build" / f"{block}.gds"
+    if not layout.is_file():
+        pytest.fail(f"{layout.relative_to(ROOT)} is missing: run `make layout` first")
+    _, violations, summary = rules.check(layout, block)
     assert violations == [], "\n".join([str(violation) for violation in violations] + [summary])
