@@ -8,7 +8,7 @@ from pathlib import Path
 
 import gdstk
 
-from .layout import METAL1, METAL2, METAL3, NWELL, ROOT, Drawing, draw_gate, label, make_devices, merge_tracks, picture
+from .layout import METAL1, METAL2, METAL3, NWELL, POLY, ROOT, Drawing, draw_gate, label, make_devices, merge_tracks, picture
 
 BITS = 6
 
@@ -42,6 +42,7 @@ INPUTS = [f"code{k}" for k in range(BITS)] + ["round"]
 PORTS = ["vdd", "vss", "vb_dac", *[f"code{k}" for k in reversed(range(BITS))], "round", "fold_p", "fold_n"]
 
 GAP = 1.0
+DUMMY_SPACE = 0.1
 EDGE = 1.0
 PITCH = 0.6
 ROW_PITCH = 8.6
@@ -64,42 +65,50 @@ def groups(row):
 
 def draw_strip(drawing, cells, info, items, x, y0, upper, gates, tie):
     """Places devices left to right from x with their active areas' bottom at y0, a tap and
-    one gap beyond each end. An item is (device, source, drain, gate), or (device, None) for a
-    dummy tied to `tie`. Stripes climb on Metal1 to their net's track in `upper`, gates reach
-    theirs in `gates` below the row. Returns the strip's right end."""
+    one gap beyond each end. An item is (device, source, drain, gate), or ("poly", None) for a
+    dummy gate on field at either end, tied to `tie`. Stripes climb on Metal1 to their net's
+    track in `upper`, gates reach theirs in `gates` below the row. Returns the strip's right end."""
     tie_y = min(gates.values()) - 0.9
     tap = "ntap" if tie == "vdd" else "ptap"
-    gaps = [x + EDGE / 2]
+    taps = [x + EDGE / 2]
     x += EDGE + GAP
-    for key, *nets in items:
+    for index, (key, *nets) in enumerate(items):
+        if key == "poly":
+            # A dummy gate needs no diffusion of its own. On field it sits as close to the end
+            # finger as the gate pitch inside a PCell, and Magic extracts no device from it.
+            if index:
+                x -= GAP - DUMMY_SPACE
+            gate = info["unit1"]["poly"][0]
+            poly = [(x, y0 + gate[1], x + gate[2] - gate[0], y0 + gate[3])]
+            drawing.box(POLY, *poly[0])
+            draw_gate(drawing, poly, [], y0, tie, tie_y, dummy=False)
+            x += gate[2] - gate[0] + (GAP if index else DUMMY_SPACE)
+            continue
         device = info[key]
         activ = device["activ"][0]
         origin = x - activ[0]
         drawing.place(cells[device["name"]], origin, y0 - activ[1])
         poly = [(p[0] + origin, p[1] + y0, p[2] + origin, p[3] + y0) for p in device["poly"]]
         metal = [(m[0] + origin, m[1] + y0, m[2] + origin, m[3] + y0) for m in device["metal"]]
-        if nets[0] is None:
-            draw_gate(drawing, poly, metal, y0, tie, tie_y, dummy=True)
-        else:
-            source, drain, gate = nets
-            draw_gate(drawing, poly, metal, y0, gate, gates[gate], dummy=False)
-            for k, stripe in enumerate(metal):
-                net = source if k % 2 == 0 else drain
-                middle = (stripe[0] + stripe[2]) / 2
-                drawing.box(METAL1, stripe[0], stripe[3] - 0.1, stripe[2], upper[net] + 0.1)
-                drawing.via1(middle, upper[net])
-                drawing.track(net, upper[net], middle - 0.2, middle + 0.2)
+        source, drain, gate = nets
+        draw_gate(drawing, poly, metal, y0, gate, gates[gate], dummy=False)
+        for k, stripe in enumerate(metal):
+            net = source if k % 2 == 0 else drain
+            middle = (stripe[0] + stripe[2]) / 2
+            drawing.box(METAL1, stripe[0], stripe[3] - 0.1, stripe[2], upper[net] + 0.1)
+            drawing.via1(middle, upper[net])
+            drawing.track(net, upper[net], middle - 0.2, middle + 0.2)
         x += activ[2] - activ[0] + GAP
-        gaps.append(x - GAP / 2)
-    gaps[-1] = x + EDGE / 2
+        taps.append(x - GAP / 2)
+    taps[-1] = x + EDGE / 2
 
     # taps at both ends and under the gaps, kept apart for the n-taps' buried layer (NBL.b)
     metal = info[tap]["metal"][0]
-    kept = [gaps[0]]
-    for middle in gaps[1:-1]:
-        if middle - kept[-1] >= 3.5 and gaps[-1] - middle >= 3.5:
+    kept = [taps[0]]
+    for middle in taps[1:-1]:
+        if middle - kept[-1] >= 3.5 and taps[-1] - middle >= 3.5:
             kept.append(middle)
-    for middle in kept + gaps[-1:]:
+    for middle in kept + taps[-1:]:
         drawing.place(cells[info[tap]["name"]], middle - (metal[0] + metal[2]) / 2, tie_y - (metal[1] + metal[3]) / 2)
         drawing.via1(middle, tie_y)
         drawing.track(tie, tie_y, middle - 0.2, middle + 0.2)
@@ -142,20 +151,23 @@ def build(out):
     cells = {cell.name: cell for cell in gdstk.read_gds(str(devices_gds)).cells}
     drawing = Drawing("trim_dac")
 
-    # unit array, every row centred on x = 0, a dummy finger at each end
+    # unit array, every row centred on x = 0, a dummy gate at each end
+    gate = info["unit1"]["poly"][0]
+
     def width(row):
-        fingers = sum(count for _, _, count in groups(row)) + 2
-        return 2 * (EDGE + GAP) + fingers * 4.38 + 0.3 * (len(row.split()) + 2) + GAP * (len(row.split()) + 1)
+        found = groups(row)
+        devices = sum(info[f"unit{count}"]["activ"][0][2] for _, _, count in found)
+        return 2 * (EDGE + GAP + gate[2] - gate[0] + DUMMY_SPACE) + devices + GAP * (len(found) - 1)
 
     y0 = 0.0
     bottoms = []
     for row in ARRAY:
-        items = [("unit1", None)]
+        items = [("poly", None)]
         nets = ["vdd"]
         for drain, source, count in groups(row):
             items.append((f"unit{count}", source, drain, "vb_dac"))
             nets += [net for net in (drain, source) if net not in nets]
-        items.append(("unit1", None))
+        items.append(("poly", None))
         upper = tracks_above(y0 + 0.5, nets)
         draw_strip(drawing, cells, info, items, -width(row) / 2, y0, upper, tracks_below(y0, ["vb_dac"]), "vdd")
         bottoms.append(y0)
