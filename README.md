@@ -101,13 +101,13 @@ make test           # the project's tests
 | `make tables` | gm/ID, ID/W, gm/gds and fT over the lengths in use, latch regeneration time against size, and the summing resistor at both temperature ends, at every corner |
 | `make bench CORNER=typ` | every bench at one corner, at the conditions that its rows name |
 | `make cal SEED=1` | one mismatch sample: power-up, calibration, staircase, trim code and residual |
-| `make layout` | the drawn preamp core, `build/preamp_core.gds`, from the kit's PCells (palisade/layout.py) |
+| `make layout` | every drawn block from the kit's PCells: the preamp core (`build/preamp_core.gds`, palisade/layout.py) and the trim DAC (`build/trim_dac.gds`, palisade/layout_dac.py) |
 | `make crossings` | the shortest benches at the crossings of process, supply, temperature and passives, into `doc/crossings.md` |
 | `make model` | block runs without mismatch at every corner (`make -j4 model`, about a minute), then 100,000 model samples a corner: offset before and after trim and the trim range |
 | `make sar` | the SAR testbench in Verilator and its reset test in Icarus, into `build/sar` |
 | `make flow` | the stock OpenROAD flow on the SAR at 10 MHz with its slow and fast corners, into `build/flow` (about 2 minutes) |
 | `make plots` | the datasheet plots in doc/: calibration, trip point against code, gain, CMFB loop, start-up, offset histograms and the drawn core |
-| `make test` | pytest, with the SAR built through Verilator and the core drawn; includes our own LU.b and wide-metal checks on the core |
+| `make test` | pytest, with the SAR built through Verilator and the blocks drawn; includes our own LU.b and wide-metal checks on the core and the DAC |
 
 ## Sign-off
 
@@ -129,7 +129,7 @@ In the final CI run both configurations ended in `SIGNOFF PASS`.
 | tb/ | the SAR testbench (Verilator), its reset test (Icarus) and their runner |
 | flow/ | ORFS configuration, SDC and the flow script for the SAR |
 | benches/ | ngspice decks for the sign-off benches |
-| palisade/ | Python: tables, the whole-circuit runner, calibration and drift runs, offset measurement, function check, error model, layout script, our own rule checks, crossings, plots |
-| signoff/ | the sign-off configurations (palisade and the drawn preamp_core), the locked limits copy and the pending list |
+| palisade/ | Python: tables, the whole-circuit runner, calibration and drift runs, offset measurement, function check, error model, layout scripts, our own rule checks, crossings, plots |
+| signoff/ | the sign-off configurations (palisade and the drawn preamp_core and trim_dac), the locked limits copy and the pending list |
 | tests/ | pytest; tests/cases holds the small layouts of the rule tests and the flow reports of the flow parser's tests, tests/faults the planted faults |
 | doc/ | datasheet, design review table, design notes, plots |

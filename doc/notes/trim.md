@@ -22,7 +22,7 @@ The copy that pulls vb_dac has a cascode whose gate sits on the replica's source
 | round | in | half unit to fold_p when 1, to fold_n when 0 |
 | fold_p, fold_n | out | folded nodes of the preamp |
 
-Each unit is a 0.5 um by 4 um PMOS finger (gm/ID about 8 for matching). Bit k's 2^k units are the fingers of one device, and the half unit is two units in series. Every bit drives a pair of PMOS switches with their gates at the code line and its complement, made by an inverter inside the cell. The switch pair of bit k has 2^k fingers of 0.15 um, so every bit's source node sits near 0.55 V and all units see the same drain voltage. The folded nodes see only the switch drains, about 5 fF each from the junction areas given, plus wiring.
+Each unit is a 0.5 um by 4 um PMOS finger (gm/ID about 8 for matching). Bit k's 2^k units are spread over the common-centroid array described in the note Trim DAC layout, and the schematic merges them into one device for each bit. The half unit is two units in series. Every bit drives a pair of PMOS switches with their gates at the code line and its complement, made by an inverter inside the cell. Each switch is one finger, 0.15 um wide for every unit that it carries (0.3 um for bit 0 and the half unit), so every bit's source node sits near the same voltage. The first DAC had 2^k fingers of 0.15 um for bit k, which Magic would extract as 128 devices. The folded nodes see only the switch drains and the wiring.
 
 With round off the trip point is (code - 31.25) steps. Round on lowers it by half a step, which the SAR uses during the search.
 
