@@ -42,6 +42,8 @@ These come from `signoff run signoff/trim_dac.toml` on the drawn layout, which e
 | departure of the rounding source from half a unit | 0.0039 LSB (slow; limit 0.05 LSB) |
 | planted fault dac_unit_wrong_bit (one MSB unit on the bit 4 node) | caught by LVS (W = 15.5 um against 16 um) |
 
+With mismatch, the same testbench on the extracted DAC at typ over 12 samples (`signoff sim signoff/trim_dac.toml dac_weights --corner typ --samples 12`) gave a worst bit weight error of 0.015 to 0.092 LSB (sigma 0.022 LSB) and a rounding error of at most 0.0098 LSB. Both rows hold the DAC without mismatch, so they see a wrong drawing rather than a bad die.
+
 Our own LU.b and wide-metal check (`python3 -m palisade.rules build/trim_dac.gds`) finds no violation.
 
 The estimated wire loads left the schematic when the layout landed. The extracted netlist (`build/extracted/trim_dac.spice`) has 12.3 fF of wiring on fold_p and 14.5 fF on fold_n against the 4 fF estimated for each, of which 4.5 fF lies between the two along the switch row. vb_dac carries 127 fF, 117 fF of it to vdd, against the 15 fF estimated. That line is held by the unit diode and carries no signal, and the units' own gate capacitance is larger still.
