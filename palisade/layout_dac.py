@@ -67,7 +67,7 @@ def draw_strip(drawing, cells, info, items, x, y0, upper, gates, tie):
     """Places devices left to right from x with their active areas' bottom at y0, a tap and
     one gap beyond each end. An item is (device, source, drain, gate), or ("poly", None) for a
     dummy gate on field at either end, tied to `tie`. Stripes climb on Metal1 to their net's
-    track in `upper`, gates reach theirs in `gates` below the row. Returns the strip's right end."""
+    track in `upper`, gates reach theirs in `gates` below the row."""
     tie_y = min(gates.values()) - 0.9
     tap = "ntap" if tie == "vdd" else "ptap"
     taps = [x + EDGE / 2]
@@ -112,7 +112,6 @@ def draw_strip(drawing, cells, info, items, x, y0, upper, gates, tie):
         drawing.place(cells[info[tap]["name"]], middle - (metal[0] + metal[2]) / 2, tie_y - (metal[1] + metal[3]) / 2)
         drawing.via1(middle, tie_y)
         drawing.track(tie, tie_y, middle - 0.2, middle + 0.2)
-    return x + EDGE
 
 
 def tracks_above(y, nets):
