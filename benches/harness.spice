@@ -6,8 +6,10 @@ vlogic vdd_logic 0 pwl(0 0 1u {vdd})
 vground vss 0 0
 ibias vdd ibias 10u
 
-* 10 MHz clock from 50 ohm once the supply is up, rising edges at 1.05 us + k x 100 ns
-vclock clock_source 0 pulse(0 {vdd} 1049.9n 0.2n 0.2n 49.8n 100n)
+* 10 MHz clock from 50 ohm once the supply is up, rising edges at 1.05 us + k x 100 ns.
+* Its corners are written out as a PWL, because a PULSE source drops some of its breakpoints and a
+* long timestep then crosses a whole clock edge.
+.include $ROOT/benches/clock.spice
 rclock clock_source clk 50
 
 * reset released after the first clock edge, which the SAR's asynchronous reset needs to be

@@ -19,7 +19,7 @@ from pathlib import Path
 import numpy as np
 from scipy import stats as distributions
 
-from . import cal, closed_loop, spice
+from . import cal, clock, closed_loop, spice
 
 BITS = 6
 START = 0b100000
@@ -96,7 +96,7 @@ def search(comparator, rng=None):
 SUPPLY_LINES = ("vsupply vdd 0 pwl(0 0 1u {vdd})", "vlogic vdd_logic 0 pwl(0 0 1u {vdd})")
 LOGIC_LINE = re.compile(r"(?m)^a\S+ \[.*\n")
 LOGIC_MODEL = re.compile(r"(?m)^\.model \S+ (adc_bridge|dac_bridge|d_cosim)\b.*\n")
-CLOCK_LINE = re.compile(r"(?m)^vclock clock_source 0 .*$")
+CLOCK_LINE = re.compile(r"(?m)^vclock clock_source 0 pwl\(\n(?:\+.*\n)+")
 FIRST_EDGE = 20e-9
 
 
@@ -118,8 +118,8 @@ def block_harness(clocked):
     if len(LOGIC_LINE.findall(harness)) != 3 or len(LOGIC_MODEL.findall(harness)) != 3 or len(CLOCK_LINE.findall(harness)) != 1:
         fail("benches/harness.spice no longer holds one clock source and three XSPICE logic instances")
     harness = LOGIC_MODEL.sub("", LOGIC_LINE.sub("", harness))
-    clock = f"pulse(0 {{vdd}} {FIRST_EDGE:.4g} 0.2n 0.2n 49.8n 100n)" if clocked else "0"
-    harness = CLOCK_LINE.sub(f"vclock clock_source 0 {clock}", harness)
+    held = clock.source(FIRST_EDGE, LATCH_EDGES + 1) if clocked else "vclock clock_source 0 0\n"
+    harness = CLOCK_LINE.sub(lambda match: held, harness)
     lines = [f"vcode{bit} code{bit}_raw 0 {{b{bit}*vdd}}" for bit in range(BITS)]
     lines += ["vround round_raw 0 {br*vdd}", "vcal cal_raw 0 0"]
     return harness + "\n* code and round held by the bench, calibration switches open\n" + "\n".join(lines) + "\n"
