@@ -46,9 +46,9 @@ let preamp_ua = preamp_a * 1e6
 print final_error_mv preamp_ua
 
 * A preamp stuck at a rail can settle fast to the wrong place, so the settling time counts only
-* when the output common mode ends near vcm_ref and the preamp draws its operating current
+* when the output common mode ends inside the 10 mV band and the preamp draws its operating current
 * (tail and loads about 60 uA; with the CMFB inverted both branches starve).
-if (final_error_mv > 20) | (preamp_ua < 40) | (preamp_ua > 90)
+if (final_error_mv > 10) | (preamp_ua < 40) | (preamp_ua > 90)
   echo "start-up: output common mode or preamp current is off its operating point"
   let settle_us = 1000
 else

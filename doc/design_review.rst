@@ -92,6 +92,27 @@ The table keeps each fault that held, with its fix and the run that covers it.
      - The row runs at slow and cold. At cold the schematic gave 0 wrong decisions with the pattern shifted by
        -1.2 mV and by +1.2 mV (`signoff sim signoff/palisade.toml function --corner cold`).
      - function_residual
+   * - E1
+     - high
+     - The model bench took each seed's trip point and bit weights from its own transistors, so its rows compared
+       only the SAR's arithmetic. The equations behind every statistic were never compared with a transistor, and
+       dropping the sinks' term from the raw offset left every row unchanged.
+     - model_range reads each sample's device deltas at its servo operating point, finds the devices by their nets,
+       and compares the model's raw offset and mid-scale step with the same sample's servo. The comparison added a
+       cascode term and fixed the sign of the unit diode's error. Over the 12 samples (extracted core,
+       `signoff sim signoff/palisade.toml model_range --corner CORNER`) the raw offset agreed within 0.49 mV and
+       the step within 2.1%, and without the sinks' term the offset missed by 1.2 to 2.3 mV.
+     - own rows model_raw_offset (0.6 mV) and model_step (3%), 3 samples at 4 corners; the planted fault
+       model_no_sinks on model_raw_offset
+   * - E3
+     - medium
+     - The start-up bench refused a final common-mode error only above 20 mV, so 10 to 20 mV off vcm_ref read met.
+       At 125 C the error was 6.1 to 7.5 mV, from the CMFB amplifier's 1u/1u NMOS output mirror, whose diode sat
+       0.1 V below the sink gate voltage.
+     - The bench fails any final error above 10 mV, and the mirror is 0.3u/3u. Every corner at -40 C and 125 C then
+       ended within 0.24 mV of vcm_ref (`signoff sim signoff/palisade.toml startup --corner typ,slow,fast,cold
+       --at temp=-40,125`).
+     - bias_startup; the design note Static common-mode error of the CMFB loop
 
 Changes since the review
 ------------------------

@@ -8,6 +8,7 @@ Under signoff the corner, seed, condition and netlist come from its SIGNOFF_ var
 """
 
 import argparse
+import copy
 import dataclasses
 import json
 import math
@@ -50,6 +51,7 @@ class Comparator:
     round_unit: float
     tau: float = 60e-9
     noise: float = 0.0
+    bend: float = 1.0
 
     def trip(self, code, rounding=1):
         """Trip point at `code` with round on (1) or off (0); codes and parameters may be arrays."""
@@ -65,8 +67,11 @@ class Comparator:
 
     @property
     def trim_range(self):
-        """Half the span of the trip point over the codes, round off."""
-        return 0.5 * (self.trip(2 ** BITS - 1, 0) - self.trip(0, 0))
+        """Half the span of the trip point over the codes, round off.
+
+        The weights sum to the span that a linear pair would give, and `bend` is the measured end
+        codes' span over that sum (the pair's transfer compresses at the ends of the range)."""
+        return 0.5 * self.bend * (self.trip(2 ** BITS - 1, 0) - self.trip(0, 0))
 
 
 def search(comparator, rng=None):
@@ -137,12 +142,17 @@ def code_params(code, rounding):
     return " ".join([f"b{bit}={(code >> bit) & 1}" for bit in range(BITS)] + [f"br={rounding}"])
 
 
-def trip_codes():
-    """Labels and (code, round) of the servo operating points, ordered so that each moves the trip point little."""
+def trip_codes(ends=True):
+    """Labels and (code, round) of the servo operating points, ordered so that each moves the trip point little;
+    `ends` adds the end codes with round off, which only the trim range needs."""
     points = {"start": (START, 1), "start_off": (START, 0)}
     points.update({f"up{bit}": (START + (1 << bit), 1) for bit in range(BITS - 1)})
+    if ends:
+        points["high"] = (2 ** BITS - 1, 0)
     points["below"] = (START - 1, 1)
     points.update({f"down{bit}": (START - 1 - (1 << bit), 1) for bit in range(BITS - 1)})
+    if ends:
+        points["low"] = (0, 0)
     return points
 
 
@@ -157,7 +167,7 @@ def code_levels(code, rounding, vdd):
     return [f"alter {source} dc = {level * vdd:g}" for source, level in levels]
 
 
-def servo_deck(vcm, vdd, points, devices=(), noise=True):
+def servo_deck(vcm, vdd, points, devices=(), noise=True, ac=True):
     """Trip points by a DC servo on the preamp outputs, then gain, bandwidth and noise at the start code.
 
     The servo is clipped at 200 mV so that an operating point cannot settle with one input device
@@ -171,19 +181,20 @@ def servo_deck(vcm, vdd, points, devices=(), noise=True):
                     f"let null_{label} = v(xdut.pre_p) - v(xdut.pre_n)",
                     f"print trip_{label} null_{label}"]
         if label == "start":
-            control += [f"let {name}_{label} = @{device}[{name.split('_')[0]}]" for name, device in devices]
+            control += [f"let {name}_{label} = {expression}" for name, expression in devices]
             control += [f"print {name}_{label}" for name, _ in devices]
     control += code_levels(START, 1, vdd)
-    control += ["ac dec 20 1 1g",
+    if ac:
+        control += ["ac dec 20 1 1g",
                 "set ac_plot = $curplot",
-                "let gain = mag(v(xdut.pre_p) - v(xdut.pre_n))",
-                "meas ac gain_lf find gain at=10",
-                "let corner = gain_lf / sqrt(2)",
-                "meas ac f3db when gain=corner fall=1",
-                "let tau_ns = 1e9 / (2 * pi * f3db)",
-                "let gain_db = 20 * log10(gain_lf)",
-                "print gain_db tau_ns"]
-    if noise:
+                    "let gain = mag(v(xdut.pre_p) - v(xdut.pre_n))",
+                    "meas ac gain_lf find gain at=10",
+                    "let corner = gain_lf / sqrt(2)",
+                    "meas ac f3db when gain=corner fall=1",
+                    "let tau_ns = 1e9 / (2 * pi * f3db)",
+                    "let gain_db = 20 * log10(gain_lf)",
+                    "print gain_db tau_ns"]
+    if ac and noise:
         control += ["noise v(xdut.pre_p, xdut.pre_n) vshift dec 20 1 100meg",
                     "let noise_uv = onoise_total * 1e6 / {$ac_plot}.gain_lf",
                     "print noise_uv"]
@@ -246,9 +257,13 @@ def measured(log, name):
         raise ModelError(f"{error}; the block run was cut short or failed") from None
 
 
-def read_servo(log, points, devices=(), noise=True):
+# preamp gain assumed for the null check of a servo run without .ac, below every corner's 42 dB or more
+NULL_GAIN_DB = 40.0
+
+
+def read_servo(log, points, devices=(), noise=True, ac=True):
     """Trip points, gain, time constant, noise and device values from a servo run's log."""
-    values = {"gain_db": measured(log, "gain_db")}
+    values = {"gain_db": measured(log, "gain_db") if ac else NULL_GAIN_DB}
     gain = 10 ** (values["gain_db"] / 20)
     for label in points:
         null = measured(log, f"null_{label}")
@@ -257,6 +272,8 @@ def read_servo(log, points, devices=(), noise=True):
         values[label] = measured(log, f"trip_{label}")
     for name, _ in devices:
         values[name] = measured(log, f"{name}_start")
+    if not ac:
+        return values
     values["tau"] = measured(log, "tau_ns") * 1e-9
     values["noise"] = measured(log, "noise_uv") * 1e-6 if noise else 0.0
     for name in ("gain_db", "tau", "noise")[:3 if noise else 2]:
@@ -268,14 +285,17 @@ def read_servo(log, points, devices=(), noise=True):
 def comparator(servo, latch_shift=0.0, noise=None):
     """The model's parameters from the servo trip points and the latch's own shift at the start code."""
     start = servo["start"]
-    return Comparator(
+    linear = Comparator(
         trip_start=start + latch_shift,
         upper=tuple(servo[f"up{bit}"] - start for bit in range(BITS - 1)),
         lower=tuple(servo["below"] - servo[f"down{bit}"] for bit in range(BITS - 1)),
         midstep=start - servo["below"],
         round_unit=servo["start_off"] - start,
-        tau=servo["tau"],
-        noise=servo["noise"] if noise is None else noise)
+        tau=servo.get("tau", 60e-9),
+        noise=servo.get("noise", 0.0) if noise is None else noise)
+    if "high" not in servo:
+        return linear
+    return dataclasses.replace(linear, bend=0.5 * (servo["high"] - servo["low"]) / linear.trim_range)
 
 
 LATCH_EDGES = 7
@@ -283,11 +303,11 @@ LATCH_STEPS = 7
 LATCH_SPAN = 200e-6
 
 
-def block_runs(setup, vcm, latch=True, devices=(), noise=True):
+def block_runs(setup, vcm, latch=True, devices=(), noise=True, ac=True, ends=True, name="model_servo", points=None):
     """Servo and latch runs of one sample; returns the servo values, the latch shift and the CPU time."""
-    points = trip_codes()
-    log, _, cpu = closed_loop.simulate(setup, servo_deck(vcm, setup.vdd, points, devices, noise), "model_servo")
-    servo = read_servo(log, points, devices, noise)
+    points = trip_codes(ends) if points is None else points
+    log, _, cpu = closed_loop.simulate(setup, servo_deck(vcm, setup.vdd, points, devices, noise, ac), name)
+    servo = read_servo(log, points, devices, noise, ac)
     shift = 0.0
     if latch:
         text = latch_deck(vcm, setup.vdd, servo["start"], LATCH_EDGES, LATCH_STEPS, LATCH_SPAN)
@@ -310,7 +330,7 @@ def describe(model):
 def run_bench(args, parser):
     setup, vcm = cal.sample_setup(parser, args)
     try:
-        servo, shift, cpu = block_runs(setup, vcm)
+        servo, shift, cpu = block_runs(setup, vcm, ends=False)
     except ModelError as error:
         fail(str(error))
     predicted = comparator(servo, shift)
@@ -330,56 +350,271 @@ def run_bench(args, parser):
     print(f"trim_range_mv = {predicted.trim_range * 1e3:.4f}")
 
 
+DELTAS = ("delvto", "factuo", "w", "l")
+# the sample's own servo points: the mid-scale step and the end codes
+SAMPLE_CODES = {"start": (START, 1), "below": (START - 1, 1), "high": (2 ** BITS - 1, 0), "low": (0, 0)}
+
+
+def nominal_setup(setup):
+    """The same run folder and netlist with the kit's mismatch libraries swapped for the plain ones."""
+    text = setup.header.read_text()
+    plain = re.sub(r"(?m)^(\.lib\s+\S+\s+\w+?)_mismatch\s*$", r"\1", text)
+    if not re.search(r"(?m)^\.lib\s+\S*cornerMOSlv\.lib\s+mos_[a-z]+\s*$", plain):
+        raise ModelError(f"{setup.header} has no low-voltage MOS library line")
+    nominal = copy.copy(setup)
+    nominal.header = setup.folder / "header_nominal.spice"
+    nominal.header.write_text(plain)
+    return nominal
+
+
+def netlist_roles(setup):
+    return find_roles(Path(setup.netlist).read_text())
+
+
+def seed_prediction(setup, vcm):
+    """Servo runs of the sample and of the same netlist without mismatch; the model's equations then
+    take the sample's device deltas as ngspice drew them. Returns the sample's servo values, the
+    model's comparator, the nominal fit, the offset terms and the CPU time."""
+    roles = netlist_roles(setup)
+    seed, _, cpu = block_runs(setup, vcm, latch=False, devices=probes(roles, DELTAS), noise=False, ac=False,
+                              points=SAMPLE_CODES)
+    fit, _, more = block_runs(nominal_setup(setup), vcm, latch=False, devices=probes(roles), noise=False, ac=False,
+                              ends=False, name="model_nominal")
+    fit.update(role_sums(fit, roles))
+    fit.update(noise=0.0, latch_shift=0.0)
+    draw = Measured(roles, device_deltas(seed, roles))
+    terms = {role: side_difference(fit, draw, role)[0] / fit["gm_pair_p"] for role in ("pair", "sink", "load")}
+    terms["cascode"] = cascodes(fit, draw)[0] / fit["gm_pair_p"]
+    terms["step"] = step_factor(fit, draw)[0] - 1
+    predicted = sample_comparators(fit, draw, with_noise=False, latch=False)
+    predicted = dataclasses.replace(predicted, trip_start=float(predicted.trip_start[0]), midstep=float(predicted.midstep[0]),
+                                    upper=tuple(float(weight[0]) for weight in predicted.upper),
+                                    lower=tuple(float(weight[0]) for weight in predicted.lower),
+                                    round_unit=float(predicted.round_unit[0]))
+    return seed, predicted, fit, terms, cpu + more
+
+
 def run_range(args, parser):
     setup, vcm = cal.sample_setup(parser, args)
     try:
-        servo, _, cpu = block_runs(setup, vcm, latch=False, noise=False)
+        sample, predicted, fit, terms, cpu = seed_prediction(setup, vcm)
     except ModelError as error:
         fail(str(error))
-    predicted = comparator(servo)
-    print(f"model: {describe(predicted)}; block runs {cpu:.0f} CPU seconds")
-    print(f"trim_range_mv = {predicted.trim_range * 1e3:.4f}")
+    midstep = sample["start"] - sample["below"]
+    print(f"block runs {cpu:.0f} CPU seconds; model from the sample's device deltas: {describe(predicted)}")
+    print(f"raw offset at the start code: sample {(sample['start'] - fit['start']) * 1e3:+.4f} mV, "
+          f"model {(predicted.trip_start - fit['start']) * 1e3:+.4f} mV (pair {terms['pair'] * 1e3:+.4f}, "
+          f"sinks {terms['sink'] * 1e3:+.4f}, loads {-terms['load'] * 1e3:+.4f}, cascodes {terms['cascode'] * 1e3:+.4f} mV)")
+    print(f"mid-scale step: sample {midstep * 1e3:.4f} mV, model {predicted.midstep * 1e3:.4f} mV, "
+          f"nominal {(fit['start'] - fit['below']) * 1e3:.4f} mV; the model's common step factor {1 + terms['step']:.4f}")
+    print(f"trim_range_mv = {0.5 * (sample['high'] - sample['low']) * 1e3:.4f}")
+    print(f"raw_offset_error_mv = {abs(predicted.trip_start - sample['start']) * 1e3:.4f}")
+    print(f"step_error_pct = {abs(predicted.midstep / midstep - 1) * 100:.3f}")
 
 
-# Offset statistics
+# Device roles
 
-PREAMP = "n.xdut.xpreamp.xsplit.xcore"
-DEVICES = {
-    "pair": (f"{PREAMP}.xmp1a.nsg13_lv_pmos", "preamp_core", "xmp1a"),
-    "sink": (f"{PREAMP}.xms_p.nsg13_lv_nmos", "preamp_core", "xms_p"),
-    "load": (f"{PREAMP}.xml_pa.nsg13_lv_pmos", "preamp_core", "xml_pa"),
-    "unit": ("n.xdut.xdac.xpu0.nsg13_lv_pmos", "trim_dac", "xpu0"),
-    "replica": ("n.xdut.xref.xmplus.nsg13_lv_pmos", "trim_ref", "xmplus"),
-    "subtract": ("n.xdut.xref.xnminus.nsg13_lv_nmos", "trim_ref", "xnminus"),
-    "difference": ("n.xdut.xref.xndiff.nsg13_lv_nmos", "trim_ref", "xndiff"),
-    "drive": ("n.xdut.xref.xpdrive.nsg13_lv_pmos", "trim_ref", "xpdrive"),
-    "sink_bias": ("n.xdut.xbias.xntail.nsg13_lv_nmos", "bias_tree", "xntail"),
-    "tail_diode": ("n.xdut.xbias.xptail.nsg13_lv_pmos", "bias_tree", "xptail"),
-    "tail": ("n.xdut.xpreamp.xsplit.xmt1.nsg13_lv_pmos", "preamp", "xmt1"),
-    "reference": ("n.xdut.xref.xpref.nsg13_lv_pmos", "trim_ref", "xpref"),
+# A role is found in the run's own netlist by polarity, gate net and channel nets, drain and source
+# in either order because Magic writes them either way. An extracted block's fingers and dummies
+# then need no instance names: every finger on a role's nets belongs to it, and dummies have all
+# four terminals on one rail.
+ROLES = {
+    "pair_p": ("preamp_core", "pmos", "in_p", ("fold_n", "tail")),
+    "pair_n": ("preamp_core", "pmos", "in_n", ("fold_p", "tail")),
+    "sink_p": ("preamp_core", "nmos", "vcmfb", ("fold_p", "vss")),
+    "sink_n": ("preamp_core", "nmos", "vcmfb", ("fold_n", "vss")),
+    "load_p": ("preamp_core", "pmos", "vb_pload", ("load_p", "vdd")),
+    "load_n": ("preamp_core", "pmos", "vb_pload", ("load_n", "vdd")),
+    "cascode_p": ("preamp_core", "nmos", "vb_ncas", ("out_p", "fold_p")),
+    "cascode_n": ("preamp_core", "nmos", "vb_ncas", ("out_n", "fold_n")),
+    "load_cascode_p": ("preamp_core", "pmos", "vb_pcas", ("out_p", "load_p")),
+    "load_cascode_n": ("preamp_core", "pmos", "vb_pcas", ("out_n", "load_n")),
+    "tail": ("preamp_split", "pmos", "vb_tail", ("tail", "vdd")),
+    "latch_p": ("strongarm", "nmos", "in_p", ("x_p", "tail")),
+    "latch_n": ("strongarm", "nmos", "in_n", ("x_n", "tail")),
+    "reference": ("trim_ref", "pmos", "ib_ref", ("ib_ref", "vdd")),
+    "replica_tail": ("trim_ref", "pmos", "ib_ref", ("common", "vdd")),
+    "drive": ("trim_ref", "pmos", "ib_ref", ("g2", "vdd")),
+    "replica_plus": ("trim_ref", "pmos", "g1", ("y", "common")),
+    "replica_minus": ("trim_ref", "pmos", "g2", ("x", "common")),
+    "subtract": ("trim_ref", "nmos", "x", ("x", "vss")),
+    "subtract_mirror": ("trim_ref", "nmos", "x", ("y", "vss")),
+    "difference": ("trim_ref", "nmos", "y", ("y", "vss")),
+    "copy": ("trim_ref", "nmos", "y", ("out_low", "vss")),
+    "unit_diode": ("trim_ref", "pmos", "vb_dac", ("vb_dac", "vdd")),
+    "reference_sink": ("bias_tree", "nmos", "mirror_g", ("ref_c", "vss")),
+    "tail_sink": ("bias_tree", "nmos", "mirror_g", ("tail_c", "vss")),
+    "tail_diode": ("bias_tree", "pmos", "vb_tail", ("vb_tail", "vdd")),
+    **{f"unit{bit}": ("trim_dac", "pmos", "vb_dac", (f"source{bit}", "vdd")) for bit in range(BITS)},
+    "half_top": ("trim_dac", "pmos", "vb_dac", ("stack", "vdd")),
+    "half_bottom": ("trim_dac", "pmos", "vb_dac", ("sourceh", "stack")),
 }
-LATCH_INPUT = ("strongarm", "xinp")
-KIT_MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+
+# instance path of each cell in the bench harness; preamp_split is in spice/preamp.spice, not a leaf
+PLACES = {
+    "preamp_core": "xdut.xpreamp.xsplit.xcore",
+    "preamp_split": "xdut.xpreamp.xsplit",
+    "strongarm": "xdut.xlatch",
+    "trim_ref": "xdut.xref",
+    "trim_dac": "xdut.xdac",
+    "bias_tree": "xdut.xbias",
+}
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
 
 
-def probes():
-    return [(f"{quantity}_{role}", device) for role, (device, _, _) in DEVICES.items() for quantity in ("gm", "ids")]
+@dataclasses.dataclass(frozen=True)
+class Device:
+    cell: str
+    name: str
+    kind: str
+    drain: str
+    gate: str
+    source: str
+    width: float
+    length: float
+
+    @property
+    def path(self):
+        return f"n.{PLACES[self.cell]}.{self.name}.nsg13_lv_{self.kind}".lower()
 
 
-def run_fit(args, parser):
-    """Servo runs without mismatch on the schematic, kept in build/model/CORNER for `stats`."""
-    try:
-        setup = closed_loop.Setup(args.corner, 0, str(FIT_FOLDER), args.corner)
-    except ValueError as error:
-        parser.error(str(error))
-    try:
-        servo, shift, cpu = block_runs(setup, args.vcm, devices=probes())
-    except ModelError as error:
-        fail(str(error))
-    servo["latch_shift"] = shift
-    servo["vcm"] = args.vcm
-    (setup.folder / "fit.json").write_text(json.dumps(servo, indent=1) + "\n")
-    print(f"{args.corner}: {describe(comparator(servo, shift))}; {cpu:.0f} CPU seconds")
+def number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumk])?", text.lower())
+    if not match:
+        raise ModelError(f"{text!r} is not a SPICE number")
+    return float(match[1]) * SCALE.get(match[2] or "", 1.0)
+
+
+def cell_devices(text, cell):
+    """Kit MOS devices of one subcircuit in a netlist."""
+    text = re.sub(r"\n\+", " ", text)
+    match = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?$(.*?)^\.ends\b", text)
+    if not match:
+        raise ModelError(f"the netlist holds no subcircuit {cell}")
+    devices = []
+    for line in match[1].splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[0].lower().startswith("x"):
+            continue
+        kind = re.fullmatch(r"sg13_lv_(nmos|pmos)", fields[5].lower())
+        if not kind:
+            continue
+        values = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
+        if "w" not in values or "l" not in values:
+            raise ModelError(f"{cell} device {fields[0]} has no w or l")
+        drain, gate, source = (net.lower() for net in fields[1:4])
+        devices.append(Device(cell, fields[0], kind[1], drain, gate, source, number(values["w"]), number(values["l"])))
+    return devices
+
+
+def find_roles(netlist, split=None):
+    """Devices of every role in a leaf netlist and in spice/preamp.spice (the preamp's tail)."""
+    split = (spice.ROOT / "spice/preamp.spice").read_text() if split is None else split
+    cells = {}
+    found = {}
+    for role, (cell, kind, gate, channel) in ROLES.items():
+        if cell not in cells:
+            cells[cell] = cell_devices(split if cell == "preamp_split" else netlist, cell)
+        devices = [device for device in cells[cell] if device.kind == kind and device.gate == gate
+                   and sorted((device.drain, device.source)) == sorted(channel)]
+        if not devices:
+            raise ModelError(f"no {kind} in {cell} has its gate on {gate} and its channel between {channel[0]} and {channel[1]}, "
+                             f"so the model's {role} is missing")
+        found[role] = devices
+    return found
+
+
+def role_devices(roles):
+    return [device for devices in roles.values() for device in devices]
+
+
+QUANTITIES = ("gm", "ids", "gds")
+
+
+def probes(roles, quantities=QUANTITIES):
+    """Labels and ngspice expressions of each device quantity, read at the start code."""
+    return [(f"{quantity}_{number}", f"@{device.path}[{quantity}]")
+            for number, device in enumerate(role_devices(roles)) for quantity in quantities]
+
+
+def role_sums(values, roles):
+    """Each role's gm, drain current and output conductance, summed over its devices."""
+    sums = {}
+    number = 0
+    for role, devices in roles.items():
+        for quantity in QUANTITIES:
+            sums[f"{quantity}_{role}"] = 0.0
+        for _ in devices:
+            for quantity in QUANTITIES:
+                sums[f"{quantity}_{role}"] += abs(values[f"{quantity}_{number}"])
+            number += 1
+    return sums
+
+
+def device_deltas(values, roles):
+    """The deltas that ngspice drew for each device, keyed by its path."""
+    return {device.path: {quantity: values[f"{quantity}_{number}"] for quantity in ("delvto", "factuo", "w", "l")}
+            for number, device in enumerate(role_devices(roles))}
+
+
+# Mismatch of one role
+
+class Draw:
+    """Threshold and current errors of a role's devices, each weighted by its W/L."""
+
+    def __init__(self, roles):
+        self.roles = roles
+
+    def parts(self, device):
+        """Threshold shift (V), relative current factor error and relative size error of one device."""
+        raise NotImplementedError
+
+    def weighted(self, role, value):
+        devices = self.roles[role]
+        total = sum(device.width / device.length for device in devices)
+        return sum(device.width / device.length / total * value(*self.parts(device)) for device in devices)
+
+    def threshold(self, role):
+        return self.weighted(role, lambda threshold, factor, size: threshold)
+
+    def current(self, role, gm_over_id):
+        """Relative drain current error of a role at a given gm/ID."""
+        return self.weighted(role, lambda threshold, factor, size: -gm_over_id * threshold + factor + size)
+
+
+class Mismatch(Draw):
+    """Random errors drawn as the kit's agauss lines draw them, once a device and sample."""
+
+    def __init__(self, coefficients, rng, count, roles):
+        super().__init__(roles)
+        self.coefficients = coefficients
+        self.rng = rng
+        self.count = count
+        self.drawn = {}
+
+    def parts(self, device):
+        if device.path not in self.drawn:
+            entry = self.coefficients[device.kind]
+            area = device.width * device.length * 1e12
+            threshold = self.rng.normal(0.0, entry["delvto"] / math.sqrt(area), self.count)
+            factor = self.rng.normal(0.0, entry["factuo"] / math.sqrt(area), self.count)
+            size = (self.rng.normal(0.0, entry["dw"], self.count) / device.width
+                    - self.rng.normal(0.0, entry["dl"], self.count) / device.length)
+            self.drawn[device.path] = (threshold, factor, size)
+        return self.drawn[device.path]
+
+
+class Measured(Draw):
+    """The errors that ngspice drew for one sample, read back from its instance parameters."""
+
+    def __init__(self, roles, deltas):
+        super().__init__(roles)
+        self.deltas = deltas
+
+    def parts(self, device):
+        values = self.deltas[device.path]
+        return (np.array([values["delvto"]]), np.array([values["factuo"] - 1.0]),
+                np.array([(values["w"] - device.width) / device.width - (values["l"] - device.length) / device.length]))
 
 
 def kit_mismatch(text):
@@ -394,98 +629,118 @@ def kit_mismatch(text):
     return table
 
 
-def device_size(cell, name):
-    """Polarity, total width and length (m) of a device line in one of our schematics."""
-    text = (spice.ROOT / f"spice/{cell}.spice").read_text()
-    match = re.search(rf"(?m)^{name} .* sg13_lv_(nmos|pmos) .*\bw=([\d.]+)u l=([\d.]+)u", text)
-    if not match:
-        raise ModelError(f"spice/{cell}.spice has no device {name}")
-    return match[1], float(match[2]) * 1e-6, float(match[3]) * 1e-6
+# Model equations
+
+def gm_over_id(fit, role):
+    return fit[f"gm_{role}"] / fit[f"ids_{role}"]
 
 
-class Mismatch:
-    """Random current and threshold errors of kit devices, drawn as the kit's agauss lines draw them."""
-
-    def __init__(self, coefficients, rng, count):
-        self.coefficients = coefficients
-        self.rng = rng
-        self.count = count
-
-    def threshold(self, cell, name, devices=1):
-        """Threshold shift (V) of `devices` independent copies of a device, shape (devices, count)."""
-        kind, width, length = device_size(cell, name)
-        sigma = self.coefficients[kind]["delvto"] / math.sqrt(width * length * 1e12)
-        return self.rng.normal(0.0, sigma, (devices, self.count))
-
-    def current(self, cell, name, gm_over_id, devices=1):
-        """Relative drain current error of `devices` copies at a given gm/ID, shape (devices, count)."""
-        kind, width, length = device_size(cell, name)
-        entry = self.coefficients[kind]
-        area = width * length * 1e12
-        shape = (devices, self.count)
-        threshold = self.rng.normal(0.0, entry["delvto"] / math.sqrt(area), shape)
-        factor = self.rng.normal(0.0, entry["factuo"] / math.sqrt(area), shape)
-        size = self.rng.normal(0.0, entry["dw"], shape) / width - self.rng.normal(0.0, entry["dl"], shape) / length
-        return -gm_over_id * threshold + factor + size
+def error(fit, draw, role):
+    """Relative current error of a role."""
+    return draw.current(role, gm_over_id(fit, role))
 
 
-def raw_offset(fit, draw):
+def side_difference(fit, draw, role):
+    """Current error of the p side less the n side (A)."""
+    return fit[f"ids_{role}_p"] * error(fit, draw, f"{role}_p") - fit[f"ids_{role}_n"] * error(fit, draw, f"{role}_n")
+
+
+def cascode_shift(fit, draw, role):
+    """How far the cascodes' errors move their source nodes, p side less n side (V); a cascode that
+    carries more current at the same gate voltage needs less gate-source voltage."""
+    return (error(fit, draw, f"{role}_p") / gm_over_id(fit, f"{role}_p")
+            - error(fit, draw, f"{role}_n") / gm_over_id(fit, f"{role}_n"))
+
+
+def cascodes(fit, draw):
+    """Current error that the cascodes' mismatch makes through the devices on their source nodes (A).
+
+    The sinks sit near the edge of saturation, so a few millivolts on a folded node move their
+    current by tenths of a microampere. A folded node that rises adds sink current and takes pair
+    current off that side, and a load node that falls adds load current."""
+    folded = (fit["gds_sink_p"] + fit["gds_pair_n"]) * cascode_shift(fit, draw, "cascode")
+    loads = fit["gds_load_p"] * cascode_shift(fit, draw, "load_cascode")
+    return folded + loads
+
+
+def raw_offset(fit, draw, latch=True):
     """Input-referred offset of the preamp and latch: the input pair's, plus the sinks' and loads'
-    current errors over the pair's gm, plus the latch's offset over the preamp gain."""
-    ratio = {role: fit[f"gm_{role}"] / fit[f"ids_{role}"] for role in DEVICES}
-    pair_gm = 4 * fit["gm_pair"]
-    pair = fit["ids_pair"] * (draw.current("preamp_core", "xmp1a", ratio["pair"], 4).sum(0)
-                              - draw.current("preamp_core", "xmp2a", ratio["pair"], 4).sum(0))
-    sinks = fit["ids_sink"] * (draw.current("preamp_core", "xms_p", ratio["sink"])[0]
-                               - draw.current("preamp_core", "xms_n", ratio["sink"])[0])
-    loads = fit["ids_load"] * (draw.current("preamp_core", "xml_pa", ratio["load"], 2).sum(0)
-                               - draw.current("preamp_core", "xml_na", ratio["load"], 2).sum(0))
-    latch = draw.threshold(*LATCH_INPUT, 2)
-    return (pair + sinks - loads) / pair_gm + (latch[0] - latch[1]) / 10 ** (fit["gain_db"] / 20)
+    current errors over the pair's gm, plus the cascodes' through the output conductance on their
+    source nodes, plus the latch's offset over the preamp gain."""
+    pair, sinks, loads = (side_difference(fit, draw, role) for role in ("pair", "sink", "load"))
+    offset = (pair + sinks - loads + cascodes(fit, draw)) / fit["gm_pair_p"]
+    if latch:
+        offset = offset + (draw.threshold("latch_p") - draw.threshold("latch_n")) / 10 ** (fit["gain_db"] / 20)
+    return offset
 
 
 def step_factor(fit, draw):
     """Relative error of one step: the replica pair and its drive against the 25 mV step, the
     subtraction mirror against the branch difference, the copy into the unit diode, and the bias
     currents of the replica and the input pair."""
-    ratio = {role: fit[f"gm_{role}"] / fit[f"ids_{role}"] for role in DEVICES}
+    def part(role):
+        return error(fit, draw, role)
+
     difference = fit["ids_difference"]
-    replica = draw.current("trim_ref", "xmplus", ratio["replica"])[0] - draw.current("trim_ref", "xmminus", ratio["replica"])[0]
+    replica = (fit["ids_replica_plus"] * part("replica_plus") - fit["ids_replica_minus"] * part("replica_minus")) / difference
     # xpref is one device in two paths (the 1 uA drive and the replica's tail), so it is drawn once
-    reference_diode = draw.current("trim_ref", "xpref", ratio["reference"])[0]
-    drive = draw.current("trim_ref", "xpdrive", ratio["drive"])[0] - reference_diode
-    subtract = draw.current("trim_ref", "xnminus", ratio["subtract"])[0] - draw.current("trim_ref", "xnmirror", ratio["subtract"])[0]
-    copy = draw.current("trim_ref", "xnout", ratio["difference"])[0] - draw.current("trim_ref", "xndiff", ratio["difference"])[0]
-    diode = draw.current("trim_ref", "xpunit1", ratio["unit"], 5).mean(0)
+    reference_diode = part("reference")
+    drive = part("drive") - reference_diode
+    subtract = fit["ids_subtract"] * (part("subtract") - part("subtract_mirror")) / difference
+    copy = part("copy") - part("difference")
+    unit_diode = part("unit_diode")
 
     # The replica's and the input pair's transconductance follow their own currents, which two
     # mirror paths of the bias tree set, so their ratio errors scale the step too.
-    reference = (draw.current("bias_tree", "xnref", ratio["sink_bias"])[0] - reference_diode
-                 + draw.current("trim_ref", "xptail", ratio["reference"])[0])
-    tail = (draw.current("bias_tree", "xntail", ratio["sink_bias"])[0] - draw.current("bias_tree", "xptail", ratio["tail_diode"])[0]
-            + draw.current("preamp", "xmt1", ratio["tail"], 8).mean(0))
-    return (1 + fit["ids_replica"] * replica / difference + drive
-            + fit["ids_subtract"] * subtract / difference + copy + diode + reference - tail)
+    reference = part("reference_sink") - reference_diode + part("replica_tail")
+    tail = part("tail_sink") - part("tail_diode") + part("tail")
+    return 1 + replica + drive + subtract + copy - unit_diode + reference - tail
 
 
-def sample_comparators(fit, draw, with_noise=True):
+def sample_comparators(fit, draw, with_noise=True, latch=True):
     """Comparators with drawn mismatch around the nominal fit of one corner."""
-    nominal = comparator(fit, fit["latch_shift"], noise=fit["noise"] if with_noise else 0.0)
+    nominal = comparator(fit, fit.get("latch_shift", 0.0) if latch else 0.0, noise=fit["noise"] if with_noise else 0.0)
     lower_bits = [(up + down) / 2 for up, down in zip(nominal.upper, nominal.lower)]
     weights = lower_bits + [nominal.midstep + sum(lower_bits)]
-    ratio = fit["gm_unit"] / fit["ids_unit"]
     step = step_factor(fit, draw)
-    drawn = [weight * step * (1 + draw.current("trim_dac", f"xpu{bit}", ratio)[0]) for bit, weight in enumerate(weights)]
-    half = nominal.round_unit * step * (1 + draw.current("trim_dac", "xpuh1", ratio, 2).mean(0))
+    drawn = [weight * step * (1 + error(fit, draw, f"unit{bit}")) for bit, weight in enumerate(weights)]
+    half = nominal.round_unit * step * (1 + (error(fit, draw, "half_top") + error(fit, draw, "half_bottom")) / 2)
 
     # each bit steers its current to one side, so the DAC's own imbalance at the start code shifts the trip
     imbalance = sum((weight - nominal_weight) * ((START >> bit & 1) - 0.5)
                     for bit, (weight, nominal_weight) in enumerate(zip(drawn, weights)))
     imbalance -= 0.5 * (half - nominal.round_unit)
     lower = tuple(drawn[:BITS - 1])
-    return Comparator(trip_start=nominal.trip_start + raw_offset(fit, draw) + imbalance,
+    return Comparator(trip_start=nominal.trip_start + raw_offset(fit, draw, latch) + imbalance,
                       upper=lower, lower=lower, midstep=drawn[BITS - 1] - sum(lower),
-                      round_unit=half, tau=nominal.tau, noise=nominal.noise)
+                      round_unit=half, tau=nominal.tau, noise=nominal.noise, bend=nominal.bend)
+
+
+# Fit and statistics
+
+KIT_MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+
+
+def schematic_roles():
+    return find_roles("".join((spice.ROOT / f"spice/{cell}.spice").read_text() for cell in closed_loop.LEAF_CELLS))
+
+
+def run_fit(args, parser):
+    """Servo runs without mismatch on the schematic, kept in build/model/CORNER for `stats`."""
+    try:
+        setup = closed_loop.Setup(args.corner, 0, str(FIT_FOLDER), args.corner)
+    except ValueError as error:
+        parser.error(str(error))
+    try:
+        roles = netlist_roles(setup)
+        servo, shift, cpu = block_runs(setup, args.vcm, devices=probes(roles))
+    except ModelError as error:
+        fail(str(error))
+    servo.update(role_sums(servo, roles))
+    servo["latch_shift"] = shift
+    servo["vcm"] = args.vcm
+    (setup.folder / "fit.json").write_text(json.dumps(servo, indent=1) + "\n")
+    print(f"{args.corner}: {describe(comparator(servo, shift))}; {cpu:.0f} CPU seconds")
 
 
 LIMIT = 1.5e-3
@@ -499,8 +754,9 @@ def read_fit(corner, folder=FIT_FOLDER):
         fit = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise ModelError(f"{path}: not a fit ({error})") from None
-    needed = ["start", "start_off", "below", "gain_db", "tau", "noise", "latch_shift"]
-    needed += [f"{side}{bit}" for side in ("up", "down") for bit in range(BITS - 1)] + [name for name, _ in probes()]
+    needed = ["start", "start_off", "below", "high", "low", "gain_db", "tau", "noise", "latch_shift"]
+    needed += [f"{side}{bit}" for side in ("up", "down") for bit in range(BITS - 1)]
+    needed += [f"{quantity}_{role}" for role in ROLES for quantity in QUANTITIES]
     missing = [name for name in needed if not isinstance(fit.get(name), (int, float)) or not math.isfinite(fit[name])]
     if missing:
         raise ModelError(f"{path}: no usable {', '.join(missing[:4])}")
@@ -513,10 +769,10 @@ def summary(values):
             "within": float(np.mean(magnitude <= LIMIT))}
 
 
-def statistics(fit, coefficients, count, seed):
+def statistics(fit, coefficients, count, seed, roles):
     """Offset before trim (trip point at the power-up code, round on) and after the search, with decision noise on."""
     rng = np.random.default_rng(seed)
-    samples = sample_comparators(fit, Mismatch(coefficients, rng, count))
+    samples = sample_comparators(fit, Mismatch(coefficients, rng, count, roles))
     before = samples.trip(START, 1)
     codes, after = search(samples, rng)
     return before, after, codes, samples.trim_range
@@ -530,8 +786,9 @@ def run_stats(args, parser):
     results = {}
     try:
         coefficients = kit_mismatch(kit.read_text())
+        roles = schematic_roles()
         for number, corner in enumerate(spice.corners()):
-            results[corner] = statistics(read_fit(corner, args.fits), coefficients, args.samples, args.seed + number)
+            results[corner] = statistics(read_fit(corner, args.fits), coefficients, args.samples, args.seed + number, roles)
     except ModelError as error:
         fail(str(error))
 

@@ -13,8 +13,13 @@ xpa ref_d ref_d vdd vdd sg13_lv_pmos w=12u l=1u ng=12 ad=2.04p as=2.38p pd=16.08
 * The 1/12 scale sets the loop crossover near 15 MHz with the 10.5 fF compensation capacitors.
 xpbo vcmfb sense_d vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xpao mirror_n ref_d vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xnm mirror_n mirror_n vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
-xno vcmfb mirror_n vss vss sg13_lv_nmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* NMOS mirror 0.3u/3u, about the gate area of a 1u/1u pair so that its pole stays put
+* The narrow, long diode sits near the sink gate voltage that xno sees, and the long channel cuts
+* xno's output conductance. At 1u/1u the diode was 0.1 V below vcmfb at 125 C and the mirror's
+* gain error left 6 to 8 mV of common-mode error.
+xnm mirror_n mirror_n vss vss sg13_lv_nmos w=0.3u l=3u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+xno vcmfb mirror_n vss vss sg13_lv_nmos w=0.3u l=3u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 
 * wiring
 xcw_out vcmfb vss cparasitic c=2f

@@ -171,18 +171,15 @@ def fit():
     for bit in range(5):
         values[f"up{bit}"] = nominal.trip_start + STEP * 2 ** bit
         values[f"down{bit}"] = nominal.trip_start - STEP - STEP * 2 ** bit
-    devices = {"pair": (119e-6, 5e-6), "sink": (290e-6, 18e-6), "load": (65e-6, 5e-6), "unit": (2.2e-6, 0.27e-6),
-               "replica": (20e-6, 5e-6), "subtract": (70e-6, 5e-6), "difference": (8e-6, 0.6e-6), "drive": (11e-6, 1e-6),
-               "sink_bias": (90e-6, 5e-6), "tail_diode": (70e-6, 5e-6), "tail": (70e-6, 5e-6), "reference": (55e-6, 5e-6)}
-    for role, (gm, current) in devices.items():
-        values[f"gm_{role}"] = gm
-        values[f"ids_{role}"] = current
+    values.update(high=nominal.trip_start + STEP * 31.5, low=nominal.trip_start - STEP * 32)
+    for role in model.ROLES:
+        values.update({f"gm_{role}": 50e-6, f"ids_{role}": 5e-6, f"gds_{role}": 0.5e-6})
     return values
 
 
 def test_statistics_trim_to_half_a_step():
     coefficients = {kind: {"delvto": 3e-3, "factuo": 4e-3, "dw": 4e-9, "dl": 2e-9} for kind in ("nmos", "pmos")}
-    before, after, codes, ranges = model.statistics(fit(), coefficients, 5000, 7)
+    before, after, codes, ranges = model.statistics(fit(), coefficients, 5000, 7, model.schematic_roles())
     assert 0.3e-3 < np.std(before) < 5e-3
     assert np.mean(np.abs(after) <= 0.6 * STEP * 1.2) > 0.99
     assert np.std(after) < np.std(before) / 2
@@ -197,3 +194,144 @@ def test_block_harness_keeps_every_instance_in_place():
     assert instances.findall(harness) == instances.findall(blocks)
     assert not re.search(r"(?m)^a\S+ |^\.model .*(d_cosim|bridge)|pwl\(0 0 1u", blocks)
     assert "vcal cal_raw 0 0" in blocks
+
+
+# Roles and the per-sample model
+
+CORE = """.subckt preamp_core vdd vss tail in_p in_n fold_p fold_n out_p out_n cm_sense vb_pcas vb_pload vb_ncas vcmfb
+X0 vdd vdd vdd vdd sg13_lv_pmos w=6.5u l=0.5u
+X1 tail in_p fold_n vdd sg13_lv_pmos w=6.5u l=0.5u
+X2 fold_n in_p tail vdd sg13_lv_pmos w=6.5u l=0.5u
+X3 fold_p in_n tail vdd sg13_lv_pmos w=13u
++ l=0.5u
+X4 vss vcmfb fold_p vss sg13_lv_nmos w=10u l=1u
+X5 fold_n vcmfb vss vss sg13_lv_nmos w=10u l=1u
+X6 load_p vb_pload vdd vdd sg13_lv_pmos w=4u l=0.5u
+X7 vdd vb_pload load_n vdd sg13_lv_pmos w=4u l=0.5u
+X8 out_p vb_ncas fold_p vss sg13_lv_nmos w=4.5u l=0.13u
+X9 fold_n vb_ncas out_n vss sg13_lv_nmos w=4.5u l=0.13u
+X10 out_p vb_pcas load_p vdd sg13_lv_pmos w=2u l=0.13u
+X11 out_n vb_pcas load_n vdd sg13_lv_pmos w=2u l=0.13u
+X12 out_p sum_p vss rhigh l=73.25u w=0.5u b=0
+.ends
+"""
+CORE_ROLES = ["pair_p", "pair_n", "sink_p", "sink_n", "load_p", "load_n", "cascode_p", "cascode_n", "load_cascode_p", "load_cascode_n"]
+
+
+def core_roles():
+    saved = model.ROLES
+    model.ROLES = {role: saved[role] for role in CORE_ROLES}
+    try:
+        return model.find_roles(CORE, split="")
+    finally:
+        model.ROLES = saved
+
+
+def test_roles_are_found_by_their_nets_in_either_channel_order():
+    roles = core_roles()
+    assert [device.name for device in roles["pair_p"]] == ["X1", "X2"]
+    assert [device.name for device in roles["pair_n"]] == ["X3"]
+    assert roles["pair_n"][0].width == pytest.approx(13e-6)
+    assert [device.name for device in roles["sink_p"]] == ["X4"]
+    assert [device.name for device in roles["load_n"]] == ["X7"]
+    assert roles["pair_p"][0].path == "n.xdut.xpreamp.xsplit.xcore.x1.nsg13_lv_pmos"
+    assert not any(device.name == "X0" for devices in roles.values() for device in devices)
+
+
+def test_a_missing_role_or_garbled_device_fails():
+    with pytest.raises(model.ModelError, match="sink_n"):
+        saved = model.ROLES
+        model.ROLES = {role: saved[role] for role in CORE_ROLES}
+        try:
+            model.find_roles(CORE.replace("X5 fold_n vcmfb vss", "X5 fold_n vcmfb vdd"), split="")
+        finally:
+            model.ROLES = saved
+    with pytest.raises(model.ModelError, match="no subcircuit"):
+        model.cell_devices(CORE, "trim_ref")
+    with pytest.raises(model.ModelError, match="no w or l"):
+        model.cell_devices(CORE.replace("w=4.5u l=0.13u", "w=4.5u"), "preamp_core")
+    with pytest.raises(model.ModelError):
+        model.number("4.5uu")
+    assert model.number("2.5meg") == pytest.approx(2.5e6)
+    assert model.number("0.13u") == pytest.approx(0.13e-6)
+
+
+def deltas(roles, changed=None):
+    """Zero deltas at the drawn sizes, with some devices changed."""
+    values = {device.path: {"delvto": 0.0, "factuo": 1.0, "w": device.width, "l": device.length}
+              for devices in roles.values() for device in devices}
+    for path, change in (changed or {}).items():
+        values[path].update(change)
+    return values
+
+
+def core_fit(roles):
+    fit = {}
+    for role in roles:
+        current = {"pair": 20e-6, "sink": 39e-6, "load": 9.6e-6, "cascode": 9.6e-6, "load_cascode": 9.6e-6}[role.rsplit("_", 1)[0]]
+        fit.update({f"ids_{role}": current, f"gm_{role}": 20 * current, f"gds_{role}": current / 4})
+    return fit
+
+
+def test_measured_threshold_gives_the_offset_with_its_sign():
+    roles = core_roles()
+    fit = core_fit(roles)
+    shifted = model.Measured(roles, deltas(roles, {roles["pair_p"][0].path: {"delvto": 1e-3},
+                                                   roles["pair_p"][1].path: {"delvto": 1e-3}}))
+    # the whole p side 1 mV up: its current falls by gm times 1 mV, so the trip point falls by 1 mV
+    assert model.raw_offset(fit, shifted, latch=False)[0] == pytest.approx(-1e-3)
+    half = model.Measured(roles, deltas(roles, {roles["pair_p"][0].path: {"delvto": 1e-3}}))
+    assert model.raw_offset(fit, half, latch=False)[0] == pytest.approx(-0.5e-3)
+    other = model.Measured(roles, deltas(roles, {roles["pair_n"][0].path: {"delvto": 1e-3}}))
+    assert model.raw_offset(fit, other, latch=False)[0] == pytest.approx(1e-3)
+
+
+def test_sink_and_load_errors_enter_with_opposite_signs():
+    roles = core_roles()
+    fit = core_fit(roles)
+    sink = model.Measured(roles, deltas(roles, {roles["sink_p"][0].path: {"factuo": 1.01}}))
+    load = model.Measured(roles, deltas(roles, {roles["load_p"][0].path: {"factuo": 1.01}}))
+    assert model.raw_offset(fit, sink, latch=False)[0] == pytest.approx(0.01 * 39e-6 / 400e-6)
+    assert model.raw_offset(fit, load, latch=False)[0] == pytest.approx(-0.01 * 9.6e-6 / 400e-6)
+    wide = model.Measured(roles, deltas(roles, {roles["sink_p"][0].path: {"w": 10.1e-6}}))
+    assert model.raw_offset(fit, wide, latch=False)[0] == pytest.approx(0.01 * 39e-6 / 400e-6)
+
+
+def test_cascode_threshold_moves_the_folded_node():
+    roles = core_roles()
+    fit = core_fit(roles)
+    # 1 mV more threshold on the p cascode lowers fold_p by 1 mV: less sink current, more pair current into it
+    cascode = model.Measured(roles, deltas(roles, {roles["cascode_p"][0].path: {"delvto": 1e-3}}))
+    expected = -(39e-6 / 4 + 20e-6 / 4) * 1e-3 / 400e-6
+    assert model.raw_offset(fit, cascode, latch=False)[0] == pytest.approx(expected)
+
+
+def test_nominal_header_drops_only_the_mismatch_libraries(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".lib /kit/cornerMOSlv.lib mos_ss_mismatch\n.lib /kit/cornerRES.lib res_wcs_mismatch\n"
+                      ".lib /kit/cornerDIO.lib dio_ss\n.option seed=2\n")
+
+    class Run:
+        folder = tmp_path
+
+    run = Run()
+    run.header = header
+    nominal = model.nominal_setup(run)
+    assert nominal.header.read_text() == (".lib /kit/cornerMOSlv.lib mos_ss\n.lib /kit/cornerRES.lib res_wcs\n"
+                                          ".lib /kit/cornerDIO.lib dio_ss\n.option seed=2\n")
+    assert run.header == header
+    header.write_text(".lib /kit/cornerRES.lib res_wcs_mismatch\n")
+    with pytest.raises(model.ModelError, match="MOS"):
+        model.nominal_setup(run)
+
+
+def test_end_codes_set_the_trim_range():
+    points = model.trip_codes()
+    servo = {"start": 0.3e-3, "start_off": 0.9e-3, "below": -1.0e-3}
+    servo.update({f"up{bit}": 0.3e-3 + 1.2e-3 * 2 ** bit for bit in range(5)})
+    servo.update({f"down{bit}": -1.0e-3 - 1.2e-3 * 2 ** bit for bit in range(5)})
+    linear = model.comparator(servo).trim_range
+    servo.update(high=40e-3, low=-38e-3)
+    assert set(points) >= {"high", "low"}
+    assert model.comparator(servo).trim_range == pytest.approx(39e-3)
+    assert model.comparator(servo).bend == pytest.approx(39e-3 / linear)

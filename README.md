@@ -55,6 +55,23 @@ The model rows compare the error model (Python, fitted to block runs of the same
 
 The drawn core has its own configuration, `signoff/preamp_core.toml`, which ended in SIGNOFF PASS in the same run.
 
+After that run two review cases were fixed, and the rows that they touch were rerun one bench at a time with `signoff sim` (extracted core, every other block from its schematic), not in a CI run.
+The CMFB amplifier's NMOS output mirror is now 0.3u/3u, which cuts the output common mode's static error at 125 C from 6.1 to 7.5 mV to at most 0.24 mV, and the start-up bench fails any final error above 10 mV.
+The model_range bench now also compares the error model's own equations with each mismatch sample, from the device deltas that ngspice drew for it, and its trim range comes from the sample's end codes.
+
+| row | limit | figure after | before (CI) | where | bench |
+|---|---|---|---|---|---|
+| CMFB phase margin | at least 55 deg | 61.8 deg | 66.2 deg | fast, vcm 0.05 V | cmfb |
+| start-up to output common mode within 10 mV of vcm_ref | at most 2.0 us | 1.785 us | 1.82 us | slow and cold, -40 C | startup |
+| preamp DC gain | at least 40 dB | 41.98 dB | 42.0 dB | slow, vcm 0.05 V | gain |
+| output time constant at ss, 1.32 V, -40 C (own row, preamp_core) | at most 65 ns | 63.19 ns | 63.3 ns | vcm 0.3 V | core_gain |
+| raw offset, the model's equations against each sample, 3 mismatch samples (own row) | at most 0.6 mV | 0.493 mV | new | slow, sample 3 | model_range |
+| mid-scale step, the model's equations against each sample, 3 mismatch samples (own row) | at most 3% | 2.10% | new | fast, sample 3 | model_range |
+| trim range from each sample's end codes, 3 mismatch samples (own row) | at least 30 mV | 34.7 mV | 33.1 mV (bit weights) | fast, sample 3 | model_range |
+
+The planted fault model_no_sinks drops the sinks' term from the model's raw offset, and must fail the raw offset row.
+
+
 | check or row | result |
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors |

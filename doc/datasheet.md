@@ -74,6 +74,8 @@ Worst figures over the four sign-off corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.
 | input-referred noise | 125 C, 1 Hz to 100 MHz | at most 400 (stretch 250) | 60.0 | uV rms | noise |
 | supply current | typ, 10 MHz, output toggling | at most 200 | 135.6 | uA | current |
 
+The CMFB amplifier's NMOS output mirror was lengthened after that run, to cut a static common-mode error of 6 to 8 mV at 125 C (see the design note Static common-mode error of the CMFB loop), and the start-up bench now fails any final error above 10 mV. Single-bench runs with the extracted core since then give a CMFB phase margin of 61.8 deg (fast, vcm 0.05 V), start-up in 1.785 us (slow and cold, -40 C) with every corner ending within 0.24 mV of vcm_ref, and a preamp gain of 41.98 dB (slow, vcm 0.05 V).
+
 The core sign-off adds the preamp's gain with the extracted core at each corner (42.0 dB at worst, slow and vcm 0.05 V) and its output time constant at ss, 1.32 V, -40 C, the worst crossing for it (63.3 ns against 65 ns). The drawn core passes the kit's DRC and matches its schematic in LVS.
 
 At typ the preamp takes 59 uA, the bias tree 23 uA, the CMFB amplifier 5 uA, trim_ref 17 uA and trim_dac 16 uA (block runs of the schematic).
@@ -120,26 +122,35 @@ On three shared mismatch samples at each corner the model bench runs the block r
 The transistors' residual comes from a staircase with 0.1 mV steps, so it is known to about 0.05 mV, and the model's residual falls inside that on every sample.
 A model block run took 59 to 86 CPU seconds beside the calibration's 151 to 201.
 
+The table above is from the final CI run. Since then the model_range bench also checks the model's own equations on each sample, and its trim range row takes the sample's end codes instead of its summed bit weights (see the design notes The model's equations against each sample and The model's trim range against the trim bench).
+Its servo reads the device deltas that ngspice drew for the sample, the equations below predict the sample's trip point at the start code and its mid-scale step from them, and the sample's own servo gives the figures that they are held to.
+These rows were run one corner at a time with `signoff sim signoff/palisade.toml model_range --corner CORNER -j 2`, with the extracted core, not in a CI run:
+
+| row | limit | worst | where |
+|---|---|---|---|
+| raw offset at the start code, the model's equations against the sample (own row) | at most 0.6 mV | 0.493 mV | slow, sample 3 |
+| mid-scale step, the model's equations against the sample (own row) | at most 3% | 2.10% | fast, sample 3 |
+| trim range from each sample's end codes (own row) | at least 30 mV | 34.7 mV | fast, sample 3 |
+
 For the statistics the model draws each device's threshold, current factor, width and length from the kit's own mismatch coefficients, and takes the operating points, gain, time constant, noise and bit weights from block runs without mismatch at each corner (schematic, `make model`).
-The raw offset is the input pair's, plus the sinks' and loads' current errors over the pair's transconductance, plus the latch's offset over the preamp gain, plus the DAC's own imbalance at the start code.
+The devices are found in the netlist by their nets, so each finger of a drawn block is drawn on its own, as ngspice draws it.
+The raw offset is the input pair's, plus the sinks' and loads' current errors over the pair's transconductance, plus the cascodes' errors through the output conductance on their source nodes, plus the latch's offset over the preamp gain, plus the DAC's own imbalance at the start code.
 The step is drawn per sample from the replica pair, its drive and its mirrors, and each bit from its unit sources.
 `make model`, 100,000 samples a corner with decision noise on (mV):
 
 | corner | before: mean | sigma | worst | after: mean | sigma | worst | within 1.5 mV | codes | trim range: mean | sigma | least | below 30 mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | +0.319 | 1.630 | +8.02 | -0.001 | 0.375 | -1.33 | 100% | 25 to 37 | 40.3 | 1.85 | 31.9 | 0 |
-| slow | +0.348 | 1.573 | +7.35 | +0.003 | 0.421 | -1.23 | 100% | 26 to 36 | 45.3 | 1.72 | 37.9 | 0 |
-| fast | +0.281 | 1.655 | +7.62 | -0.002 | 0.333 | -1.07 | 100% | 25 to 38 | 36.0 | 1.96 | 27.7 | 0.11% |
-| cold | +0.316 | 1.665 | +7.04 | +0.002 | 0.385 | -1.19 | 100% | 26 to 37 | 41.7 | 2.08 | 33.2 | 0 |
+| typ | +0.316 | 1.689 | +7.99 | -0.002 | 0.374 | -1.16 | 100% | 25 to 38 | 42.5 | 1.88 | 33.7 | 0 |
+| slow | +0.339 | 1.659 | +7.49 | +0.004 | 0.422 | -1.23 | 100% | 26 to 37 | 47.2 | 1.72 | 40.0 | 0 |
+| fast | +0.282 | 1.708 | +7.57 | -0.004 | 0.333 | -1.12 | 100% | 24 to 38 | 38.2 | 2.01 | 30.1 | 0 |
+| cold | +0.316 | 1.721 | +7.53 | +0.001 | 0.385 | -1.19 | 100% | 26 to 37 | 45.7 | 2.20 | 35.8 | 0 |
 
 "Before" is the trip point at the power-up code with round on, "after" the trip point once round has fallen.
-Every sample ends within 1.5 mV at every corner, with the worst at 1.33 mV (typ), where decision noise has flipped the last bit.
-The trim range is half the span of the trip point over the codes.
-At fast, 0.11% of the samples fall under 30 mV (0.12% from a normal fit), because the step's spread of about 5% from the replica, its drive, its mirrors and the two bias paths adds to the corner's smaller step.
-The trim range rows judge the transistors without mismatch, where the least is 37.8 mV, and the smallest of the 12 CI samples was 33.1 mV.
-Those 12 samples spread wider than the model says (about 7% against 5%, from three dice), so the share at fast may be larger.
-A die with less range still trims, as long as its offset is inside that range. The raw offset has a sigma of 1.65 mV, so no sample of the 100,000 was left outside.
-The statistics take about a second after the block runs, which take 77 to 97 CPU seconds a corner.
+Every sample ends within 1.5 mV at every corner, with the worst at 1.23 mV (slow).
+The trim range is half the span of the trip point from code 0 to code 63, round off. Without mismatch it equals the trim bench's at every corner (42.5, 47.2, 38.2 and 45.7 mV), because the fit servos the end codes as that bench does.
+At fast no sample fell under 30 mV and the least was 30.1 mV, while a normal fit puts 0.0024% there. The step's spread of about 5% comes from the replica, its drive, its mirrors and the two bias paths, and on each of the 12 samples above the equations gave the step within 2.1% of the sample's servo.
+A die with less range still trims, as long as its offset is inside that range. The raw offset has a sigma of 1.66 to 1.72 mV, so no sample of the 100,000 was left outside.
+The statistics take about two seconds after the block runs, which take 52 to 64 CPU seconds a corner (`make -j2 model`).
 
 ## Crossings
 
