@@ -1,7 +1,7 @@
 """Error model of the palisade comparator: raw offset, the SAR's search, and offset statistics before and after trim.
 
 Usage: python3 -m palisade.model bench [--corner typ] [--seed N] [--vcm 0.3]     model against transistors on one sample
-       python3 -m palisade.model range [--corner typ] [--seed N] [--vcm 0.3]     the model's trim range from its bit weights
+       python3 -m palisade.model range [--corner typ] [--seed N] [--vcm 0.3]     trim range, and the model's equations on one sample
        python3 -m palisade.model fit --corner typ                                 block runs for the statistics, no mismatch
        python3 -m palisade.model stats [--samples 100000] [--plot OUT.png]      statistics before and after trim at every corner
 Under signoff the corner, seed, condition and netlist come from its SIGNOFF_ variables.
@@ -257,7 +257,8 @@ def measured(log, name):
         raise ModelError(f"{error}; the block run was cut short or failed") from None
 
 
-# preamp gain assumed for the null check of a servo run without .ac, below every corner's 42 dB or more
+# Preamp gain taken for the null check of a servo run without .ac. Every corner's gain is above it,
+# so the check is stricter than with the measured gain.
 NULL_GAIN_DB = 40.0
 
 

@@ -335,3 +335,18 @@ def test_end_codes_set_the_trim_range():
     assert set(points) >= {"high", "low"}
     assert model.comparator(servo).trim_range == pytest.approx(39e-3)
     assert model.comparator(servo).bend == pytest.approx(39e-3 / linear)
+
+
+def test_missing_device_delta_fails():
+    roles = core_roles()
+    points = model.SAMPLE_CODES
+    devices = model.probes(roles, model.DELTAS)
+    lines = [f"trip_{label} = 1.0e-03\nnull_{label} = 1.0e-08" for label in points]
+    lines += [f"{name}_start = 1.0e-03" for name, _ in devices]
+    text = "\n".join(lines) + "\n"
+    values = model.read_servo(text, points, devices, noise=False, ac=False)
+    assert values["delvto_0"] == pytest.approx(1e-3)
+    with pytest.raises(model.ModelError, match="delvto_3"):
+        model.read_servo(text.replace("delvto_3_start = 1.0e-03\n", ""), points, devices, noise=False, ac=False)
+    with pytest.raises(model.ModelError, match="at high"):
+        model.read_servo(text.replace("null_high = 1.0e-08", "null_high = 5.0e-03"), points, devices, noise=False, ac=False)

@@ -36,4 +36,6 @@ Extracted core, every other block from its schematic, after both changes (`signo
 
 Sample 3 is the worst at every corner in both rows, and its step is missed by 1.2 to 2.1%. The model leaves out the mismatch of the trim step's rppd resistor, the DAC's switches and the bias tree's cascodes, and which of them, if any, explains sample 3 was not found. The slow figure of sample 3 leaves 0.11 mV below the bound.
 
+The review compared the model's step spread of about 5% with about 7% over the 12 CI samples. The statistics now give 5.3% at fast (2.01 mV on 38.2 mV), and the equations predict each of the 12 samples' steps within 2.1%, so we read the 7% as the scatter of a spread estimated from three dice a corner rather than as a missing term.
+
 A model_range run now takes 32 CPU seconds a sample at fast, against 26 at typ for the servo run that it had before (13 operating points with .ac). The sample's servo now holds four operating points (start, mid-scale and both end codes) and the nominal one the thirteen of the bit weights.

@@ -26,7 +26,7 @@ preamp is not a leaf cell. A testbench reads it with `.include $ROOT/spice/pream
 | PMOS cascodes | 2 um / 0.13 um | 10 uA |
 | summing resistors | 4 x 293 um / 0.5 um rhigh each | 3.80 MOhm at typ, 5.52 MOhm at wcs and -40 C, 2.26 MOhm at bcs and 125 C (`make tables`) |
 
-The CMFB amplifier is a symmetrical OTA. Its NMOS pair sits on the 5 uA ib_cmfb sink, each side feeds a 12-finger PMOS diode, and one-finger copies of the two diodes (the vcm_ref side through an NMOS mirror) meet at vcmfb. The amplifier integrates on the sink gates, and the two 10.5 fF capacitors from vcmfb to the outputs split the poles (see the note CMFB compensation). The loop is non-inverting from cm_sense to vcmfb, as the sinks invert.
+The CMFB amplifier is a symmetrical OTA. Its NMOS pair sits on the 5 uA ib_cmfb sink, each side feeds a 12-finger PMOS diode, and one-finger copies of the two diodes (the vcm_ref side through an NMOS mirror) meet at vcmfb. The amplifier integrates on the sink gates, and the two 10.5 fF capacitors from vcmfb to the outputs split the poles (see the note CMFB compensation). The loop is non-inverting from cm_sense to vcmfb, as the sinks invert. The NMOS mirror is 0.3u/3u, so that its diode sits near the sink gate voltage and the loop leaves no static error (see the note Static common-mode error of the CMFB loop).
 
 ## Operating points
 
@@ -39,6 +39,8 @@ These come from `.op` runs of the schematic with the bias tree, the trim cells a
 | tail source-drain voltage at vcm 0.3 V (V) | 0.46 | 0.37 | 0.57 | 0.28 |
 | input pair source-drain voltage at vcm 0.05 V (V) | 0.31 | 0.26 | 0.32 | 0.37 |
 | DAC current into each folded node at code 31 (uA) | 8.1 | 7.2 | 8.7 | 9.9 |
+
+The output common mode above was taken with the first CMFB mirror (1u/1u), 2 to 5 mV above vcm_ref. With the 0.3u/3u mirror the start-up bench ends within 0.24 mV of vcm_ref at every corner.
 
 Supply currents at typ are 59.4 uA for the preamp, 5.4 uA for cmfb_amp (its 5 uA tail included) and 22.9 uA for the bias tree without the bench current.
 
