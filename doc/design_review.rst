@@ -100,8 +100,9 @@ The table keeps each fault that held, with its fix and the run that covers it.
      - model_range reads each sample's device deltas at its servo operating point, finds the devices by their nets,
        and compares the model's raw offset and mid-scale step with the same sample's servo. The comparison added a
        cascode term and fixed the sign of the unit diode's error. Over the 12 samples (extracted core,
-       `signoff sim signoff/palisade.toml model_range --corner CORNER`) the raw offset agreed within 0.49 mV and
-       the step within 2.1%, and without the sinks' term the offset missed by 1.2 to 2.3 mV.
+       `signoff sim signoff/palisade.toml model_range --corner typ,slow,fast,cold`) the raw offset agreed within
+       0.49 mV and the step within 2.2%, and without the sinks' term the offset missed by 1.2 to 2.3 mV. The
+       statistics' trim range without mismatch now equals the trim bench's at every corner (38.2 mV at fast).
      - own rows model_raw_offset (0.6 mV) and model_step (3%), 3 samples at 4 corners; the planted fault
        model_no_sinks on model_raw_offset
    * - E3

@@ -66,10 +66,10 @@ The model_range bench now also compares the error model's own equations with eac
 | preamp DC gain | at least 40 dB | 41.98 dB | 42.0 dB | slow, vcm 0.05 V | gain |
 | output time constant at ss, 1.32 V, -40 C (own row, preamp_core) | at most 65 ns | 63.19 ns | 63.3 ns | vcm 0.3 V | core_gain |
 | raw offset, the model's equations against each sample, 3 mismatch samples (own row) | at most 0.6 mV | 0.493 mV | new | slow, sample 3 | model_range |
-| mid-scale step, the model's equations against each sample, 3 mismatch samples (own row) | at most 3% | 2.10% | new | fast, sample 3 | model_range |
+| mid-scale step, the model's equations against each sample, 3 mismatch samples (own row) | at most 3% | 2.20% | new | fast, sample 3 | model_range |
 | trim range from each sample's end codes, 3 mismatch samples (own row) | at least 30 mV | 34.7 mV | 33.1 mV (bit weights) | fast, sample 3 | model_range |
 
-The planted fault model_no_sinks drops the sinks' term from the model's raw offset, and must fail the raw offset row.
+The planted fault model_no_sinks drops the sinks' term from the model's raw offset. In a copy with its patch applied, model_range at typ missed the raw offset row on all three samples (1.30 to 2.28 mV); it has not yet run in CI.
 
 
 | check or row | result |

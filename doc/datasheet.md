@@ -124,12 +124,12 @@ A model block run took 59 to 86 CPU seconds beside the calibration's 151 to 201.
 
 The table above is from the final CI run. Since then the model_range bench also checks the model's own equations on each sample, and its trim range row takes the sample's end codes instead of its summed bit weights (see the design notes The model's equations against each sample and The model's trim range against the trim bench).
 Its servo reads the device deltas that ngspice drew for the sample, the equations below predict the sample's trip point at the start code and its mid-scale step from them, and the sample's own servo gives the figures that they are held to.
-These rows were run one corner at a time with `signoff sim signoff/palisade.toml model_range --corner CORNER -j 2`, with the extracted core, not in a CI run:
+These rows come from `signoff sim signoff/palisade.toml model_range --corner typ,slow,fast,cold -j 2`, with the extracted core, not from a CI run:
 
 | row | limit | worst | where |
 |---|---|---|---|
 | raw offset at the start code, the model's equations against the sample (own row) | at most 0.6 mV | 0.493 mV | slow, sample 3 |
-| mid-scale step, the model's equations against the sample (own row) | at most 3% | 2.10% | fast, sample 3 |
+| mid-scale step, the model's equations against the sample (own row) | at most 3% | 2.20% | fast, sample 3 |
 | trim range from each sample's end codes (own row) | at least 30 mV | 34.7 mV | fast, sample 3 |
 
 For the statistics the model draws each device's threshold, current factor, width and length from the kit's own mismatch coefficients, and takes the operating points, gain, time constant, noise and bit weights from block runs without mismatch at each corner (schematic, `make model`).
@@ -148,7 +148,7 @@ The step is drawn per sample from the replica pair, its drive and its mirrors, a
 "Before" is the trip point at the power-up code with round on, "after" the trip point once round has fallen.
 Every sample ends within 1.5 mV at every corner, with the worst at 1.23 mV (slow).
 The trim range is half the span of the trip point from code 0 to code 63, round off. Without mismatch it equals the trim bench's at every corner (42.5, 47.2, 38.2 and 45.7 mV), because the fit servos the end codes as that bench does.
-At fast no sample fell under 30 mV and the least was 30.1 mV, while a normal fit puts 0.0024% there. The step's spread of about 5% comes from the replica, its drive, its mirrors and the two bias paths, and on each of the 12 samples above the equations gave the step within 2.1% of the sample's servo.
+At fast no sample fell under 30 mV and the least was 30.1 mV, while a normal fit puts 0.0024% there. The step's spread of about 5% comes from the replica, its drive, its mirrors and the two bias paths, and on each of the 12 samples above the equations gave the step within 2.2% of the sample's servo.
 A die with less range still trims, as long as its offset is inside that range. The raw offset has a sigma of 1.66 to 1.72 mV, so no sample of the 100,000 was left outside.
 The statistics take about two seconds after the block runs, which take 52 to 64 CPU seconds a corner (`make -j2 model`).
 

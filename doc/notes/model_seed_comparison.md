@@ -25,17 +25,17 @@ The unit diode in trim_ref entered the step with the wrong sign. A diode that ca
 
 ## Results
 
-Extracted core, every other block from its schematic, after both changes (`signoff sim signoff/palisade.toml model_range --corner CORNER -j 2`):
+Extracted core, every other block from its schematic, after both changes (`signoff sim signoff/palisade.toml model_range --corner typ,slow,fast,cold -j 2`):
 
 | corner | raw offset error (mV), samples 1 / 2 / 3 | step error (%), samples 1 / 2 / 3 | trim range, least (mV) |
 |---|---|---|---|
-| typ | 0.173 / 0.080 / 0.354 | 0.46 / 0.42 / 1.68 | 39.4 |
-| slow | 0.183 / 0.094 / 0.493 | 0.21 / 0.43 / 1.21 | 44.6 |
-| fast | 0.166 / 0.084 / 0.281 | 0.73 / 0.24 / 2.10 | 34.7 |
-| cold | 0.163 / 0.029 / 0.281 | 0.85 / 0.63 / 1.68 | 41.5 |
+| typ | 0.174 / 0.080 / 0.355 | 0.54 / 0.46 / 1.76 | 39.4 |
+| slow | 0.183 / 0.094 / 0.493 | 0.27 / 0.46 / 1.27 | 44.6 |
+| fast | 0.167 / 0.084 / 0.281 | 0.83 / 0.29 / 2.20 | 34.7 |
+| cold | 0.164 / 0.029 / 0.282 | 0.99 / 0.69 / 1.82 | 41.5 |
 
-Sample 3 is the worst at every corner in both rows, and its step is missed by 1.2 to 2.1%. The model leaves out the mismatch of the trim step's rppd resistor, the DAC's switches and the bias tree's cascodes, and which of them, if any, explains sample 3 was not found. The slow figure of sample 3 leaves 0.11 mV below the bound.
+Sample 3 is the worst at every corner in both rows, and its step is missed by 1.3 to 2.2%. The model leaves out the mismatch of the trim step's rppd resistor, the DAC's switches and the bias tree's cascodes, and which of them, if any, explains sample 3 was not found. The slow figure of sample 3 leaves 0.11 mV below the bound.
 
-The review compared the model's step spread of about 5% with about 7% over the 12 CI samples. The statistics now give 5.3% at fast (2.01 mV on 38.2 mV), and the equations predict each of the 12 samples' steps within 2.1%, so we read the 7% as the scatter of a spread estimated from three dice a corner rather than as a missing term.
+The review compared the model's step spread of about 5% with about 7% over the 12 CI samples. The statistics now give 5.3% at fast (2.01 mV on 38.2 mV), and the equations predict each of the 12 samples' steps within 2.2%, so we read the 7% as the scatter of a spread estimated from three dice a corner rather than as a missing term.
 
-A model_range run now takes 32 CPU seconds a sample at fast, against 26 at typ for the servo run that it had before (13 operating points with .ac). The sample's servo now holds four operating points (start, mid-scale and both end codes) and the nominal one the thirteen of the bit weights.
+A model_range run now takes 12 to 20 CPU seconds a sample, against 26 at typ for the servo run that it had before (13 operating points with .ac). The sample's servo holds four operating points (start, mid-scale and both end codes) and the nominal one three (start with round on and off, and mid-scale). The nominal weights of the lower bits are taken as binary multiples of the nominal mid-scale step, because they enter only through their units' errors of a few percent. Against nominal weights from ten more operating points this moved the predicted step by at most 0.14% and the trip point by 1 uV on the 12 samples.
