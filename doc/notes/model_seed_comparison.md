@@ -4,7 +4,7 @@ The model bench takes each sample's trip point and bit weights from servo runs o
 
 ## The comparison
 
-The model_range bench now predicts each shared sample from its own device deltas. Its servo run reads, at the start code's operating point, the instance parameters that the kit's agauss lines set on every device that the equations use (delvto, factuo, w and l, as `@n.PATH.nsg13_lv_pmos[delvto]` and so on). A second servo run on the same netlist with the kit's plain libraries in place of the mismatch ones gives the nominal trip points, bit weights and each device's gm, drain current and output conductance. The equations then take the measured deltas in place of random draws, and the bench prints the error of the predicted trip point at the start code and of the mid-scale step against the sample's own servo figures.
+The model_range bench now predicts each shared sample from its own device deltas. Its servo run reads, at the start code's operating point, the instance parameters that the kit's agauss lines set on every device that the equations use (delvto, factuo, w and l, as `@n.PATH.nsg13_lv_pmos[delvto]` and so on). A second servo run on the same netlist with the kit's plain libraries in place of the mismatch ones gives the nominal trip points and each device's gm, drain current and output conductance. The equations then take the measured deltas in place of random draws, and the bench prints the error of the predicted trip point at the start code and of the mid-scale step against the sample's own servo figures.
 
 Devices are found by their role, not by name. A role is a polarity, a gate net and two channel nets in either order (Magic swaps drain and source), looked up in the run's own netlist, so the extracted core's fingers (X0, X1, ...) are found without their names and its dummies, with all four terminals on one rail, are left out. A role that no device matches stops the run with its cell and nets. Both runs are operating points only and add no transient, and the mismatch draws are the benches' own because no instance is added or moved.
 
@@ -19,9 +19,9 @@ The sinks' sigma comes from the kit's 3.9 mV um on each 20 um2 sink at gm/ID 14.
 
 ## What the comparison found
 
-The first comparison, at typ, matched samples 1 and 2 within 30 uV but missed sample 3 by 0.61 mV. Setting the delvto of the four cascodes of sample 3 to zero in its servo deck moved the trip point from -1.998 to -1.570 mV, 0.39 mV of it from the NMOS cascodes. The sinks sit near the edge of saturation (0.22 V, 26 uS a side at typ), so a cascode's threshold error moves its folded node and the sink and pair currents on it. The model now has that term, the output conductance of the sinks and pair on each folded node (and of the loads on each load node) times the cascodes' source shift, over the pair's gm. With it sample 3 is missed by 0.35 mV at typ and samples 1 and 2 by 0.17 and 0.08 mV, so about 0.2 to 0.35 mV of the raw offset is still not explained.
+The first comparison, at typ, matched samples 1 and 2 within 30 uV but missed sample 3 by 0.61 mV. Setting the delvto of the four cascodes of sample 3 to zero in its servo deck moved the trip point from -1.998 to -1.570 mV, 0.39 mV of it from the NMOS cascodes. The sinks sit near the edge of saturation (0.22 V, 26 uS a side at typ), so a cascode's threshold error moves its folded node and the sink and pair currents on it. The model now has that term, the output conductance of the sinks and pair on each folded node (and of the loads on each load node) times the cascodes' source shift, over the pair's gm. With it sample 3 is missed by 0.35 mV at typ instead of 0.61 mV, but sample 1 by 0.17 mV instead of 0.03 mV and sample 2 by 0.08 mV. The term is smaller than the 0.43 mV that the cascodes gave sample 3, and too large for sample 1, so about 0.2 to 0.35 mV of the raw offset is still not explained. Without the term sample 3 at slow would miss the bound (0.76 mV).
 
-The unit diode in trim_ref entered the step with the wrong sign. A diode that carries more current at the same gate voltage gives its mirror less, so its error now subtracts. The random statistics could not show this, because the sign of an independent symmetric draw does not change a spread.
+The unit diode in trim_ref entered the step with the wrong sign. A diode that carries more current at the same gate voltage gives its mirror less, so its error now subtracts. With the old sign the step error grows on every one of the 12 samples, to 3.8% at fast on sample 3. The random statistics could not show this, because the sign of an independent symmetric draw does not change a spread.
 
 ## Results
 
