@@ -208,6 +208,10 @@ cservo servo 0 1meg
 vshift inp_source servo dc {{vcm}} ac 1
 rinp inp_source inp 1k noisy=0
 
+* The servo's loop gain defeats Newton from a cold start at every operating point. Fixed gmin
+* steps reach it in about 580 iterations, where ngspice's dynamic stepping took about 1,400.
+.option gminsteps=5
+
 .control
 {chr(10).join(control)}
 .endc

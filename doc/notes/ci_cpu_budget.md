@@ -22,3 +22,5 @@ The trapezoidal setting still collapses its timestep now and then (see the note 
 The looser tolerance then showed a fault of the clock source. With the drawn trim DAC in, one calibration sample at typ ended on code 29 with a residual of -1.96 mV, because a single 1.44 ns timestep had crossed a whole rising clock edge and the latch decided in one step. ngspice works out a PULSE source's next corner from the time of the last one, and at some periods the two differ by a few ulps, so the breakpoint is not set. The same 16 edges of 277 (the rises at 1.25, 1.45, 2.05, 2.45 us and so on) had no timepoint inside them in every run at 1e-13 C, and 4 had only one at the default tolerance with a 25 ns largest step. The tight charge tolerance had hidden the fault by holding the step small near the clock node anyway. A PWL repeated with `r=` drops the same breakpoints. The harness clock is now a PWL with every corner written out (benches/clock.spice, made by palisade/clock.py), which costs nothing and leaves no edge without timepoints. The same sample then ended on code 30 with -0.605 mV, and the four samples at typ took 47 to 49 CPU seconds with the extracted DAC and core.
 
 The model bench's latch bisection used a 0.5 ns largest step, which put some 800 points in each of its seven trials. It now runs with a 5 ns print step and a 25 ns largest step, as the other transients do, and judges the decision made four clocks after the input is applied, as the SAR does now.
+
+The error model's servo runs spend their time in operating points, not transients. The servo's loop gain defeats Newton from a cold start, so every one of the servo's operating points fell back to ngspice's dynamic gmin stepping at about 1,400 iterations, some 2 CPU seconds each. With `.option gminsteps=5` the fixed gmin steps reach the same point in about 580 iterations. The model_range bench at cold then took 36 CPU seconds for its three samples against 63, and its figures agreed to 1 uV in the raw offset and 0.004% in the step.
