@@ -6,6 +6,9 @@ SEED ?= 1
 VCM ?= 0.3
 CONFIG := signoff/palisade.toml
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/palisade.limits.toml | head -4)
+# the project's own corners, which the error model covers too
+OWN_CORNERS := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' signoff/palisade.toml)
+GDS := build/preamp_core.gds build/trim_ref.gds
 COSIM := build/sar_cal_cosim.so
 
 .PHONY: all setup tables bench cal model crossings plots test check-corner check-seed clean
@@ -35,7 +38,7 @@ check-seed:
 	@case "$(SEED)" in ''|*[!0-9]*) echo "SEED must be a whole number, not '$(SEED)'" >&2; exit 2;; esac
 
 # every bench at one corner, at each condition that its rows name
-bench: check-corner $(COSIM) build/preamp_core.gds
+bench: check-corner $(COSIM) $(GDS)
 	signoff sim $(CONFIG) function --corner $(CORNER)
 	signoff sim $(CONFIG) trim --corner $(CORNER) --at vcm=0.05,0.3
 	signoff sim $(CONFIG) delay --corner $(CORNER) --at vcm=0.05,0.3
@@ -53,9 +56,9 @@ bench: check-corner $(COSIM) build/preamp_core.gds
 cal: check-corner check-seed build/.setup $(COSIM)
 	$(PYTHON) -m palisade.cal --corner $(CORNER) --seed $(SEED) --vcm $(VCM)
 
-# error model: block runs without mismatch at every corner (a minute or two each, `make -j4 model`),
-# then 100,000 samples a corner before and after trim
-FITS := $(foreach corner,$(CORNERS),build/model/$(corner)/fit.json)
+# error model: block runs without mismatch at every corner and our own (a minute or two each,
+# `make -j4 model`), then 100,000 samples a corner before and after trim
+FITS := $(foreach corner,$(CORNERS) $(OWN_CORNERS),build/model/$(corner)/fit.json)
 model: $(FITS)
 	$(PYTHON) -m palisade.model stats --plot build/model/offset_histograms.png
 
@@ -63,13 +66,14 @@ build/model/%/fit.json: build/.setup palisade/model.py benches/harness.spice $(w
 	$(PYTHON) -m palisade.model fit --corner $*
 
 # shortest benches at the process, supply, temperature and passive crossings, outside CI
-crossings: build/.setup $(COSIM) build/preamp_core.gds
+crossings: build/.setup $(COSIM) $(GDS)
 	$(PYTHON) -m palisade.crossings $(if $(JOBS),--jobs $(JOBS))
 
 # datasheet plots: calibration on the schematic, the bench plots on the extracted core, and the drawn core
 PLOTS := build/plots
-plots: build/.setup $(COSIM) build/preamp_core.gds $(FITS)
+plots: build/.setup $(COSIM) $(GDS) $(FITS)
 	$(PYTHON) -m palisade.layout --png doc/preamp_core.png
+	$(PYTHON) -m palisade.layout_ref --out build/trim_ref.gds --png doc/trim_ref.png
 	$(PYTHON) -m palisade.cal --corner typ --seed 1 --vcm 0.3 --out $(PLOTS)/cal
 	$(PYTHON) -m palisade.plots cal $(PLOTS)/cal/typ_seed1_vcm0.3 doc/cal_typ.png
 	signoff sim $(CONFIG) gain --corner typ --at vcm=0.3 --out $(PLOTS)/gain
@@ -82,11 +86,13 @@ plots: build/.setup $(COSIM) build/preamp_core.gds $(FITS)
 	$(PYTHON) -m palisade.plots trip_code $(foreach corner,typ slow fast,$(PLOTS)/trip_code/spec/trip_code/$(corner)_vcm_0.3) doc/trip_code.png
 	$(PYTHON) -m palisade.model stats --plot doc/offset_histograms.png
 
-# drawn preamp core from the kit's PCells; always redrawn, as it takes seconds
-.PHONY: layout build/preamp_core.gds
-layout: build/preamp_core.gds
+# drawn blocks from the kit's PCells; always redrawn, as it takes seconds
+.PHONY: layout $(GDS)
+layout: $(GDS)
 build/preamp_core.gds: build/.setup
 	$(PYTHON) -m palisade.layout --out $@
+build/trim_ref.gds: build/.setup
+	$(PYTHON) -m palisade.layout_ref --out $@
 
 # SAR bench in Verilator and reset test in Icarus, into build/sar
 .PHONY: sar flow
@@ -97,7 +103,7 @@ sar:
 flow:
 	$(PYTHON) flow/run_flow.py
 
-test: build/.setup $(COSIM) build/preamp_core.gds
+test: build/.setup $(COSIM) $(GDS)
 	$(PYTHON) -m pytest -q tests
 
 clean:

@@ -7,6 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "palisade.limits.toml"
+PROJECT = ROOT / "signoff" / "palisade.toml"
 
 
 def pdk_root():
@@ -17,9 +18,13 @@ def pdk_root():
 
 
 def corners():
-    with open(LIMITS, "rb") as handle:
-        table = tomllib.load(handle)
-    return {entry["name"]: entry for entry in table["corner"]}
+    """The specification's corners, then the project's own."""
+    found = {}
+    for path in (LIMITS, PROJECT):
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+        found.update({entry["name"]: entry for entry in table.get("corner", [])})
+    return found
 
 
 def corner(name):

@@ -1,35 +1,47 @@
 * trim_ref
 .subckt trim_ref vdd vss ib_ref vb_dac
 
-* reference mirror
+* reference mirror, 1 uA fingers interleaved over two rows
 * gm/ID 11 at L=4u, 0.25 uA/um
-xpref ib_ref ib_ref vdd vdd sg13_lv_pmos w=20u l=4u ng=5 as=3.48p ad=2.9p ps=25.5u pd=19.2u
-xptail common ib_ref vdd vdd sg13_lv_pmos w=40u l=4u ng=10 as=6.38p ad=5.8p ps=45.2u pd=43.2u
-xpdrive g2 ib_ref vdd vdd sg13_lv_pmos w=4u l=4u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xpref ib_ref ib_ref vdd vdd sg13_lv_pmos w=19.5u l=4u ng=5 as=6.63p ad=6.63p ps=42.4u pd=42.4u
+xptail common ib_ref vdd vdd sg13_lv_pmos w=31.2u l=4u ng=8 as=10.61p ad=10.61p ps=67.84u pd=67.84u
+xpdrive g2 ib_ref vdd vdd sg13_lv_pmos w=3.9u l=4u ng=1 as=1.33p ad=1.33p ps=8.48u pd=8.48u
 
-* gate step and level
+* gate step and level, in the drawn pieces
 * The 1 uA drive makes about 25 mV across the rppd step. The rhigh level only
-* places the gates near 0.22 V, so its spread does not reach the step.
-xrstep g2 g1 vss rppd w=0.5u l=49.7u b=0
-xrlevel g1 vss vss rhigh w=0.5u l=68u b=0
+* places the gates near 0.22 V, so its spread does not reach the step. The
+* pieces' heads add 1.4% to the step against one 49.7u resistor.
+xrstep1 g2 step1 vss rppd w=0.5u l=12.425u b=0
+xrstep2 step1 step2 vss rppd w=0.5u l=12.425u b=0
+xrstep3 step2 step3 vss rppd w=0.5u l=12.425u b=0
+xrstep4 step3 g1 vss rppd w=0.5u l=12.425u b=0
+xrlevel1 g1 level1 vss rhigh w=0.5u l=17u b=0
+xrlevel2 level1 level2 vss rhigh w=0.5u l=17u b=0
+xrlevel3 level2 level3 vss rhigh w=0.5u l=17u b=0
+xrlevel4 level3 vss vss rhigh w=0.5u l=17u b=0
 
 * replica pair, well at vdd as the input pair's
-* gm/ID 20 at L=1u, 0.1 uA/um, the input pair's current per square
-xmplus y g1 common vdd sg13_lv_pmos w=52u l=1u ng=8 as=9.9p ad=8.8p ps=60.3u pd=53.8u
-xmminus x g2 common vdd sg13_lv_pmos w=52u l=1u ng=8 as=9.9p ad=8.8p ps=60.3u pd=53.8u
+* The input pair's current per square (0.096 uA) at a fifth of its W/L, so
+* gm/ID tracks the pair's. L=2u against the pair's 0.5u moves the tracking by
+* under 1% at every corner and halves the offset of L=1u at this current. Four
+* fingers a side,
+* drawn ABBAABBA.
+xmplus y g1 common vdd sg13_lv_pmos w=83.2u l=2u ng=4 as=28.28p ad=28.28p ps=169.1u pd=169.1u
+xmminus x g2 common vdd sg13_lv_pmos w=83.2u l=2u ng=4 as=28.28p ad=28.28p ps=169.1u pd=169.1u
 
-* branch subtraction
-* gm/ID 14 at L=4u, 0.63 uA/um
-xnminus x x vss vss sg13_lv_nmos w=6u l=4u ng=3 as=1.28p ad=0.92p ps=9.2u pd=6.8u
-xnmirror y x vss vss sg13_lv_nmos w=6u l=4u ng=3 as=1.28p ad=0.92p ps=9.2u pd=6.8u
-xndiff y y vss vss sg13_lv_nmos w=4u l=4u ng=2 as=0.92p ad=0.58p ps=6.8u pd=4.6u
+* branch subtraction and copy, 8u by 8u fingers in a common-centroid row pair
+* Each device's spread is about 0.6% at gm/ID 12 to 21. The copy is one
+* 9.9u finger against the diode's two 8u fingers, about 0.65 of the difference.
+xnminus x x vss vss sg13_lv_nmos w=16u l=8u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
+xnmirror y x vss vss sg13_lv_nmos w=16u l=8u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
+xndiff y y vss vss sg13_lv_nmos w=16u l=8u ng=2 as=5.44p ad=5.44p ps=33.36u pd=33.36u
+xnout out_low y vss vss sg13_lv_nmos w=9.9u l=8u ng=1 as=3.37p ad=3.37p ps=20.48u pd=20.48u
 
-* unit reference, half the difference
-* The cascode gate sits on the replica's source node, which holds the output
-* device's drain near y from 1.08 V to 1.32 V. Without it the ratio moved by 18%
-* over the corners.
-xnout out_low y vss vss sg13_lv_nmos w=2u l=4u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xncas vb_dac common out_low vss sg13_lv_nmos w=4u l=0.5u ng=2 as=0.58p ad=0.58p ps=5u pd=5u
+* copy cascode
+* The gate sits on the replica's source node, which holds the copy's drain
+* within 0.12 V of the diode's from 1.08 V to 1.32 V, where vb_dac alone would
+* move it by 0.35 V.
+xncas vb_dac common out_low vss sg13_lv_nmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * unit diode, five DAC units
 * gm/ID 8 at L=4u, 0.52 uA/um
@@ -39,9 +51,4 @@ xpunit3 vb_dac vb_dac vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps
 xpunit4 vb_dac vb_dac vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xpunit5 vb_dac vb_dac vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* wire loads
-xcw1 common vss cparasitic c=3f
-xcw2 vb_dac vss cparasitic c=10f
-xcw3 g1 vss cparasitic c=2f
-xcw4 g2 vss cparasitic c=2f
 .ends trim_ref

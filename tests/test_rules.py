@@ -188,3 +188,11 @@ def test_preamp_core():
         pytest.fail(f"{core.relative_to(ROOT)} is missing: run `make layout` first")
     _, violations, summary = rules.check(core, "preamp_core")
     assert violations == [], "\n".join([str(violation) for violation in violations] + [summary])
+
+
+def test_trim_ref():
+    block = ROOT / "build" / "trim_ref.gds"
+    if not block.is_file():
+        pytest.fail(f"{block.relative_to(ROOT)} is missing: run `make layout` first")
+    _, violations, summary = rules.check(block, "trim_ref")
+    assert violations == [], "\n".join([str(violation) for violation in violations] + [summary])

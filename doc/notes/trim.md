@@ -1,6 +1,6 @@
 # Trim reference and DAC
 
-The trim DAC injects a differential current at the preamp's folded nodes, and its unit current comes from a scaled copy of the input pair. A replica pair in trim_ref runs at the input pair's current per square with W/L a quarter of the pair's and L doubled, so its gate area equals the pair's (8 fingers of 6.5 um by 1 um a side, against 16 fingers of 6.5 um by 0.5 um in the preamp core, both with the well at vdd). Its gates are held about 25 mV apart by a 1 uA copy of the bench current in an rppd resistor. The difference of its two branch currents is then gm/4 times that step, and half of it, split over five unit devices, is the DAC unit. One step of the trim code moves one unit from fold_p to fold_n, so it is worth 2 units over the input pair's gm, and gm cancels out of the ratio. What is left is the rppd sheet resistance and its temperature coefficient, which set the 25 mV.
+The trim DAC injects a differential current at the preamp's folded nodes, and its unit current comes from a scaled copy of the input pair. A replica pair in trim_ref runs at the input pair's current per square with W/L a fifth of the pair's and L four times the pair's (4 fingers of 20.8 um by 2 um a side, against 16 fingers of 6.5 um by 0.5 um in the preamp core, both with the well at vdd). Its gates are held about 25 mV apart by a 1 uA copy of the bench current in an rppd resistor. The difference of its two branch currents is then gm/5 times that step, and about 0.65 of it, split over five unit devices, is the DAC unit. One step of the trim code moves one unit from fold_p to fold_n, so it is worth 2 units over the input pair's gm, and gm cancels out of the ratio. What is left is the rppd sheet resistance and its temperature coefficient, which set the 25 mV.
 
 ## trim_ref
 
@@ -9,7 +9,7 @@ The trim DAC injects a differential current at the preamp's folded nodes, and it
 | ib_ref | in | 5 uA sunk by the bias tree, taken into a PMOS diode |
 | vb_dac | out | gate line of the DAC unit sources |
 
-The PMOS diode on ib_ref feeds the replica's 10 uA tail, 5 uA a side at balance, and the 1 uA drive into the rppd step. An rhigh resistor under the step puts the replica gates near 0.22 V, so the replica sees drain and source voltages close to the input pair's. Its spread only moves that level. The branch currents are subtracted in a long-channel NMOS mirror, the difference goes into a two-finger NMOS diode, and a one-finger copy of it pulls the unit diode (five DAC units in parallel) on vb_dac.
+The PMOS diode on ib_ref feeds the replica's 8 uA tail, 4 uA a side at balance, and the 1 uA drive into the rppd step. An rhigh resistor under the step puts the replica gates near 0.22 V, so the replica sees drain and source voltages close to the input pair's. Its spread only moves that level. The branch currents are subtracted in an NMOS mirror of 8 um by 8 um fingers, the difference goes into a two-finger NMOS diode, and a one-finger copy of it pulls the unit diode (five DAC units in parallel) on vb_dac. The sizes, the step over the corners and the statistics are in the note Trim step at the cold, low-rppd crossing, and the drawing in the note Trim reference layout.
 
 The copy that pulls vb_dac has a cascode whose gate sits on the replica's source node. Without it the copy's drain followed vb_dac from 0.47 V to 0.82 V over the corners and the mirror ratio moved by 18% (see the note Trim unit current ratio over supply).
 
