@@ -17,81 +17,81 @@ Start-up and noise run at each crossing's own temperature, and the rows that nam
 
 | crossing | bench | condition | row | figure | limit | netlist |
 |---|---|---|---|---|---|---|
-| ss_cold_bcs | function | - | function | 0 | at most 0 | extracted preamp_core |
-| ss_cold_bcs | trim | vcm=0.05 | trim_range_minus | 34.66 mV | at least 30 mV | extracted preamp_core |
-| ss_cold_bcs | trim | vcm=0.3 | trim_range_minus | 35.1 mV | at least 30 mV | extracted preamp_core |
-| ss_cold_bcs | trim | vcm=0.05 | trim_range_plus | 35.3 mV | at least 30 mV | extracted preamp_core |
-| ss_cold_bcs | trim | vcm=0.3 | trim_range_plus | 35.91 mV | at least 30 mV | extracted preamp_core |
-| ss_cold_bcs | delay | vcm=0.05 | delay | 0.7226 ns | at most 15 ns | extracted preamp_core |
-| ss_cold_bcs | delay | vcm=0.3 | delay | 0.7191 ns | at most 15 ns | extracted preamp_core |
-| ss_cold_bcs | gain | vcm=0.05 | preamp_gain | 46.55 dB | at least 40 dB | extracted preamp_core |
-| ss_cold_bcs | gain | vcm=0.3 | preamp_gain | 46.87 dB | at least 40 dB | extracted preamp_core |
-| ss_cold_bcs | gain | vcm=0.05 | preamp_time_constant | 49.49 ns | at most 65 ns | extracted preamp_core |
-| ss_cold_bcs | gain | vcm=0.3 | preamp_time_constant | 51.54 ns | at most 65 ns | extracted preamp_core |
-| ss_cold_bcs | cmfb | vcm=0.05 | cmfb_phase_margin | 72.02 deg | at least 55 deg | extracted preamp_core |
-| ss_cold_bcs | cmfb | vcm=0.3 | cmfb_phase_margin | 72.01 deg | at least 55 deg | extracted preamp_core |
-| ss_cold_bcs | startup | - | bias_startup | 1.398 us | at most 2 us | extracted preamp_core |
-| ss_cold_bcs | noise | - | input_noise | 40.28 uV | at most 400 uV | extracted preamp_core |
-| ff_hot_wcs | function | - | function | 0 | at most 0 | extracted preamp_core |
-| ff_hot_wcs | trim | vcm=0.05 | trim_range_minus | 49.98 mV | at least 30 mV | extracted preamp_core |
-| ff_hot_wcs | trim | vcm=0.3 | trim_range_minus | 49.3 mV | at least 30 mV | extracted preamp_core |
-| ff_hot_wcs | trim | vcm=0.05 | trim_range_plus | 50.39 mV | at least 30 mV | extracted preamp_core |
-| ff_hot_wcs | trim | vcm=0.3 | trim_range_plus | 50.29 mV | at least 30 mV | extracted preamp_core |
-| ff_hot_wcs | delay | vcm=0.05 | delay | 0.5282 ns | at most 15 ns | extracted preamp_core |
-| ff_hot_wcs | delay | vcm=0.3 | delay | 0.5116 ns | at most 15 ns | extracted preamp_core |
-| ff_hot_wcs | gain | vcm=0.05 | preamp_gain | 40.41 dB | at least 40 dB | extracted preamp_core |
-| ff_hot_wcs | gain | vcm=0.3 | preamp_gain | 42.62 dB | at least 40 dB | extracted preamp_core |
-| ff_hot_wcs | gain | vcm=0.05 | preamp_time_constant | 41.37 ns | at most 65 ns | extracted preamp_core |
-| ff_hot_wcs | gain | vcm=0.3 | preamp_time_constant | 52.1 ns | at most 65 ns | extracted preamp_core |
-| ff_hot_wcs | cmfb | vcm=0.05 | cmfb_phase_margin | 78.62 deg | at least 55 deg | extracted preamp_core |
-| ff_hot_wcs | cmfb | vcm=0.3 | cmfb_phase_margin | 78.71 deg | at least 55 deg | extracted preamp_core |
-| ff_hot_wcs | startup | - | bias_startup | 1.752 us | at most 2 us | extracted preamp_core |
-| ff_hot_wcs | noise | - | input_noise | 58.6 uV | at most 400 uV | extracted preamp_core |
-| sf | function | - | function | 0 | at most 0 | extracted preamp_core |
-| sf | trim | vcm=0.05 | trim_range_minus | 41.22 mV | at least 30 mV | extracted preamp_core |
-| sf | trim | vcm=0.3 | trim_range_minus | 41.12 mV | at least 30 mV | extracted preamp_core |
-| sf | trim | vcm=0.05 | trim_range_plus | 41.88 mV | at least 30 mV | extracted preamp_core |
-| sf | trim | vcm=0.3 | trim_range_plus | 41.93 mV | at least 30 mV | extracted preamp_core |
-| sf | delay | vcm=0.05 | delay | 0.4869 ns | at most 15 ns | extracted preamp_core |
-| sf | delay | vcm=0.3 | delay | 0.4812 ns | at most 15 ns | extracted preamp_core |
-| sf | gain | vcm=0.05 | preamp_gain | 45.03 dB | at least 40 dB | extracted preamp_core |
-| sf | gain | vcm=0.3 | preamp_gain | 45.59 dB | at least 40 dB | extracted preamp_core |
-| sf | gain | vcm=0.05 | preamp_time_constant | 52.16 ns | at most 65 ns | extracted preamp_core |
-| sf | gain | vcm=0.3 | preamp_time_constant | 55.22 ns | at most 65 ns | extracted preamp_core |
-| sf | cmfb | vcm=0.05 | cmfb_phase_margin | 72.94 deg | at least 55 deg | extracted preamp_core |
-| sf | cmfb | vcm=0.3 | cmfb_phase_margin | 72.95 deg | at least 55 deg | extracted preamp_core |
-| sf | startup | - | bias_startup | 1.424 us | at most 2 us | extracted preamp_core |
-| sf | noise | - | input_noise | 47.14 uV | at most 400 uV | extracted preamp_core |
-| fs | function | - | function | 0 | at most 0 | extracted preamp_core |
-| fs | trim | vcm=0.05 | trim_range_minus | 42.83 mV | at least 30 mV | extracted preamp_core |
-| fs | trim | vcm=0.3 | trim_range_minus | 42.92 mV | at least 30 mV | extracted preamp_core |
-| fs | trim | vcm=0.05 | trim_range_plus | 43.57 mV | at least 30 mV | extracted preamp_core |
-| fs | trim | vcm=0.3 | trim_range_plus | 43.81 mV | at least 30 mV | extracted preamp_core |
-| fs | delay | vcm=0.05 | delay | 0.459 ns | at most 15 ns | extracted preamp_core |
-| fs | delay | vcm=0.3 | delay | 0.4555 ns | at most 15 ns | extracted preamp_core |
-| fs | gain | vcm=0.05 | preamp_gain | 44.96 dB | at least 40 dB | extracted preamp_core |
-| fs | gain | vcm=0.3 | preamp_gain | 45.41 dB | at least 40 dB | extracted preamp_core |
-| fs | gain | vcm=0.05 | preamp_time_constant | 51.85 ns | at most 65 ns | extracted preamp_core |
-| fs | gain | vcm=0.3 | preamp_time_constant | 54.42 ns | at most 65 ns | extracted preamp_core |
-| fs | cmfb | vcm=0.05 | cmfb_phase_margin | 72.33 deg | at least 55 deg | extracted preamp_core |
-| fs | cmfb | vcm=0.3 | cmfb_phase_margin | 72.33 deg | at least 55 deg | extracted preamp_core |
-| fs | startup | - | bias_startup | 1.428 us | at most 2 us | extracted preamp_core |
-| fs | noise | - | input_noise | 47.57 uV | at most 400 uV | extracted preamp_core |
-| ss_cold_wcs_high | function | - | function | 0 | at most 0 | extracted preamp_core |
-| ss_cold_wcs_high | trim | vcm=0.05 | trim_range_minus | 45.9 mV | at least 30 mV | extracted preamp_core |
-| ss_cold_wcs_high | trim | vcm=0.3 | trim_range_minus | 45.99 mV | at least 30 mV | extracted preamp_core |
-| ss_cold_wcs_high | trim | vcm=0.05 | trim_range_plus | 46.77 mV | at least 30 mV | extracted preamp_core |
-| ss_cold_wcs_high | trim | vcm=0.3 | trim_range_plus | 47.04 mV | at least 30 mV | extracted preamp_core |
-| ss_cold_wcs_high | delay | vcm=0.05 | delay | 0.4273 ns | at most 15 ns | extracted preamp_core |
-| ss_cold_wcs_high | delay | vcm=0.3 | delay | 0.4245 ns | at most 15 ns | extracted preamp_core |
-| ss_cold_wcs_high | gain | vcm=0.05 | preamp_gain | 47.87 dB | at least 40 dB | extracted preamp_core |
-| ss_cold_wcs_high | gain | vcm=0.3 | preamp_gain | 48.32 dB | at least 40 dB | extracted preamp_core |
-| ss_cold_wcs_high | gain | vcm=0.05 | preamp_time_constant | 60.38 ns | at most 65 ns | extracted preamp_core |
-| ss_cold_wcs_high | gain | vcm=0.3 | preamp_time_constant | 63.29 ns | at most 65 ns | extracted preamp_core |
-| ss_cold_wcs_high | cmfb | vcm=0.05 | cmfb_phase_margin | 67.45 deg | at least 55 deg | extracted preamp_core |
-| ss_cold_wcs_high | cmfb | vcm=0.3 | cmfb_phase_margin | 67.45 deg | at least 55 deg | extracted preamp_core |
-| ss_cold_wcs_high | startup | - | bias_startup | 1.491 us | at most 2 us | extracted preamp_core |
-| ss_cold_wcs_high | noise | - | input_noise | 38.8 uV | at most 400 uV | extracted preamp_core |
+| ss_cold_bcs | function | - | function | 0 | at most 0 | extracted preamp_core, trim_ref |
+| ss_cold_bcs | trim | vcm=0.05 | trim_range_minus | 40.88 mV | at least 30 mV | extracted preamp_core, trim_ref |
+| ss_cold_bcs | trim | vcm=0.3 | trim_range_minus | 41.47 mV | at least 30 mV | extracted preamp_core, trim_ref |
+| ss_cold_bcs | trim | vcm=0.05 | trim_range_plus | 41.69 mV | at least 30 mV | extracted preamp_core, trim_ref |
+| ss_cold_bcs | trim | vcm=0.3 | trim_range_plus | 42.54 mV | at least 30 mV | extracted preamp_core, trim_ref |
+| ss_cold_bcs | delay | vcm=0.05 | delay | 0.7252 ns | at most 15 ns | extracted preamp_core, trim_ref |
+| ss_cold_bcs | delay | vcm=0.3 | delay | 0.7218 ns | at most 15 ns | extracted preamp_core, trim_ref |
+| ss_cold_bcs | gain | vcm=0.05 | preamp_gain | 46.39 dB | at least 40 dB | extracted preamp_core, trim_ref |
+| ss_cold_bcs | gain | vcm=0.3 | preamp_gain | 46.69 dB | at least 40 dB | extracted preamp_core, trim_ref |
+| ss_cold_bcs | gain | vcm=0.05 | preamp_time_constant | 48.62 ns | at most 65 ns | extracted preamp_core, trim_ref |
+| ss_cold_bcs | gain | vcm=0.3 | preamp_time_constant | 50.62 ns | at most 65 ns | extracted preamp_core, trim_ref |
+| ss_cold_bcs | cmfb | vcm=0.05 | cmfb_phase_margin | 72.11 deg | at least 55 deg | extracted preamp_core, trim_ref |
+| ss_cold_bcs | cmfb | vcm=0.3 | cmfb_phase_margin | 72.1 deg | at least 55 deg | extracted preamp_core, trim_ref |
+| ss_cold_bcs | startup | - | bias_startup | 1.385 us | at most 2 us | extracted preamp_core, trim_ref |
+| ss_cold_bcs | noise | - | input_noise | 40.91 uV | at most 400 uV | extracted preamp_core, trim_ref |
+| ff_hot_wcs | function | - | function | 0 | at most 0 | extracted preamp_core, trim_ref |
+| ff_hot_wcs | trim | vcm=0.05 | trim_range_minus | 57.79 mV | at least 30 mV | extracted preamp_core, trim_ref |
+| ff_hot_wcs | trim | vcm=0.3 | trim_range_minus | 56.96 mV | at least 30 mV | extracted preamp_core, trim_ref |
+| ff_hot_wcs | trim | vcm=0.05 | trim_range_plus | 58.2 mV | at least 30 mV | extracted preamp_core, trim_ref |
+| ff_hot_wcs | trim | vcm=0.3 | trim_range_plus | 58.17 mV | at least 30 mV | extracted preamp_core, trim_ref |
+| ff_hot_wcs | delay | vcm=0.05 | delay | 0.53 ns | at most 15 ns | extracted preamp_core, trim_ref |
+| ff_hot_wcs | delay | vcm=0.3 | delay | 0.5131 ns | at most 15 ns | extracted preamp_core, trim_ref |
+| ff_hot_wcs | gain | vcm=0.05 | preamp_gain | 40.28 dB | at least 40 dB | extracted preamp_core, trim_ref |
+| ff_hot_wcs | gain | vcm=0.3 | preamp_gain | 42.46 dB | at least 40 dB | extracted preamp_core, trim_ref |
+| ff_hot_wcs | gain | vcm=0.05 | preamp_time_constant | 40.8 ns | at most 65 ns | extracted preamp_core, trim_ref |
+| ff_hot_wcs | gain | vcm=0.3 | preamp_time_constant | 51.19 ns | at most 65 ns | extracted preamp_core, trim_ref |
+| ff_hot_wcs | cmfb | vcm=0.05 | cmfb_phase_margin | 78.69 deg | at least 55 deg | extracted preamp_core, trim_ref |
+| ff_hot_wcs | cmfb | vcm=0.3 | cmfb_phase_margin | 78.78 deg | at least 55 deg | extracted preamp_core, trim_ref |
+| ff_hot_wcs | startup | - | bias_startup | 1.759 us | at most 2 us | extracted preamp_core, trim_ref |
+| ff_hot_wcs | noise | - | input_noise | 59.39 uV | at most 400 uV | extracted preamp_core, trim_ref |
+| sf | function | - | function | 0 | at most 0 | extracted preamp_core, trim_ref |
+| sf | trim | vcm=0.05 | trim_range_minus | 47.28 mV | at least 30 mV | extracted preamp_core, trim_ref |
+| sf | trim | vcm=0.3 | trim_range_minus | 47.2 mV | at least 30 mV | extracted preamp_core, trim_ref |
+| sf | trim | vcm=0.05 | trim_range_plus | 48.07 mV | at least 30 mV | extracted preamp_core, trim_ref |
+| sf | trim | vcm=0.3 | trim_range_plus | 48.19 mV | at least 30 mV | extracted preamp_core, trim_ref |
+| sf | delay | vcm=0.05 | delay | 0.4882 ns | at most 15 ns | extracted preamp_core, trim_ref |
+| sf | delay | vcm=0.3 | delay | 0.4828 ns | at most 15 ns | extracted preamp_core, trim_ref |
+| sf | gain | vcm=0.05 | preamp_gain | 44.89 dB | at least 40 dB | extracted preamp_core, trim_ref |
+| sf | gain | vcm=0.3 | preamp_gain | 45.45 dB | at least 40 dB | extracted preamp_core, trim_ref |
+| sf | gain | vcm=0.05 | preamp_time_constant | 51.4 ns | at most 65 ns | extracted preamp_core, trim_ref |
+| sf | gain | vcm=0.3 | preamp_time_constant | 54.35 ns | at most 65 ns | extracted preamp_core, trim_ref |
+| sf | cmfb | vcm=0.05 | cmfb_phase_margin | 73.01 deg | at least 55 deg | extracted preamp_core, trim_ref |
+| sf | cmfb | vcm=0.3 | cmfb_phase_margin | 73.02 deg | at least 55 deg | extracted preamp_core, trim_ref |
+| sf | startup | - | bias_startup | 1.606 us | at most 2 us | extracted preamp_core, trim_ref |
+| sf | noise | - | input_noise | 47.74 uV | at most 400 uV | extracted preamp_core, trim_ref |
+| fs | function | - | function | 0 | at most 0 | extracted preamp_core, trim_ref |
+| fs | trim | vcm=0.05 | trim_range_minus | 48.92 mV | at least 30 mV | extracted preamp_core, trim_ref |
+| fs | trim | vcm=0.3 | trim_range_minus | 49.06 mV | at least 30 mV | extracted preamp_core, trim_ref |
+| fs | trim | vcm=0.05 | trim_range_plus | 49.81 mV | at least 30 mV | extracted preamp_core, trim_ref |
+| fs | trim | vcm=0.3 | trim_range_plus | 50.15 mV | at least 30 mV | extracted preamp_core, trim_ref |
+| fs | delay | vcm=0.05 | delay | 0.4591 ns | at most 15 ns | extracted preamp_core, trim_ref |
+| fs | delay | vcm=0.3 | delay | 0.4566 ns | at most 15 ns | extracted preamp_core, trim_ref |
+| fs | gain | vcm=0.05 | preamp_gain | 44.82 dB | at least 40 dB | extracted preamp_core, trim_ref |
+| fs | gain | vcm=0.3 | preamp_gain | 45.27 dB | at least 40 dB | extracted preamp_core, trim_ref |
+| fs | gain | vcm=0.05 | preamp_time_constant | 51.09 ns | at most 65 ns | extracted preamp_core, trim_ref |
+| fs | gain | vcm=0.3 | preamp_time_constant | 53.58 ns | at most 65 ns | extracted preamp_core, trim_ref |
+| fs | cmfb | vcm=0.05 | cmfb_phase_margin | 72.4 deg | at least 55 deg | extracted preamp_core, trim_ref |
+| fs | cmfb | vcm=0.3 | cmfb_phase_margin | 72.41 deg | at least 55 deg | extracted preamp_core, trim_ref |
+| fs | startup | - | bias_startup | 1.42 us | at most 2 us | extracted preamp_core, trim_ref |
+| fs | noise | - | input_noise | 48.17 uV | at most 400 uV | extracted preamp_core, trim_ref |
+| ss_cold_wcs_high | function | - | function | 0 | at most 0 | extracted preamp_core, trim_ref |
+| ss_cold_wcs_high | trim | vcm=0.05 | trim_range_minus | 54.31 mV | at least 30 mV | extracted preamp_core, trim_ref |
+| ss_cold_wcs_high | trim | vcm=0.3 | trim_range_minus | 54.57 mV | at least 30 mV | extracted preamp_core, trim_ref |
+| ss_cold_wcs_high | trim | vcm=0.05 | trim_range_plus | 55.49 mV | at least 30 mV | extracted preamp_core, trim_ref |
+| ss_cold_wcs_high | trim | vcm=0.3 | trim_range_plus | 56.04 mV | at least 30 mV | extracted preamp_core, trim_ref |
+| ss_cold_wcs_high | delay | vcm=0.05 | delay | 0.4293 ns | at most 15 ns | extracted preamp_core, trim_ref |
+| ss_cold_wcs_high | delay | vcm=0.3 | delay | 0.4259 ns | at most 15 ns | extracted preamp_core, trim_ref |
+| ss_cold_wcs_high | gain | vcm=0.05 | preamp_gain | 47.69 dB | at least 40 dB | extracted preamp_core, trim_ref |
+| ss_cold_wcs_high | gain | vcm=0.3 | preamp_gain | 48.13 dB | at least 40 dB | extracted preamp_core, trim_ref |
+| ss_cold_wcs_high | gain | vcm=0.05 | preamp_time_constant | 59.22 ns | at most 65 ns | extracted preamp_core, trim_ref |
+| ss_cold_wcs_high | gain | vcm=0.3 | preamp_time_constant | 61.93 ns | at most 65 ns | extracted preamp_core, trim_ref |
+| ss_cold_wcs_high | cmfb | vcm=0.05 | cmfb_phase_margin | 67.56 deg | at least 55 deg | extracted preamp_core, trim_ref |
+| ss_cold_wcs_high | cmfb | vcm=0.3 | cmfb_phase_margin | 67.56 deg | at least 55 deg | extracted preamp_core, trim_ref |
+| ss_cold_wcs_high | startup | - | bias_startup | 1.499 us | at most 2 us | extracted preamp_core, trim_ref |
+| ss_cold_wcs_high | noise | - | input_noise | 39.47 uV | at most 400 uV | extracted preamp_core, trim_ref |
 
 ## Misses
 
@@ -103,12 +103,12 @@ Each bench's run ended with these lines, the worst of each row over the crossing
 
 ```
 row function, met on the schematic: 0 (at most 0) at ss_cold_bcs; 5 values from 0 to 0
-row trim_range_minus, met on the schematic: 34.66052 mV (at least 30) at ss_cold_bcs vcm=0.05; 10 values from 34.661 to 49.98
-row trim_range_plus, met on the schematic: 35.29818 mV (at least 30) at ss_cold_bcs vcm=0.05; 10 values from 35.298 to 50.392
-row delay, met on the schematic: 0.722571 ns (at most 15) at ss_cold_bcs vcm=0.05; 10 values from 0.42454 to 0.72257
-row preamp_gain, met on the schematic: 40.41 dB (at least 40) at ff_hot_wcs vcm=0.05; 10 values from 40.41 to 48.32
-row preamp_time_constant, met on the schematic: 63.29182 ns (at most 65) at ss_cold_wcs_high vcm=0.3; 10 values from 41.37 to 63.292
-row cmfb_phase_margin, met on the schematic: 67.4533 deg (at least 55) at ss_cold_wcs_high vcm=0.05; 10 values from 67.453 to 78.709
-row bias_startup, met on the schematic: 1.751637 us (at most 2) at ff_hot_wcs; 5 values from 1.3979 to 1.7516
-row input_noise, met on the schematic: 58.60032 uV (at most 400) at ff_hot_wcs; 5 values from 38.803 to 58.6
+row trim_range_minus, met on the schematic: 40.87839 mV (at least 30) at ss_cold_bcs vcm=0.05; 10 values from 40.878 to 57.786
+row trim_range_plus, met on the schematic: 41.68565 mV (at least 30) at ss_cold_bcs vcm=0.05; 10 values from 41.686 to 58.204
+row delay, met on the schematic: 0.725173 ns (at most 15) at ss_cold_bcs vcm=0.05; 10 values from 0.42592 to 0.72517
+row preamp_gain, met on the schematic: 40.28191 dB (at least 40) at ff_hot_wcs vcm=0.05; 10 values from 40.282 to 48.127
+row preamp_time_constant, met on the schematic: 61.92628 ns (at most 65) at ss_cold_wcs_high vcm=0.3; 10 values from 40.801 to 61.926
+row cmfb_phase_margin, met on the schematic: 67.5553 deg (at least 55) at ss_cold_wcs_high vcm=0.05; 10 values from 67.555 to 78.782
+row bias_startup, met on the schematic: 1.759155 us (at most 2) at ff_hot_wcs; 5 values from 1.385 to 1.7592
+row input_noise, met on the schematic: 59.39333 uV (at most 400) at ff_hot_wcs; 5 values from 39.474 to 59.393
 ```

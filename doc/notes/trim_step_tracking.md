@@ -44,7 +44,9 @@ Trim testbench at vcm 0.3 V (`signoff sim signoff/palisade.toml trim --corner CO
 | ff, 1.08 V, 125 C, bcs | 1.244 | 40.3 / 41.1 | 1.460 | 48.0 / 49.0 |
 | ff, 1.08 V, 125 C, wcs | 1.496 | 49.3 / 50.3 | 1.698 | 57.0 / 58.2 |
 
-The ranges are the negative and positive sides. The ratio of the step at the crossing to the step at fast went from 0.936 to 0.948. The step now runs from 1.22 mV to 1.70 mV over the corners and crossings, so at ff, 1.08 V, 125 C with wcs passives it is above the 1.5 mV that the residual was budgeted with. That crossing is not among the corners of the statistics below, and the residual there is open.
+The ranges are the negative and positive sides. The ratio of the step at the crossing to the step at fast went from 0.936 to 0.948. The step now runs from 1.22 mV to 1.70 mV over the corners and crossings, so at ff, 1.08 V, 125 C with wcs passives it is above the 1.5 mV that the residual was budgeted with. That crossing is not among the corners of the statistics below. A scratch fit there (the error model's fit and statistics with that corner added for the run only) gave a residual sigma of 0.50 mV and a worst residual of 1.38 mV over 100,000 samples, every one within 1.5 mV, and a trim range of 54.1 mV with a sigma of 1.46 mV.
+
+`make crossings` was run again for every bench after the change, with the extracted trim_ref in each whole-circuit and bench run, and met every row (doc/crossings.md). The least trim range over the crossings is now 40.9 mV (was 34.66 mV), at ss, 1.08 V, -40 C with bcs passives and vcm 0.05 V. The larger DAC current at the folded nodes lowered the preamp gain at ff, 1.08 V, 125 C with wcs passives from 40.41 dB to 40.28 dB, against its 40 dB limit.
 
 ## Statistics
 
