@@ -27,6 +27,8 @@ Every net has Metal2 tracks along the rows that use it and one Metal3 spine left
 
 Magic extracts every finger as its own transistor. The extraction holds 41 MOS devices (the 35 fingers of the schematic and 6 dummies, which LVS drops as shorted) and the 8 resistor pieces, where the schematic simulates 15 MOS instances. Only the replica row and the two mirror rows have dummies.
 
+The function bench at typ (`signoff sim signoff/palisade.toml function --corner typ`, three whole-circuit transients) took 165, 165 and 167 CPU seconds with the extracted trim_ref, and 150, 136 and 142 CPU seconds with its schematic in a copy of the configuration without its layout key, both run side by side. The extraction therefore adds about 16% to every whole-circuit transient.
+
 ## Traps met
 
 The first drawing failed the kit's DRC in two ways.
