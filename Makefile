@@ -6,12 +6,15 @@ SEED ?= 1
 VCM ?= 0.3
 CONFIG := signoff/palisade.toml
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/palisade.limits.toml | head -4)
+# the project's own corners, which the error model covers too
+OWN_CORNERS := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' signoff/palisade.toml)
 COSIM := build/sar_cal_cosim.so
 
 # drawn blocks and the script that draws each
-DRAWN := preamp_core trim_dac
+DRAWN := preamp_core trim_dac trim_ref
 script_preamp_core := palisade.layout
 script_trim_dac := palisade.layout_dac
+script_trim_ref := palisade.layout_ref
 LAYOUTS := $(DRAWN:%=build/%.gds)
 
 .PHONY: all setup tables bench cal model crossings plots test check-corner check-seed clean
@@ -60,9 +63,9 @@ bench: check-corner $(COSIM) $(LAYOUTS)
 cal: check-corner check-seed build/.setup $(COSIM)
 	$(PYTHON) -m palisade.cal --corner $(CORNER) --seed $(SEED) --vcm $(VCM)
 
-# error model: block runs without mismatch at every corner (a minute or two each, `make -j4 model`),
-# then 100,000 samples a corner before and after trim
-FITS := $(foreach corner,$(CORNERS),build/model/$(corner)/fit.json)
+# error model: block runs without mismatch at every corner and our own (a minute or two each,
+# `make -j4 model`), then 100,000 samples a corner before and after trim
+FITS := $(foreach corner,$(CORNERS) $(OWN_CORNERS),build/model/$(corner)/fit.json)
 model: $(FITS)
 	$(PYTHON) -m palisade.model stats --plot build/model/offset_histograms.png
 
@@ -78,6 +81,7 @@ PLOTS := build/plots
 plots: build/.setup $(COSIM) $(LAYOUTS) $(FITS)
 	$(PYTHON) -m palisade.layout --png doc/preamp_core.png
 	$(PYTHON) -m palisade.layout_dac --png doc/trim_dac.png
+	$(PYTHON) -m palisade.layout_ref --png doc/trim_ref.png
 	$(PYTHON) -m palisade.cal --corner typ --seed 1 --vcm 0.3 --out $(PLOTS)/cal
 	$(PYTHON) -m palisade.plots cal $(PLOTS)/cal/typ_seed1_vcm0.3 doc/cal_typ.png
 	signoff sim $(CONFIG) gain --corner typ --at vcm=0.3 --out $(PLOTS)/gain

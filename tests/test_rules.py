@@ -182,10 +182,11 @@ def test_layers_a_rule_needs(tmp_path, shapes, message):
 
 # drawn blocks
 
-@pytest.mark.parametrize("block", ["preamp_core", "trim_dac"])
+@pytest.mark.parametrize("block", ["preamp_core", "trim_dac", "trim_ref"])
 def test_drawn_block(block):
     layout = ROOT / "build" / f"{block}.gds"
     if not layout.is_file():
         pytest.fail(f"{layout.relative_to(ROOT)} is missing: run `make layout` first")
     _, violations, summary = rules.check(layout, block)
     assert violations == [], "\n".join([str(violation) for violation in violations] + [summary])
+
