@@ -64,10 +64,12 @@ cal: check-corner check-seed build/.setup $(COSIM)
 	$(PYTHON) -m palisade.cal --corner $(CORNER) --seed $(SEED) --vcm $(VCM)
 
 # error model: block runs without mismatch at every corner and our own (a minute or two each,
-# `make -j4 model`), then 100,000 samples a corner before and after trim
+# `make -j4 model`), then a million samples a corner before and after trim, so that a share of
+# one in a million past the 1.5 mV limit would show
+SAMPLES := 1000000
 FITS := $(foreach corner,$(CORNERS) $(OWN_CORNERS),build/model/$(corner)/fit.json)
 model: $(FITS)
-	$(PYTHON) -m palisade.model stats --plot build/model/offset_histograms.png
+	$(PYTHON) -m palisade.model stats --samples $(SAMPLES) --plot build/model/offset_histograms.png
 
 build/model/%/fit.json: build/.setup palisade/model.py benches/harness.spice $(wildcard spice/*.spice)
 	$(PYTHON) -m palisade.model fit --corner $*
@@ -92,7 +94,7 @@ plots: build/.setup $(COSIM) $(LAYOUTS) $(FITS)
 	$(PYTHON) -m palisade.plots startup $(PLOTS)/startup/spec/startup/typ_temp_-40.0 $(PLOTS)/startup/spec/startup/typ_temp_125.0 doc/startup_typ.png
 	signoff sim $(CONFIG) trip_code --corner typ,slow,fast --at vcm=0.3 -j 3 --out $(PLOTS)/trip_code
 	$(PYTHON) -m palisade.plots trip_code $(foreach corner,typ slow fast,$(PLOTS)/trip_code/spec/trip_code/$(corner)_vcm_0.3) doc/trip_code.png
-	$(PYTHON) -m palisade.model stats --plot doc/offset_histograms.png
+	$(PYTHON) -m palisade.model stats --samples $(SAMPLES) --plot doc/offset_histograms.png
 
 # drawn blocks from the kit's PCells, each by its own script; always redrawn, as they take seconds
 .PHONY: layout $(LAYOUTS)

@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before design work, and each fault below was shown by a concrete case worked through it.
 A second reading of the plan and the specification added two cases (C1 and C2).
 The table keeps each fault that held, with its fix and the run that covers it.
+The first cut (D1 to D3) and the built specification (E1 to E3) were read again in the same way, and so was the plan
+beyond the specification (M1 to M5). M2 to M5 concern the modes, which are not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -105,6 +107,18 @@ The table keeps each fault that held, with its fix and the run that covers it.
        statistics' trim range without mismatch now equals the trim bench's at every corner (38.2 mV at fast).
      - own rows model_raw_offset (0.6 mV) and model_step (3%), 3 samples at 4 corners; the planted fault
        model_no_sinks on model_raw_offset
+   * - E2
+     - medium
+     - At ss, 1.08 V, -40 C with bcs passives the trim range was 34.66 mV against 38.1 mV at fast, with a step
+       spread of 5 to 7%, so 0.3 to 3% of dice had less than 30 mV there, and the statistics never ran at that
+       crossing.
+     - The replica tracked the input pair within 1.5% at every corner. The copy mirror did not, because its cascode
+       left its drain 0.10 V under the diode's at that crossing. The replica is now 20.8u by 2u fingers on an 8 uA
+       tail, the subtraction and copy mirrors are 8u by 8u fingers in a common-centroid row pair, and the copy sets
+       a step of 1.43 mV at typ (was 1.27 mV). trim_ref and trim_dac are drawn and every whole-circuit row simulates
+       their extraction. The model's range at the crossing is 38.9 mV with a sigma of 1.57 mV, 5.7 sigma above 30 mV.
+     - own corner ss_cold_bcs and row model_trim_range_crossing (3 samples); `make model` at that corner; the
+       design note Trim step at the cold, low-rppd crossing
    * - E3
      - medium
      - The start-up bench refused a final common-mode error only above 20 mV, so 10 to 20 mV off vcm_ref read met.
@@ -114,6 +128,46 @@ The table keeps each fault that held, with its fix and the run that covers it.
        ended within 0.24 mV of vcm_ref (`signoff sim signoff/palisade.toml startup --corner typ,slow,fast,cold
        --at temp=-40,125`).
      - bias_startup; the design note Static common-mode error of the CMFB loop
+   * - M1
+     - high
+     - A calibration was about 195 clocks. With the wait cut to 10 clocks, 5 clocks a bit and no idle clocks it would
+       still be 148, so fewer clocks alone brought the whole-circuit runs only from about 178 to about 138 CPU
+       minutes, over a 130-minute budget before anything else.
+     - One calibration run at typ was budgeted first (see the design note on the CPU time of the whole-circuit
+       transients). Every such deck was simulated twice in batch mode, and now ends its control block with `quit`.
+       The sequence is 15 wait clocks and 5 clocks a bit, with reset released after the first edge and the staircase
+       one clock after done (137 clocks against 185). The transients run trapezoidal at a charge tolerance of 1e-13 C
+       with a 25 ns largest step, which takes a clock from about 93 timepoints to 44. One calibration run went from
+       229 to 33 CPU seconds, and its residual moved by 4.5 uV.
+     - CPU_LINE
+   * - M2
+     - high
+     - Reset released with enable low: the latch clock is gated, the SAR reads a stale decision for every bit and ends
+       on code 0 or 63, and on wake-up the code is kept and ready rises.
+     - Enable low before done aborts the search and marks the code invalid, a wake-up without a valid code runs the
+       whole calibration, and recal and trim_load wait for the wake-up. Not built yet, listed in signoff/pending.
+     - the mode logic's testbench, with enable falling in each phase, and one whole-circuit run (not built yet)
+   * - M3
+     - high
+     - Hysteresis of 4 steps keyed on the raw decision, 1 mV below the threshold: a 20 mV spike under blank flips the
+       decision, the trip point moves 5 mV down and the flag rises falsely and stays up.
+     - Hysteresis follows the filtered and blanked flag, and decisions are discarded while blank is high and for K of
+       at least 2 clocks after it falls. Not built yet, listed in signoff/pending.
+     - logic bench cases and a whole-circuit run with a blanked spike (not built yet)
+   * - M4
+     - medium
+     - trim_code read back with hysteresis on gives c+-1 or c+-2 without the round bit, so reloading it leaves 2.5 to
+       3.0 mV of offset.
+     - trim_code reads the frozen base code, which trim_load writes, and hysteresis is applied after that register.
+       Not built yet, listed in signoff/pending.
+     - a logic bench case that reloads a code read back with hysteresis on (not built yet)
+   * - M5
+     - medium
+     - Pulling the mirror gate to vss in power-down leaves the bench current in the diode cascodes, and a series
+       switch instead pushes it into a node with only junctions on it.
+     - The bench current is steered to vss through a switch and the cascode gates are pulled to vss. Not built yet,
+       listed in signoff/pending.
+     - the power-down current row (not built yet)
 
 Changes since the review
 ------------------------

@@ -17,81 +17,81 @@ Start-up and noise run at each crossing's own temperature, and the rows that nam
 
 | crossing | bench | condition | row | figure | limit | netlist |
 |---|---|---|---|---|---|---|
-| ss_cold_bcs | function | - | function | 0 | at most 0 | extracted preamp_core, trim_ref |
-| ss_cold_bcs | trim | vcm=0.05 | trim_range_minus | 40.88 mV | at least 30 mV | extracted preamp_core, trim_ref |
-| ss_cold_bcs | trim | vcm=0.3 | trim_range_minus | 41.47 mV | at least 30 mV | extracted preamp_core, trim_ref |
-| ss_cold_bcs | trim | vcm=0.05 | trim_range_plus | 41.69 mV | at least 30 mV | extracted preamp_core, trim_ref |
-| ss_cold_bcs | trim | vcm=0.3 | trim_range_plus | 42.54 mV | at least 30 mV | extracted preamp_core, trim_ref |
-| ss_cold_bcs | delay | vcm=0.05 | delay | 0.7252 ns | at most 15 ns | extracted preamp_core, trim_ref |
-| ss_cold_bcs | delay | vcm=0.3 | delay | 0.7218 ns | at most 15 ns | extracted preamp_core, trim_ref |
-| ss_cold_bcs | gain | vcm=0.05 | preamp_gain | 46.39 dB | at least 40 dB | extracted preamp_core, trim_ref |
-| ss_cold_bcs | gain | vcm=0.3 | preamp_gain | 46.69 dB | at least 40 dB | extracted preamp_core, trim_ref |
-| ss_cold_bcs | gain | vcm=0.05 | preamp_time_constant | 48.62 ns | at most 65 ns | extracted preamp_core, trim_ref |
-| ss_cold_bcs | gain | vcm=0.3 | preamp_time_constant | 50.62 ns | at most 65 ns | extracted preamp_core, trim_ref |
-| ss_cold_bcs | cmfb | vcm=0.05 | cmfb_phase_margin | 72.11 deg | at least 55 deg | extracted preamp_core, trim_ref |
-| ss_cold_bcs | cmfb | vcm=0.3 | cmfb_phase_margin | 72.1 deg | at least 55 deg | extracted preamp_core, trim_ref |
-| ss_cold_bcs | startup | - | bias_startup | 1.385 us | at most 2 us | extracted preamp_core, trim_ref |
-| ss_cold_bcs | noise | - | input_noise | 40.91 uV | at most 400 uV | extracted preamp_core, trim_ref |
-| ff_hot_wcs | function | - | function | 0 | at most 0 | extracted preamp_core, trim_ref |
-| ff_hot_wcs | trim | vcm=0.05 | trim_range_minus | 57.79 mV | at least 30 mV | extracted preamp_core, trim_ref |
-| ff_hot_wcs | trim | vcm=0.3 | trim_range_minus | 56.96 mV | at least 30 mV | extracted preamp_core, trim_ref |
-| ff_hot_wcs | trim | vcm=0.05 | trim_range_plus | 58.2 mV | at least 30 mV | extracted preamp_core, trim_ref |
-| ff_hot_wcs | trim | vcm=0.3 | trim_range_plus | 58.17 mV | at least 30 mV | extracted preamp_core, trim_ref |
-| ff_hot_wcs | delay | vcm=0.05 | delay | 0.53 ns | at most 15 ns | extracted preamp_core, trim_ref |
-| ff_hot_wcs | delay | vcm=0.3 | delay | 0.5131 ns | at most 15 ns | extracted preamp_core, trim_ref |
-| ff_hot_wcs | gain | vcm=0.05 | preamp_gain | 40.28 dB | at least 40 dB | extracted preamp_core, trim_ref |
-| ff_hot_wcs | gain | vcm=0.3 | preamp_gain | 42.46 dB | at least 40 dB | extracted preamp_core, trim_ref |
-| ff_hot_wcs | gain | vcm=0.05 | preamp_time_constant | 40.8 ns | at most 65 ns | extracted preamp_core, trim_ref |
-| ff_hot_wcs | gain | vcm=0.3 | preamp_time_constant | 51.19 ns | at most 65 ns | extracted preamp_core, trim_ref |
-| ff_hot_wcs | cmfb | vcm=0.05 | cmfb_phase_margin | 78.69 deg | at least 55 deg | extracted preamp_core, trim_ref |
-| ff_hot_wcs | cmfb | vcm=0.3 | cmfb_phase_margin | 78.78 deg | at least 55 deg | extracted preamp_core, trim_ref |
-| ff_hot_wcs | startup | - | bias_startup | 1.759 us | at most 2 us | extracted preamp_core, trim_ref |
-| ff_hot_wcs | noise | - | input_noise | 59.39 uV | at most 400 uV | extracted preamp_core, trim_ref |
-| sf | function | - | function | 0 | at most 0 | extracted preamp_core, trim_ref |
-| sf | trim | vcm=0.05 | trim_range_minus | 47.28 mV | at least 30 mV | extracted preamp_core, trim_ref |
-| sf | trim | vcm=0.3 | trim_range_minus | 47.2 mV | at least 30 mV | extracted preamp_core, trim_ref |
-| sf | trim | vcm=0.05 | trim_range_plus | 48.07 mV | at least 30 mV | extracted preamp_core, trim_ref |
-| sf | trim | vcm=0.3 | trim_range_plus | 48.19 mV | at least 30 mV | extracted preamp_core, trim_ref |
-| sf | delay | vcm=0.05 | delay | 0.4882 ns | at most 15 ns | extracted preamp_core, trim_ref |
-| sf | delay | vcm=0.3 | delay | 0.4828 ns | at most 15 ns | extracted preamp_core, trim_ref |
-| sf | gain | vcm=0.05 | preamp_gain | 44.89 dB | at least 40 dB | extracted preamp_core, trim_ref |
-| sf | gain | vcm=0.3 | preamp_gain | 45.45 dB | at least 40 dB | extracted preamp_core, trim_ref |
-| sf | gain | vcm=0.05 | preamp_time_constant | 51.4 ns | at most 65 ns | extracted preamp_core, trim_ref |
-| sf | gain | vcm=0.3 | preamp_time_constant | 54.35 ns | at most 65 ns | extracted preamp_core, trim_ref |
-| sf | cmfb | vcm=0.05 | cmfb_phase_margin | 73.01 deg | at least 55 deg | extracted preamp_core, trim_ref |
-| sf | cmfb | vcm=0.3 | cmfb_phase_margin | 73.02 deg | at least 55 deg | extracted preamp_core, trim_ref |
-| sf | startup | - | bias_startup | 1.606 us | at most 2 us | extracted preamp_core, trim_ref |
-| sf | noise | - | input_noise | 47.74 uV | at most 400 uV | extracted preamp_core, trim_ref |
-| fs | function | - | function | 0 | at most 0 | extracted preamp_core, trim_ref |
-| fs | trim | vcm=0.05 | trim_range_minus | 48.92 mV | at least 30 mV | extracted preamp_core, trim_ref |
-| fs | trim | vcm=0.3 | trim_range_minus | 49.06 mV | at least 30 mV | extracted preamp_core, trim_ref |
-| fs | trim | vcm=0.05 | trim_range_plus | 49.81 mV | at least 30 mV | extracted preamp_core, trim_ref |
-| fs | trim | vcm=0.3 | trim_range_plus | 50.15 mV | at least 30 mV | extracted preamp_core, trim_ref |
-| fs | delay | vcm=0.05 | delay | 0.4591 ns | at most 15 ns | extracted preamp_core, trim_ref |
-| fs | delay | vcm=0.3 | delay | 0.4566 ns | at most 15 ns | extracted preamp_core, trim_ref |
-| fs | gain | vcm=0.05 | preamp_gain | 44.82 dB | at least 40 dB | extracted preamp_core, trim_ref |
-| fs | gain | vcm=0.3 | preamp_gain | 45.27 dB | at least 40 dB | extracted preamp_core, trim_ref |
-| fs | gain | vcm=0.05 | preamp_time_constant | 51.09 ns | at most 65 ns | extracted preamp_core, trim_ref |
-| fs | gain | vcm=0.3 | preamp_time_constant | 53.58 ns | at most 65 ns | extracted preamp_core, trim_ref |
-| fs | cmfb | vcm=0.05 | cmfb_phase_margin | 72.4 deg | at least 55 deg | extracted preamp_core, trim_ref |
-| fs | cmfb | vcm=0.3 | cmfb_phase_margin | 72.41 deg | at least 55 deg | extracted preamp_core, trim_ref |
-| fs | startup | - | bias_startup | 1.42 us | at most 2 us | extracted preamp_core, trim_ref |
-| fs | noise | - | input_noise | 48.17 uV | at most 400 uV | extracted preamp_core, trim_ref |
-| ss_cold_wcs_high | function | - | function | 0 | at most 0 | extracted preamp_core, trim_ref |
-| ss_cold_wcs_high | trim | vcm=0.05 | trim_range_minus | 54.31 mV | at least 30 mV | extracted preamp_core, trim_ref |
-| ss_cold_wcs_high | trim | vcm=0.3 | trim_range_minus | 54.57 mV | at least 30 mV | extracted preamp_core, trim_ref |
-| ss_cold_wcs_high | trim | vcm=0.05 | trim_range_plus | 55.49 mV | at least 30 mV | extracted preamp_core, trim_ref |
-| ss_cold_wcs_high | trim | vcm=0.3 | trim_range_plus | 56.04 mV | at least 30 mV | extracted preamp_core, trim_ref |
-| ss_cold_wcs_high | delay | vcm=0.05 | delay | 0.4293 ns | at most 15 ns | extracted preamp_core, trim_ref |
-| ss_cold_wcs_high | delay | vcm=0.3 | delay | 0.4259 ns | at most 15 ns | extracted preamp_core, trim_ref |
-| ss_cold_wcs_high | gain | vcm=0.05 | preamp_gain | 47.69 dB | at least 40 dB | extracted preamp_core, trim_ref |
-| ss_cold_wcs_high | gain | vcm=0.3 | preamp_gain | 48.13 dB | at least 40 dB | extracted preamp_core, trim_ref |
-| ss_cold_wcs_high | gain | vcm=0.05 | preamp_time_constant | 59.22 ns | at most 65 ns | extracted preamp_core, trim_ref |
-| ss_cold_wcs_high | gain | vcm=0.3 | preamp_time_constant | 61.93 ns | at most 65 ns | extracted preamp_core, trim_ref |
-| ss_cold_wcs_high | cmfb | vcm=0.05 | cmfb_phase_margin | 67.56 deg | at least 55 deg | extracted preamp_core, trim_ref |
-| ss_cold_wcs_high | cmfb | vcm=0.3 | cmfb_phase_margin | 67.56 deg | at least 55 deg | extracted preamp_core, trim_ref |
-| ss_cold_wcs_high | startup | - | bias_startup | 1.499 us | at most 2 us | extracted preamp_core, trim_ref |
-| ss_cold_wcs_high | noise | - | input_noise | 39.47 uV | at most 400 uV | extracted preamp_core, trim_ref |
+| ss_cold_bcs | function | - | function | 0 | at most 0 | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_bcs | trim | vcm=0.05 | trim_range_minus | 40.91 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_bcs | trim | vcm=0.3 | trim_range_minus | 41.5 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_bcs | trim | vcm=0.05 | trim_range_plus | 41.71 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_bcs | trim | vcm=0.3 | trim_range_plus | 42.57 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_bcs | delay | vcm=0.05 | delay | 0.7286 ns | at most 15 ns | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_bcs | delay | vcm=0.3 | delay | 0.722 ns | at most 15 ns | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_bcs | gain | vcm=0.05 | preamp_gain | 46.37 dB | at least 40 dB | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_bcs | gain | vcm=0.3 | preamp_gain | 46.68 dB | at least 40 dB | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_bcs | gain | vcm=0.05 | preamp_time_constant | 49.09 ns | at most 65 ns | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_bcs | gain | vcm=0.3 | preamp_time_constant | 51.1 ns | at most 65 ns | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_bcs | cmfb | vcm=0.05 | cmfb_phase_margin | 68.04 deg | at least 55 deg | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_bcs | cmfb | vcm=0.3 | cmfb_phase_margin | 68.01 deg | at least 55 deg | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_bcs | startup | - | bias_startup | 1.398 us | at most 2 us | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_bcs | noise | - | input_noise | 40.8 uV | at most 400 uV | extracted preamp_core, trim_dac, trim_ref |
+| ff_hot_wcs | function | - | function | 0 | at most 0 | extracted preamp_core, trim_dac, trim_ref |
+| ff_hot_wcs | trim | vcm=0.05 | trim_range_minus | 57.73 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
+| ff_hot_wcs | trim | vcm=0.3 | trim_range_minus | 56.92 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
+| ff_hot_wcs | trim | vcm=0.05 | trim_range_plus | 58.16 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
+| ff_hot_wcs | trim | vcm=0.3 | trim_range_plus | 58.13 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
+| ff_hot_wcs | delay | vcm=0.05 | delay | 0.5344 ns | at most 15 ns | extracted preamp_core, trim_dac, trim_ref |
+| ff_hot_wcs | delay | vcm=0.3 | delay | 0.5174 ns | at most 15 ns | extracted preamp_core, trim_dac, trim_ref |
+| ff_hot_wcs | gain | vcm=0.05 | preamp_gain | 40.25 dB | at least 40 dB | extracted preamp_core, trim_dac, trim_ref |
+| ff_hot_wcs | gain | vcm=0.3 | preamp_gain | 42.4 dB | at least 40 dB | extracted preamp_core, trim_dac, trim_ref |
+| ff_hot_wcs | gain | vcm=0.05 | preamp_time_constant | 41.43 ns | at most 65 ns | extracted preamp_core, trim_dac, trim_ref |
+| ff_hot_wcs | gain | vcm=0.3 | preamp_time_constant | 51.88 ns | at most 65 ns | extracted preamp_core, trim_dac, trim_ref |
+| ff_hot_wcs | cmfb | vcm=0.05 | cmfb_phase_margin | 75.39 deg | at least 55 deg | extracted preamp_core, trim_dac, trim_ref |
+| ff_hot_wcs | cmfb | vcm=0.3 | cmfb_phase_margin | 75.47 deg | at least 55 deg | extracted preamp_core, trim_dac, trim_ref |
+| ff_hot_wcs | startup | - | bias_startup | 1.45 us | at most 2 us | extracted preamp_core, trim_dac, trim_ref |
+| ff_hot_wcs | noise | - | input_noise | 59.12 uV | at most 400 uV | extracted preamp_core, trim_dac, trim_ref |
+| sf | function | - | function | 0 | at most 0 | extracted preamp_core, trim_dac, trim_ref |
+| sf | trim | vcm=0.05 | trim_range_minus | 47.25 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
+| sf | trim | vcm=0.3 | trim_range_minus | 47.18 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
+| sf | trim | vcm=0.05 | trim_range_plus | 48.05 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
+| sf | trim | vcm=0.3 | trim_range_plus | 48.16 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
+| sf | delay | vcm=0.05 | delay | 0.4903 ns | at most 15 ns | extracted preamp_core, trim_dac, trim_ref |
+| sf | delay | vcm=0.3 | delay | 0.4845 ns | at most 15 ns | extracted preamp_core, trim_dac, trim_ref |
+| sf | gain | vcm=0.05 | preamp_gain | 44.86 dB | at least 40 dB | extracted preamp_core, trim_dac, trim_ref |
+| sf | gain | vcm=0.3 | preamp_gain | 45.42 dB | at least 40 dB | extracted preamp_core, trim_dac, trim_ref |
+| sf | gain | vcm=0.05 | preamp_time_constant | 51.92 ns | at most 65 ns | extracted preamp_core, trim_dac, trim_ref |
+| sf | gain | vcm=0.3 | preamp_time_constant | 54.91 ns | at most 65 ns | extracted preamp_core, trim_dac, trim_ref |
+| sf | cmfb | vcm=0.05 | cmfb_phase_margin | 69.21 deg | at least 55 deg | extracted preamp_core, trim_dac, trim_ref |
+| sf | cmfb | vcm=0.3 | cmfb_phase_margin | 69.21 deg | at least 55 deg | extracted preamp_core, trim_dac, trim_ref |
+| sf | startup | - | bias_startup | 1.436 us | at most 2 us | extracted preamp_core, trim_dac, trim_ref |
+| sf | noise | - | input_noise | 47.6 uV | at most 400 uV | extracted preamp_core, trim_dac, trim_ref |
+| fs | function | - | function | 0 | at most 0 | extracted preamp_core, trim_dac, trim_ref |
+| fs | trim | vcm=0.05 | trim_range_minus | 48.93 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
+| fs | trim | vcm=0.3 | trim_range_minus | 49.07 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
+| fs | trim | vcm=0.05 | trim_range_plus | 49.81 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
+| fs | trim | vcm=0.3 | trim_range_plus | 50.16 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
+| fs | delay | vcm=0.05 | delay | 0.4606 ns | at most 15 ns | extracted preamp_core, trim_dac, trim_ref |
+| fs | delay | vcm=0.3 | delay | 0.4576 ns | at most 15 ns | extracted preamp_core, trim_dac, trim_ref |
+| fs | gain | vcm=0.05 | preamp_gain | 44.79 dB | at least 40 dB | extracted preamp_core, trim_dac, trim_ref |
+| fs | gain | vcm=0.3 | preamp_gain | 45.24 dB | at least 40 dB | extracted preamp_core, trim_dac, trim_ref |
+| fs | gain | vcm=0.05 | preamp_time_constant | 51.6 ns | at most 65 ns | extracted preamp_core, trim_dac, trim_ref |
+| fs | gain | vcm=0.3 | preamp_time_constant | 54.12 ns | at most 65 ns | extracted preamp_core, trim_dac, trim_ref |
+| fs | cmfb | vcm=0.05 | cmfb_phase_margin | 68.59 deg | at least 55 deg | extracted preamp_core, trim_dac, trim_ref |
+| fs | cmfb | vcm=0.3 | cmfb_phase_margin | 68.59 deg | at least 55 deg | extracted preamp_core, trim_dac, trim_ref |
+| fs | startup | - | bias_startup | 1.44 us | at most 2 us | extracted preamp_core, trim_dac, trim_ref |
+| fs | noise | - | input_noise | 48.02 uV | at most 400 uV | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_wcs_high | function | - | function | 0 | at most 0 | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_wcs_high | trim | vcm=0.05 | trim_range_minus | 54.33 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_wcs_high | trim | vcm=0.3 | trim_range_minus | 54.59 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_wcs_high | trim | vcm=0.05 | trim_range_plus | 55.5 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_wcs_high | trim | vcm=0.3 | trim_range_plus | 56.06 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_wcs_high | delay | vcm=0.05 | delay | 0.4299 ns | at most 15 ns | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_wcs_high | delay | vcm=0.3 | delay | 0.4266 ns | at most 15 ns | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_wcs_high | gain | vcm=0.05 | preamp_gain | 47.68 dB | at least 40 dB | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_wcs_high | gain | vcm=0.3 | preamp_gain | 48.12 dB | at least 40 dB | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_wcs_high | gain | vcm=0.05 | preamp_time_constant | 59.72 ns | at most 65 ns | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_wcs_high | gain | vcm=0.3 | preamp_time_constant | 62.52 ns | at most 65 ns | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_wcs_high | cmfb | vcm=0.05 | cmfb_phase_margin | 62.9 deg | at least 55 deg | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_wcs_high | cmfb | vcm=0.3 | cmfb_phase_margin | 62.9 deg | at least 55 deg | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_wcs_high | startup | - | bias_startup | 1.51 us | at most 2 us | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_wcs_high | noise | - | input_noise | 39.36 uV | at most 400 uV | extracted preamp_core, trim_dac, trim_ref |
 
 ## Misses
 
@@ -103,12 +103,12 @@ Each bench's run ended with these lines, the worst of each row over the crossing
 
 ```
 row function, met on the schematic: 0 (at most 0) at ss_cold_bcs; 5 values from 0 to 0
-row trim_range_minus, met on the schematic: 40.87839 mV (at least 30) at ss_cold_bcs vcm=0.05; 10 values from 40.878 to 57.786
-row trim_range_plus, met on the schematic: 41.68565 mV (at least 30) at ss_cold_bcs vcm=0.05; 10 values from 41.686 to 58.204
-row delay, met on the schematic: 0.725173 ns (at most 15) at ss_cold_bcs vcm=0.05; 10 values from 0.42592 to 0.72517
-row preamp_gain, met on the schematic: 40.28191 dB (at least 40) at ff_hot_wcs vcm=0.05; 10 values from 40.282 to 48.127
-row preamp_time_constant, met on the schematic: 61.92628 ns (at most 65) at ss_cold_wcs_high vcm=0.3; 10 values from 40.801 to 61.926
-row cmfb_phase_margin, met on the schematic: 67.5553 deg (at least 55) at ss_cold_wcs_high vcm=0.05; 10 values from 67.555 to 78.782
-row bias_startup, met on the schematic: 1.759155 us (at most 2) at ff_hot_wcs; 5 values from 1.385 to 1.7592
-row input_noise, met on the schematic: 59.39333 uV (at most 400) at ff_hot_wcs; 5 values from 39.474 to 59.393
+row trim_range_minus, met on the schematic: 40.90594 mV (at least 30) at ss_cold_bcs vcm=0.05; 10 values from 40.906 to 57.726
+row trim_range_plus, met on the schematic: 41.71399 mV (at least 30) at ss_cold_bcs vcm=0.05; 10 values from 41.714 to 58.157
+row delay, met on the schematic: 0.728641 ns (at most 15) at ss_cold_bcs vcm=0.05; 10 values from 0.42662 to 0.72864
+row preamp_gain, met on the schematic: 40.24708 dB (at least 40) at ff_hot_wcs vcm=0.05; 10 values from 40.247 to 48.119
+row preamp_time_constant, met on the schematic: 62.52087 ns (at most 65) at ss_cold_wcs_high vcm=0.3; 10 values from 41.434 to 62.521
+row cmfb_phase_margin, met on the schematic: 62.8969 deg (at least 55) at ss_cold_wcs_high vcm=0.3; 10 values from 62.897 to 75.472
+row bias_startup, met on the schematic: 1.510185 us (at most 2) at ss_cold_wcs_high; 5 values from 1.3981 to 1.5102
+row input_noise, met on the schematic: 59.12173 uV (at most 400) at ff_hot_wcs; 5 values from 39.363 to 59.122
 ```
