@@ -387,7 +387,6 @@ def build(out):
     out.parent.mkdir(parents=True, exist_ok=True)
     devices_gds = out.with_name(out.stem + "_devices.gds")
     info, piece_names = make_devices(devices_gds, DEVICES, PIECE_LENGTH + [73.25])
-    library = gdstk.Library("preamp_core")
     cells = {cell.name: cell for cell in gdstk.read_gds(str(devices_gds)).cells}
     piece_cells = {length: cells[name] for length, name in piece_names.items()}
     drawing = Drawing("preamp_core")
@@ -438,9 +437,7 @@ def build(out):
             y, x0, x1 = drawing.tracks[net][0]
             label(drawing, net, (x0 + x1) / 2, y, 10)
 
-    library.add(drawing.cell, *drawing.cell.dependencies(True))
-    library.write_gds(str(out))
-    return drawing.cell
+    return write(drawing, out)
 
 
 COLOURS = {NWELL: ("NWell", "#bcbd22"), ACTIV: ("Activ", "#2a9d2a"), POLY: ("GatPoly", "#d62728"),
@@ -471,16 +468,29 @@ def picture(cell, png, script="palisade/layout.py"):
     figure.savefig(png, dpi=110)
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default=str(ROOT / "build/preamp_core.gds"))
+def write(drawing, out):
+    """Writes the drawing's cell and every cell under it to a GDS file named out; returns the cell."""
+    library = gdstk.Library(drawing.cell.name)
+    library.add(drawing.cell, *drawing.cell.dependencies(True))
+    library.write_gds(str(out))
+    return drawing.cell
+
+
+def command(build, doc, block, script):
+    """Command line of a block's layout script: the GDS, its size and, with --png, its picture."""
+    parser = argparse.ArgumentParser(description=doc.splitlines()[0])
+    parser.add_argument("--out", default=str(ROOT / f"build/{block}.gds"))
     parser.add_argument("--png")
     args = parser.parse_args()
     cell = build(args.out)
     (x0, y0), (x1, y1) = cell.bounding_box()
     print(f"{args.out}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
     if args.png:
-        picture(cell, args.png)
+        picture(cell, args.png, script=script)
+
+
+def main():
+    command(build, __doc__, "preamp_core", "palisade/layout.py")
 
 
 if __name__ == "__main__":

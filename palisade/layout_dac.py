@@ -3,12 +3,11 @@
 Usage: python3 -m palisade.layout_dac [--out build/trim_dac.gds] [--png doc/trim_dac.png]
 """
 
-import argparse
 from pathlib import Path
 
 import gdstk
 
-from .layout import METAL1, METAL2, METAL3, NWELL, POLY, ROOT, Drawing, draw_gate, label, make_devices, merge_tracks, picture
+from .layout import METAL1, METAL2, METAL3, NWELL, POLY, Drawing, command, draw_gate, label, make_devices, merge_tracks, write
 
 BITS = 6
 
@@ -211,22 +210,11 @@ def build(out):
         ys = [y for y, _, _ in drawing.tracks[net]]
         label(drawing, net, placed[net], (min(ys) + max(ys)) / 2, 30)
 
-    library = gdstk.Library("trim_dac")
-    library.add(drawing.cell, *drawing.cell.dependencies(True))
-    library.write_gds(str(out))
-    return drawing.cell
+    return write(drawing, out)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default=str(ROOT / "build/trim_dac.gds"))
-    parser.add_argument("--png")
-    args = parser.parse_args()
-    cell = build(args.out)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{args.out}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
-    if args.png:
-        picture(cell, args.png, script="palisade/layout_dac.py")
+    command(build, __doc__, "trim_dac", "palisade/layout_dac.py")
 
 
 if __name__ == "__main__":

@@ -3,13 +3,12 @@
 Usage: python3 -m palisade.layout_ref [--out build/trim_ref.gds] [--png doc/trim_ref.png]
 """
 
-import argparse
 from pathlib import Path
 
 import gdstk
 
-from .layout import (METAL1, METAL2, METAL3, NWELL, ROOT, SPINE, SPINE_PITCH, TAP, TRACK, TRACK_PITCH, Drawing,
-                     draw_gate, draw_row, label, make_devices, merge_tracks, picture)
+from .layout import (METAL1, METAL2, METAL3, NWELL, SPINE, SPINE_PITCH, TAP, TRACK, TRACK_PITCH, Drawing, command,
+                     draw_gate, draw_row, label, make_devices, merge_tracks, write)
 
 # kit devices, one variant each
 DEVICES = {
@@ -228,22 +227,11 @@ def build(out):
         ys = [track[0] for track in drawing.tracks[net]]
         label(drawing, net, placed[net], round((min(ys) + max(ys)) / 2, 2), 30)
 
-    library = gdstk.Library("trim_ref")
-    library.add(drawing.cell, *drawing.cell.dependencies(True))
-    library.write_gds(str(out))
-    return drawing.cell
+    return write(drawing, out)
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--out", default=str(ROOT / "build/trim_ref.gds"))
-    parser.add_argument("--png")
-    args = parser.parse_args()
-    cell = build(args.out)
-    (x0, y0), (x1, y1) = cell.bounding_box()
-    print(f"{args.out}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
-    if args.png:
-        picture(cell, args.png, script="palisade/layout_ref.py")
+    command(build, __doc__, "trim_ref", "palisade/layout_ref.py")
 
 
 if __name__ == "__main__":

@@ -37,3 +37,7 @@ The library path in `simulation` is taken relative to the folder ngspice runs in
 ## Reset
 
 The reset is asynchronous. Verilator models two-state logic and starts every input at 0, so a reset input that is low from time zero never makes a falling edge, and the logic only enters reset at the first rising clock edge. Icarus shows the same thing as unknown outputs until that edge. Benches therefore hold rst_n low across at least one clock edge, or start it high and pull it low.
+
+## Reset before the first clock edge
+
+When the sequence was shortened, the harness first released rst_n at 1.01 us, before the first clock edge at 1.05 us. Every calibration at cold then ended on code 1 with the output stuck high. rst_n is low from time zero and never falls, and sar_cal's reset branch runs on `negedge rst_n` or on a clock edge, so in the event-driven model it never ran and the registers kept Verilator's initial zeros (cal low, code 0, round off). Silicon resets on the level, so this is a trap of the simulation and not of the logic. The harness now releases rst_n at 1.1 us, after one clock edge in reset, and the staircase starts one clock later than it would otherwise.
