@@ -1,9 +1,9 @@
 * palisade trim DAC bit weights against binary, DC
-* The DAC is biased from a five-unit PMOS diode fed with 1.27 uA, the unit current that trim_ref
-* gives at typ, and its outputs are held at the folded nodes' operating voltage.
+* The DAC is biased from a five-unit PMOS diode fed with 1.7 uA, five units at the 0.34 uA that
+* trim_ref gives at typ, and its outputs are held at the folded nodes' operating voltage.
 
 vsupply vdd 0 {vdd}
-iunit vb_dac 0 1.27u
+iunit vb_dac 0 1.7u
 xdiode1 vb_dac vb_dac vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdiode2 vb_dac vb_dac vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xdiode3 vb_dac vb_dac vdd vdd sg13_lv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -30,7 +30,7 @@ Every port is labelled on its Metal3 spine in the top cell, with a pin shape and
 
 ## Results
 
-These come from `signoff run signoff/trim_dac.toml` on the drawn layout, which ended in SIGNOFF PASS. The two rows simulate the extracted DAC from a five-unit PMOS diode fed with 1.27 uA, into outputs held at 0.2 V, without mismatch (`benches/dac_weights.sp`).
+These come from `signoff run signoff/trim_dac.toml` on the drawn layout, which ended in SIGNOFF PASS. The two rows simulate the extracted DAC from a five-unit PMOS diode fed with 1.7 uA (1.27 uA before trim_ref was resized), into outputs held at 0.2 V, without mismatch (`benches/dac_weights.sp`).
 
 | check or row | result |
 |---|---|
