@@ -5,7 +5,9 @@ Usage: python3 -m palisade.layout [--out build/preamp_core.gds] [--png doc/pream
 
 import argparse
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 import gdstk
@@ -92,7 +94,16 @@ def make_devices(path, devices, lengths=(), prefix="core"):
     kit = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/python"
     sys.path[:0] = [kit, kit + "/pycell4klayout-api/source/python"]
     import klayout.db as db
-    import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+
+    # The kit's library writes its preprocessed modules under fixed names in the temporary folder
+    # and deletes them again, so two drawings that start together delete each other's files. Each
+    # process gets a folder of its own.
+    tempfile.tempdir = tempfile.mkdtemp(prefix="palisade_pycells_")
+    try:
+        import sg13g2_pycell_lib  # noqa: F401  registers SG13_dev
+    finally:
+        shutil.rmtree(tempfile.tempdir, ignore_errors=True)
+        tempfile.tempdir = None
 
     layout = db.Layout()
     layout.dbu = 0.001
