@@ -101,10 +101,10 @@ beyond the specification (M1 to M5). M2 to M5 concern the modes, which are not b
        dropping the sinks' term from the raw offset left every row unchanged.
      - model_range reads each sample's device deltas at its servo operating point, finds the devices by their nets,
        and compares the model's raw offset and mid-scale step with the same sample's servo. The comparison added a
-       cascode term and fixed the sign of the unit diode's error. Over the 12 samples (extracted core,
-       `signoff sim signoff/palisade.toml model_range --corner typ,slow,fast,cold`) the raw offset agreed within
-       0.49 mV and the step within 2.2%, and without the sinks' term the offset missed by 1.2 to 2.3 mV. The
-       statistics' trim range without mismatch now equals the trim bench's at every corner (38.2 mV at fast).
+       cascode term and fixed the sign of the unit diode's error. Over the 12 samples of the final CI run (the three
+       drawn blocks extracted) the raw offset agreed within 0.50 mV and the step within 1.0%, and the planted fault
+       without the sinks' term missed by 1.2 to 2.4 mV on all of them. The statistics' trim range without mismatch
+       now equals the trim bench's at every corner, because the fit servos the end codes as that bench does.
      - own rows model_raw_offset (0.6 mV) and model_step (3%), 3 samples at 4 corners; the planted fault
        model_no_sinks on model_raw_offset
    * - E2
@@ -116,7 +116,8 @@ beyond the specification (M1 to M5). M2 to M5 concern the modes, which are not b
        left its drain 0.10 V under the diode's at that crossing. The replica is now 20.8u by 2u fingers on an 8 uA
        tail, the subtraction and copy mirrors are 8u by 8u fingers in a common-centroid row pair, and the copy sets
        a step of 1.43 mV at typ (was 1.27 mV). trim_ref and trim_dac are drawn and every whole-circuit row simulates
-       their extraction. The model's range at the crossing is 38.9 mV with a sigma of 1.57 mV, 5.7 sigma above 30 mV.
+       their extraction. In `make model` the range at the crossing is 42.0 mV with a sigma of 1.66 mV, 7.2 sigma above
+       30 mV, and none of a million samples a corner ends outside 1.5 mV.
      - own corner ss_cold_bcs and row model_trim_range_crossing (3 samples); `make model` at that corner; the
        design note Trim step at the cold, low-rppd crossing
    * - E3
@@ -138,8 +139,10 @@ beyond the specification (M1 to M5). M2 to M5 concern the modes, which are not b
        The sequence is 15 wait clocks and 5 clocks a bit, with reset released after the first edge and the staircase
        one clock after done (137 clocks against 185). The transients run trapezoidal at a charge tolerance of 1e-13 C
        with a 25 ns largest step, which takes a clock from about 93 timepoints to 44. One calibration run went from
-       229 to 33 CPU seconds, and its residual moved by 4.5 uV.
-     - CPU_LINE
+       229 to 33 CPU seconds, and its residual moved by 4.5 uV. The bench clock is now a PWL with every corner written
+       out, because the looser tolerance let a timestep cross a clock edge whose PULSE breakpoint ngspice had dropped.
+     - the CPU time of a clean clone's `.ci/run`, in the README: 97.0 CPU minutes and 14.6 minutes of wall time on 8
+       cores in the final CI run, with the preamp core, trim DAC and trim reference all extracted
    * - M2
      - high
      - Reset released with enable low: the latch clock is gated, the SAR reads a stale decision for every bit and ends

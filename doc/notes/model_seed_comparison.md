@@ -39,3 +39,17 @@ Sample 3 is the worst at every corner in both rows, and its step is missed by 1.
 The review compared the model's step spread of about 5% with about 7% over the 12 CI samples. The statistics now give 5.3% at fast (2.01 mV on 38.2 mV), and the equations predict each of the 12 samples' steps within 2.2%, so we read the 7% as the scatter of a spread estimated from three dice a corner rather than as a missing term.
 
 A model_range run now takes 12 to 20 CPU seconds a sample, against 26 at typ for the servo run that it had before (13 operating points with .ac). The sample's servo holds four operating points (start, mid-scale and both end codes) and the nominal one three (start with round on and off, and mid-scale). The nominal weights of the lower bits are taken as binary multiples of the nominal mid-scale step, because they enter only through their units' errors of a few percent. Against nominal weights from ten more operating points this moved the predicted step by at most 0.14% and the trip point by 1 uV on the 12 samples.
+
+## With the trim path drawn
+
+trim_ref was then resized and drawn, and the DAC drawn, so every finger of both draws its own mismatch and the step's mirrors are larger. In the final CI run (all three drawn blocks extracted) the same rows gave:
+
+| corner | raw offset error (mV), samples 1 / 2 / 3 | step error (%), samples 1 / 2 / 3 | trim range, least (mV) |
+|---|---|---|---|
+| typ | 0.172 / 0.100 / 0.357 | 0.79 / 0.05 / 0.63 | 45.9 |
+| slow | 0.184 / 0.110 / 0.497 | 0.49 / 0.04 / 0.43 | 50.9 |
+| fast | 0.160 / 0.110 / 0.282 | 0.90 / 0.13 / 0.99 | 41.3 |
+| cold | 0.159 / 0.053 / 0.287 | 0.86 / 0.12 / 0.54 | 50.3 |
+| ss_cold_bcs | 0.173 / 0.041 / 0.319 | 0.90 / 0.01 / 0.40 | 39.1 |
+
+The step now agrees within 1% on every sample. The raw offset of sample 3 is still missed by 0.28 to 0.50 mV, with 0.10 mV left below the bound at slow, so the part of its offset that the model does not explain is in the preamp and not in the trim path. ss_cold_bcs is not one of the rows' corners, and its figures come from the same bench, which the row model_trim_range_crossing runs there.

@@ -30,7 +30,7 @@ Every port is labelled on its Metal3 spine in the top cell, with a pin shape and
 
 ## Results
 
-These come from `signoff run signoff/trim_dac.toml` on the drawn layout, which ended in SIGNOFF PASS. The two rows simulate the extracted DAC from a five-unit PMOS diode fed with 1.7 uA (1.27 uA before trim_ref was resized), into outputs held at 0.2 V, without mismatch (`benches/dac_weights.sp`).
+These come from `signoff run signoff/trim_dac.toml` in the final CI run, which ended in SIGNOFF PASS. The two rows simulate the extracted DAC from a five-unit PMOS diode fed with 1.7 uA, into outputs held at 0.2 V, without mismatch (`benches/dac_weights.sp`). The diode was fed with 1.27 uA before trim_ref was resized, which gave 0.0028 and 0.0039 LSB.
 
 | check or row | result |
 |---|---|
@@ -38,17 +38,17 @@ These come from `signoff run signoff/trim_dac.toml` on the drawn layout, which e
 | LVS, Magic and netgen | 36 devices and 12 ports match |
 | extraction | 585.8 fF of wiring |
 | area | 104.1 x 85.5 um (8,906 um2) |
-| largest departure of a bit from its binary weight | 0.0028 LSB (cold; limit 0.1 LSB) |
-| departure of the rounding source from half a unit | 0.0039 LSB (slow; limit 0.05 LSB) |
+| largest departure of a bit from its binary weight | 0.0027 LSB (cold; limit 0.1 LSB) |
+| departure of the rounding source from half a unit | 0.0042 LSB (slow; limit 0.05 LSB) |
 | planted fault dac_unit_wrong_bit (one MSB unit on the bit 4 node) | caught by LVS (W = 15.5 um against 16 um) |
 
-With mismatch, the same testbench on the extracted DAC at typ over 12 samples (`signoff sim signoff/trim_dac.toml dac_weights --corner typ --samples 12`) gave a worst bit weight error of 0.015 to 0.092 LSB (sigma 0.022 LSB) and a rounding error of at most 0.0098 LSB. Both rows hold the DAC without mismatch, so they see a wrong drawing rather than a bad die.
+With mismatch, the same testbench on the extracted DAC at typ, fed with 1.27 uA, over 12 samples (`signoff sim signoff/trim_dac.toml dac_weights --corner typ --samples 12`) gave a worst bit weight error of 0.015 to 0.092 LSB (sigma 0.022 LSB) and a rounding error of at most 0.0098 LSB. Both rows hold the DAC without mismatch, so they see a wrong drawing rather than a bad die.
 
 Our own LU.b and wide-metal check (`python3 -m palisade.rules build/trim_dac.gds`) finds no violation.
 
 The estimated wire loads left the schematic when the layout landed. The extracted netlist (`build/extracted/trim_dac.spice`) has 12.3 fF of wiring on fold_p and 14.5 fF on fold_n against the 4 fF estimated for each, of which 4.5 fF lies between the two along the switch row. vb_dac carries 127 fF, 117 fF of it to vdd, against the 15 fF estimated. That line is held by the unit diode and carries no signal, and the units' own gate capacitance is larger still.
 
-With the extracted DAC and core in `signoff/palisade.toml`, the trim testbench gave 42.05 mV and 42.90 mV of range with a 1.269 mV step at typ (vcm 0.3 V), and 37.76 mV and 38.48 mV with a 1.129 mV step at fast (vcm 0.3 V), as it did with the schematic DAC.
+With the extracted DAC and core in `signoff/palisade.toml`, and trim_ref as it was then, the trim testbench gave 42.05 mV and 42.90 mV of range with a 1.269 mV step at typ (vcm 0.3 V), and 37.76 mV and 38.48 mV with a 1.129 mV step at fast (vcm 0.3 V), as it did with the schematic DAC.
 
 ## Extracted devices
 
