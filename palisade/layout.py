@@ -328,6 +328,29 @@ def draw_resistors(drawing, piece_cells, left, body_y):
     return min(track_y.values()) - 0.4
 
 
+def clear_spine(x, low, high, taken):
+    """The first x at or left of x where a spine from low to high keeps its pitch from every spine in taken."""
+    while any(abs(x - other) < SPINE_PITCH - 1e-6 and low <= other_high + 0.5 and other_low <= high + 0.5
+              for other, other_low, other_high in taken):
+        x -= SPINE_PITCH
+    return x
+
+
+def draw_spines(drawing, placed):
+    """An M3 spine at each placed net's x over the height of its tracks, and every track on M2, run out to its
+    net's spine."""
+    for net, x in placed.items():
+        ys = [t[0] for t in drawing.tracks[net]]
+        drawing.box(METAL3, x - SPINE / 2, min(ys) - 0.3, x + SPINE / 2, max(ys) + 0.3)
+        for y in ys:
+            drawing.via2(x, y)
+    for net, pieces in drawing.tracks.items():
+        for y, x0, x1 in pieces:
+            if net in placed:
+                x0, x1 = min(x0, placed[net] - 0.2), max(x1, placed[net] + 0.2)
+            drawing.box(METAL2, x0, y - TRACK / 2, x1, y + TRACK / 2)
+
+
 def spines(drawing):
     """Places an M3 spine per net clear of the others, and draws the tracks out to it; returns the spine x."""
     placed = {}
@@ -345,22 +368,10 @@ def spines(drawing):
     for net in LEFT:
         ys = [t[0] for t in drawing.tracks[net]]
         low, high = min(ys), max(ys)
-        x = drawing.row_left[net] - 0.8
-        while any(abs(x - other) < SPINE_PITCH - 1e-6 and low <= other_high + 0.5 and other_low <= high + 0.5
-                  for other, other_low, other_high in taken):
-            x -= SPINE_PITCH
+        x = clear_spine(drawing.row_left[net] - 0.8, low, high, taken)
         taken.append((x, low, high))
         placed[net] = x
-    for net, x in placed.items():
-        ys = [t[0] for t in drawing.tracks[net]]
-        drawing.box(METAL3, x - SPINE / 2, min(ys) - 0.3, x + SPINE / 2, max(ys) + 0.3)
-        for y in ys:
-            drawing.via2(x, y)
-    for net, pieces in drawing.tracks.items():
-        for y, x0, x1 in pieces:
-            if net in placed:
-                x0, x1 = min(x0, placed[net] - 0.2), max(x1, placed[net] + 0.2)
-            drawing.box(METAL2, x0, y - TRACK / 2, x1, y + TRACK / 2)
+    draw_spines(drawing, placed)
     return placed
 
 
@@ -394,12 +405,7 @@ def label(drawing, net, x, y, layer):
 
 
 def build(out):
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    devices_gds = out.with_name(out.stem + "_devices.gds")
-    info, piece_names = make_devices(devices_gds, DEVICES, PIECE_LENGTH + [73.25])
-    cells = {cell.name: cell for cell in gdstk.read_gds(str(devices_gds)).cells}
-    piece_cells = {length: cells[name] for length, name in piece_names.items()}
+    info, piece_cells, cells = prepare(out, DEVICES, PIECE_LENGTH + [73.25])
     drawing = Drawing("preamp_core")
 
     # input pair and sinks, right-aligned at x = 0
@@ -477,6 +483,17 @@ def picture(cell, png, script="palisade/layout.py"):
     axes.set_title(f"{cell.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um ({script})", fontsize=9)
     figure.tight_layout()
     figure.savefig(png, dpi=110)
+
+
+def prepare(out, devices, lengths=(), prefix="core"):
+    """Makes the output's folder and the block's kit devices beside it; returns the devices' shapes, the
+    rhigh piece cells by length and every device cell by name."""
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    devices_gds = out.with_name(out.stem + "_devices.gds")
+    info, piece_names = make_devices(devices_gds, devices, lengths, prefix)
+    cells = {cell.name: cell for cell in gdstk.read_gds(str(devices_gds)).cells}
+    return info, {length: cells[name] for length, name in piece_names.items()}, cells
 
 
 def write(drawing, out):

@@ -3,11 +3,8 @@
 Usage: python3 -m palisade.layout_dac [--out build/trim_dac.gds] [--png doc/trim_dac.png]
 """
 
-from pathlib import Path
-
-import gdstk
-
-from .layout import METAL1, METAL2, METAL3, NWELL, POLY, Drawing, command, draw_gate, label, make_devices, merge_tracks, write
+from .layout import (METAL1, NWELL, POLY, SPINE_PITCH, Drawing, command, draw_gate, draw_spines, label, merge_tracks, prepare,
+                     write)
 
 BITS = 6
 
@@ -45,8 +42,6 @@ DUMMY_SPACE = 0.1
 EDGE = 1.0
 PITCH = 0.6
 ROW_PITCH = 8.6
-SPINE = 0.3
-SPINE_PITCH = 0.8
 
 
 def groups(row):
@@ -128,25 +123,12 @@ def spines(drawing, left):
     for net, pieces in sorted(drawing.tracks.items()):
         if len({round(y, 4) for y, _, _ in pieces}) > 1 or net in PORTS:
             placed[net] = left - 1.0 - SPINE_PITCH * len(placed)
-    for net, x in placed.items():
-        ys = [y for y, _, _ in drawing.tracks[net]]
-        drawing.box(METAL3, x - SPINE / 2, min(ys) - 0.3, x + SPINE / 2, max(ys) + 0.3)
-        for y in ys:
-            drawing.via2(x, y)
-    for net, pieces in drawing.tracks.items():
-        for y, x0, x1 in pieces:
-            if net in placed:
-                x0 = min(x0, placed[net] - 0.2)
-            drawing.box(METAL2, x0, y - 0.12, x1, y + 0.12)
+    draw_spines(drawing, placed)
     return placed
 
 
 def build(out):
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    devices_gds = out.with_name(out.stem + "_devices.gds")
-    info, _ = make_devices(devices_gds, DEVICES, prefix="dac")
-    cells = {cell.name: cell for cell in gdstk.read_gds(str(devices_gds)).cells}
+    info, _, cells = prepare(out, DEVICES, prefix="dac")
     drawing = Drawing("trim_dac")
 
     # unit array, every row centred on x = 0, a dummy gate at each end

@@ -3,12 +3,8 @@
 Usage: python3 -m palisade.layout_ref [--out build/trim_ref.gds] [--png doc/trim_ref.png]
 """
 
-from pathlib import Path
-
-import gdstk
-
-from .layout import (METAL1, METAL2, METAL3, NWELL, SPINE, SPINE_PITCH, TAP, TRACK, TRACK_PITCH, Drawing, command,
-                     draw_gate, draw_row, label, make_devices, merge_tracks, write)
+from .layout import (METAL1, NWELL, TAP, TRACK_PITCH, Drawing, clear_spine, command, draw_gate, draw_row, draw_spines, label,
+                     merge_tracks, prepare, write)
 
 # kit devices, one variant each
 DEVICES = {
@@ -168,28 +164,15 @@ def spines(drawing, left):
     for net in NETS:
         ys = [track[0] for track in drawing.tracks[net]]
         low, high = min(ys), max(ys)
-        x = left - 0.8
-        while any(abs(x - other) < SPINE_PITCH - 1e-6 and low <= other_high + 0.5 and other_low <= high + 0.5
-                  for other, other_low, other_high in taken):
-            x -= SPINE_PITCH
+        x = clear_spine(left - 0.8, low, high, taken)
         taken.append((x, low, high))
         placed[net] = x
-        drawing.box(METAL3, x - SPINE / 2, low - 0.3, x + SPINE / 2, high + 0.3)
-        for y in ys:
-            drawing.via2(x, y)
-    for net, pieces in drawing.tracks.items():
-        for y, x0, x1 in pieces:
-            x0, x1 = min(x0, placed[net] - 0.2), max(x1, placed[net] + 0.2)
-            drawing.box(METAL2, x0, y - TRACK / 2, x1, y + TRACK / 2)
+    draw_spines(drawing, placed)
     return placed
 
 
 def build(out):
-    out = Path(out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    devices_gds = out.with_name(out.stem + "_devices.gds")
-    info, _ = make_devices(devices_gds, DEVICES, prefix="ref")
-    cells = {cell.name: cell for cell in gdstk.read_gds(str(devices_gds)).cells}
+    info, _, cells = prepare(out, DEVICES, prefix="ref")
     drawing = Drawing("trim_ref")
 
     # rows left-aligned at x = 0, or centred on the widest

@@ -1,6 +1,6 @@
 # Trim reference layout
 
-The drawn trim_ref is built by `make layout`, which runs `palisade/layout_ref.py` and writes `build/trim_ref.gds` in about a second. It shares the core's primitives in `palisade/layout.py` (make_devices, draw_row, draw_gate, merge_tracks, label, picture) and has its own spine placement, unit row and resistor array. `python3 -m palisade.layout_ref --png doc/trim_ref.png` redraws the picture below.
+The drawn trim_ref is built by `make layout`, which runs `palisade/layout_ref.py` and writes `build/trim_ref.gds` in about a second. It shares the core's primitives in `palisade/layout.py` (prepare, draw_row, draw_gate, merge_tracks, clear_spine, draw_spines, label, write and the command line) and has its own unit row, resistor array and order of spines. `python3 -m palisade.layout_ref --png doc/trim_ref.png` redraws the picture below.
 
 ![trim_ref as drawn](../trim_ref.png)
 
