@@ -141,7 +141,7 @@ beyond the specification (M1 to M5). M2 to M5 concern the modes, which are not b
        with a 25 ns largest step, which takes a clock from about 93 timepoints to 44. One calibration run went from
        229 to 33 CPU seconds, and its residual moved by 4.5 uV. The bench clock is now a PWL with every corner written
        out, because the looser tolerance let a timestep cross a clock edge whose PULSE breakpoint ngspice had dropped.
-     - the CPU time of a clean clone's `.ci/run`, in the README: 97.0 CPU minutes and 14.6 minutes of wall time on 8
+     - the CPU time of a clean clone's `.ci/run`, in the README: 102.6 CPU minutes and 15.4 minutes of wall time on 8
        cores in the final CI run, with the preamp core, trim DAC and trim reference all extracted
    * - M2
      - high

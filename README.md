@@ -87,20 +87,20 @@ The crossings of process, supply, temperature and passives that the specificatio
 
 ## CPU time
 
-The whole `.ci/run` on a clean clone with an empty HOME, build and tests included, took 97.0 CPU minutes (95.8 user and 1.2 system, from `time bash .ci/run`) and 14.6 minutes of wall time on 8 cores, against an aim of 130 CPU minutes and a ceiling of 180.
+The whole `.ci/run` on a clean clone with an empty HOME, build and tests included, took 102.6 CPU minutes (101.3 user and 1.3 system, from `time bash .ci/run`) and 15.4 minutes of wall time on 8 cores, against an aim of 130 CPU minutes and a ceiling of 180.
 The last landing took 235 CPU minutes and 30.9 minutes, with only the preamp core drawn.
 The design note on the CPU time of the whole-circuit transients gives each change with its figure before and after. Most of the saving came from three of them: every whole-circuit deck had simulated twice in batch mode, the calibration sequence is shorter (15 wait clocks and 5 clocks a bit, against 32 and 8), and the transients integrate trapezoidally at a looser charge tolerance. The looser tolerance let a long timestep cross a whole clock edge where ngspice had dropped a PULSE source's breakpoint, so the bench clock is now a PWL with every corner written out. In side-by-side runs the DAC's extraction made a whole-circuit run about 25% dearer than its schematic, and trim_ref's about 16%.
 
 | bench | runs | CPU seconds a run |
 |---|---|---|
-| cal | 32 | 53 to 73 |
-| model | 12 | 47 to 63 of block runs and 60 to 77 of calibration |
-| function | 9 | 37 to 52 |
-| drift | 2 | 49 to 61 for each of its three runs |
-| model_range | 15 | 9 to 16 |
-| current | 1 | 28 |
+| cal | 32 | 56 to 89 |
+| model | 12 | 46 to 60 of block runs and 55 to 79 of calibration |
+| function | 9 | 43 to 59 |
+| drift | 2 | 46 to 73 for each of its three runs |
+| model_range | 15 | 9 to 13 |
+| current | 1 | 34 |
 
-ngspice now and then collapses its timestep at a clock edge in this circuit, and the whole-circuit benches then repeat the run with the next integration setting and say so in their output. One of the 32 calibration runs needed that, at 0.62 us into its supply ramp.
+ngspice now and then collapses its timestep at a clock edge in this circuit, and the whole-circuit benches then repeat the run with the next integration setting and say so in their output. One of the 32 calibration runs needed that, at 0.62 us into its supply ramp. The CPU seconds of a run vary by 10 to 20% between CI runs of the same code on this machine, while every figure of the sign-off came out the same in the two runs made.
 
 ## Use
 

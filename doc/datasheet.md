@@ -123,7 +123,7 @@ Magic extracts every finger as its own transistor, so the DAC comes out as 93 tr
 | worst hold slack, slow and fast, 5% derate | 0.090 ns (limit 0) | routed block with extracted parasitics |
 
 The testbench (`tb/sar_cal_tb.sv`) wraps the SAR in a comparator model with a known offset and the one-clock read latency. It sweeps offsets from -50 to +50 mV at steps of 1.07, 1.2 and 1.34 mV, puts offsets 1 uV either side of every rounding boundary, checks the final code, the residual, the order of round, cal and done, and resets the SAR in each phase.
-All figures are from the CI sign-off. The flow figures come from the routed block with extracted parasitics, the worst of the slow and fast Liberty corners with a 5% derate, and the flow took 124 s. The flow's KLayout check reports 15 of the kit's global and windowed density rules on a block this small. These are met by fill over the whole chip, so the flow script prints them by name and leaves them out of the violation count.
+All figures are from the CI sign-off. The flow figures come from the routed block with extracted parasitics, the worst of the slow and fast Liberty corners with a 5% derate, and the flow took 130 s. The flow's KLayout check reports 15 of the kit's global and windowed density rules on a block this small. These are met by fill over the whole chip, so the flow script prints them by name and leaves them out of the violation count.
 
 ## Error model
 
@@ -152,7 +152,7 @@ On three shared mismatch samples at each corner the model bench runs the block r
 
 All figures come from the CI sign-off with the three drawn blocks extracted.
 The transistors' residual comes from a staircase with 0.1 mV steps, so it is known to about 0.05 mV, and the model's residual falls within 0.054 mV of it on every sample.
-A model run took 47 to 63 CPU seconds of block runs beside its calibration's 60 to 77, and a model_range run 9 to 16.
+A model run took 46 to 60 CPU seconds of block runs beside its calibration's 55 to 79, and a model_range run 9 to 13.
 The model_range bench reads the device deltas that ngspice drew for the sample (delvto, factuo, w and l of every device that the equations use, found in the netlist by their nets), and the equations predict the sample's trip point at the start code and its mid-scale step from them (see the design note on the model's equations against each sample).
 The planted fault model_no_sinks leaves the sinks' term out of the raw offset, and then all 12 samples miss by 1.2 to 2.4 mV.
 
