@@ -59,12 +59,13 @@ bench: check-corner $(COSIM) $(LAYOUTS)
 	signoff sim $(CONFIG) model_range --corner $(CORNER)
 	signoff sim signoff/preamp_core.toml core_gain --corner $(CORNER) --at vcm=0.05,0.3
 	signoff sim signoff/trim_dac.toml dac_weights --corner $(CORNER)
+	signoff sim signoff/trim_ref.toml trim_ref --corner $(CORNER)
 
 cal: check-corner check-seed build/.setup $(COSIM)
 	$(PYTHON) -m palisade.cal --corner $(CORNER) --seed $(SEED) --vcm $(VCM)
 
-# error model: block runs without mismatch at every corner and our own (a minute or two each,
-# `make -j4 model`), then a million samples a corner before and after trim, so that a share of
+# error model: block runs without mismatch at every corner and our own (about 20 CPU seconds each,
+# `make -j5 model`), then a million samples a corner before and after trim, so that a share of
 # one in a million past the 1.5 mV limit would show
 SAMPLES := 1000000
 FITS := $(foreach corner,$(CORNERS) $(OWN_CORNERS),build/model/$(corner)/fit.json)

@@ -26,7 +26,7 @@ A half-unit rounding source is on during the search and off after it, which leav
 Three blocks are drawn: the preamp core (input pair, folding sinks, cascodes, loads and summing resistors), the trim DAC and the trim reference.
 Every row below simulates their Magic extractions, with every other block from its schematic.
 signoff's own table labels these rows "schematic", because the latch, bias tree, CMFB amplifier, calibration switches and SAR interface cells are not drawn.
-Each figure is the worst over the corners and conditions that its row names, from the final CI run on a clean clone (`.ci/run`, which calls `signoff run` on every configuration in signoff/; on the code as it lands, later commits changed only documents), and the bench that printed it is named.
+Each figure is the worst over the corners and conditions that its row names, from the final CI run on a clean clone (`.ci/run`, which calls `signoff run` on every configuration in signoff/; on the code as it lands; later commits changed only documents and the Makefile's `bench` target and a comment, which CI does not run), and the bench that printed it is named.
 Rows that name no corners run at the four sign-off corners and at ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives), a corner of our own where the trim step is smallest.
 The model rows compare the error model (Python, fitted to block runs of the same sample) with the transistors, and the SAR rows come from Verilator, Icarus and the routed SAR.
 
