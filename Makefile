@@ -8,7 +8,7 @@ CONFIG := signoff/palisade.toml
 CORNERS := $(shell sed -n 's/^name = "\(.*\)"/\1/p' signoff/palisade.limits.toml | head -4)
 # the project's own corners, which the error model covers too
 OWN_CORNERS := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' signoff/palisade.toml)
-COSIM := build/sar_cal_cosim.so
+COSIM := build/palisade_ctrl_cosim.so
 
 # drawn blocks and the script that draws each
 DRAWN := preamp_core trim_dac trim_ref
@@ -32,10 +32,10 @@ tables: build/.setup
 
 # Verilator build of the SAR for d_cosim. vlnggen names its output after a .v argument and
 # exits 0 when Verilator fails, so the move is the check.
-$(COSIM): rtl/sar_cal.sv rtl/sar_cal_cosim.sv
-	rm -rf build/sar_cal_cosim && mkdir -p build/sar_cal_cosim
-	cd build/sar_cal_cosim && ngspice vlnggen -- --top-module sar_cal_cosim ../../rtl/sar_cal_cosim.sv ../../rtl/sar_cal.sv
-	mv build/sar_cal_cosim/.so $@
+$(COSIM): rtl/palisade_ctrl_cosim.sv rtl/palisade_ctrl.sv rtl/sar_cal.sv
+	rm -rf build/palisade_ctrl_cosim && mkdir -p build/palisade_ctrl_cosim
+	cd build/palisade_ctrl_cosim && ngspice vlnggen -- --top-module palisade_ctrl_cosim ../../rtl/palisade_ctrl_cosim.sv ../../rtl/palisade_ctrl.sv ../../rtl/sar_cal.sv
+	mv build/palisade_ctrl_cosim/.so $@
 
 check-corner:
 	@case " $(CORNERS) " in *" $(CORNER) "*) ;; *) echo "unknown corner '$(CORNER)'; choose one of: $(CORNERS)" >&2; exit 2;; esac
@@ -53,6 +53,7 @@ bench: check-corner $(COSIM) $(LAYOUTS)
 	signoff sim $(CONFIG) startup --corner $(CORNER) --at temp=-40,125
 	signoff sim $(CONFIG) noise --corner $(CORNER) --at temp=125
 	signoff sim $(CONFIG) current --corner $(CORNER)
+	signoff sim $(CONFIG) hysteresis --corner $(CORNER)
 	signoff sim $(CONFIG) cal --corner $(CORNER) --at vcm=0.05,0.3
 	signoff sim $(CONFIG) drift --corner $(CORNER)
 	signoff sim $(CONFIG) model --corner $(CORNER)
@@ -108,7 +109,7 @@ $(LAYOUTS): build/%.gds: build/.setup
 sar:
 	$(PYTHON) tb/run_sar.py
 
-# stock ORFS flow of sar_cal with its slow and fast corners, into build/flow (about 2 minutes)
+# stock ORFS flow of the mode logic (palisade_ctrl with sar_cal) with its slow and fast corners, into build/flow (about 2 minutes)
 flow:
 	$(PYTHON) flow/run_flow.py
 

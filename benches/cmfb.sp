@@ -6,11 +6,12 @@ preamp common-mode feedback loop gain
 * supply and bias
 vdd vdd 0 {vdd}
 iibias vdd ibias 10u
-xbias vdd 0 ibias vb_tail vb_pcas vb_pload vb_ncas ib_cmfb ib_ref vcm_ref bias_tree
+xbias vdd 0 ibias enable sleep vb_tail vb_pcas vb_pload vb_ncas ib_cmfb ib_ref vcm_ref bias_tree
 
-* trim DAC at code 31, round off
+* enabled, trim DAC at code 31, round off
 vlogic_hi logic_hi 0 {vdd}
 vlogic_lo logic_lo 0 0
+xbuf_enable enable logic_hi vdd 0 sg13g2_buf_1
 xbuf5 code5 logic_lo vdd 0 sg13g2_buf_1
 xbuf4 code4 logic_hi vdd 0 sg13g2_buf_1
 xbuf3 code3 logic_hi vdd 0 sg13g2_buf_1
@@ -22,7 +23,7 @@ xref vdd 0 ib_ref vb_dac trim_ref
 xdac vdd 0 vb_dac code5 code4 code3 code2 code1 code0 round fold_p fold_n trim_dac
 
 * preamp with its latch load, clock held low, CMFB loop open at the error amplifier output
-xpre vdd 0 in_p in_n out_p out_n fold_p fold_n vb_tail vb_pcas vb_pload vb_ncas ib_cmfb vcm_ref amp_out loop_in preamp_split
+xpre vdd 0 in_p in_n out_p out_n fold_p fold_n vb_tail vb_pcas vb_pload vb_ncas ib_cmfb vcm_ref sleep amp_out loop_in preamp_split
 xbufclk clk logic_lo vdd 0 sg13g2_buf_1
 xlatch vdd 0 clk out_p out_n latch_p latch_n strongarm
 xcl_p out_p 0 cparasitic c=20f

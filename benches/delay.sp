@@ -10,9 +10,10 @@ vlogic vdd_logic 0 {vdd}
 vground vss 0 0
 ibias vdd ibias 10u
 
-* fixed code 31, round off, cal off, through kit buffers
+* enabled, fixed code 31, round off, cal off, through kit buffers
 vhigh high 0 {vdd}
 vlow low 0 0
+xbuf_enable enable high vdd_logic vss sg13g2_buf_1
 xbuf_round round low vdd_logic vss sg13g2_buf_1
 xbuf_cal cal low vdd_logic vss sg13g2_buf_1
 xbuf_code5 code5 low vdd_logic vss sg13g2_buf_1
@@ -44,7 +45,7 @@ vclock clock_source 0 pwl(0 0
 + 6.0u 0 6.0002u {vdd} 6.05u {vdd} 6.0502u 0)
 rclock clock_source clk 50
 
-xdut vdd vss ibias inp inn clk cal code5 code4 code3 code2 code1 code0 round out palisade
+xdut vdd vss ibias enable inp inn clk cal code5 code4 code3 code2 code1 code0 round out palisade
 xload load_q load_q_b clk out vdd_logic vdd_logic vss sg13g2_dfrbp_1
 
 .tran 1n 6.2u

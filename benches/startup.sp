@@ -3,10 +3,11 @@ preamp start-up from a supply ramp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .param vcm=0.3
 
-* supply ramp over 1 us, bench current from the start
+* supply ramp over 1 us, bench current from the start, enabled throughout
 vdd vdd 0 pwl(0 0 1u {vdd})
 iibias vdd ibias 10u
-xbias vdd 0 ibias vb_tail vb_pcas vb_pload vb_ncas ib_cmfb ib_ref vcm_ref bias_tree
+xbuf_enable enable vdd vdd 0 sg13g2_buf_1
+xbias vdd 0 ibias enable sleep vb_tail vb_pcas vb_pload vb_ncas ib_cmfb ib_ref vcm_ref bias_tree
 
 * trim DAC at code 31, round off
 xbuf5 code5 0 vdd 0 sg13g2_buf_1
@@ -21,7 +22,7 @@ xdac vdd 0 vb_dac code5 code4 code3 code2 code1 code0 round fold_p fold_n trim_d
 
 * preamp with its latch load, clock held low; its own supply source shows its current
 vpre vdd vdd_pre 0
-xpre vdd_pre 0 in_p in_n out_p out_n fold_p fold_n vb_tail vb_pcas vb_pload vb_ncas ib_cmfb vcm_ref preamp
+xpre vdd_pre 0 in_p in_n out_p out_n fold_p fold_n vb_tail vb_pcas vb_pload vb_ncas ib_cmfb vcm_ref sleep preamp
 xbufclk clk 0 vdd 0 sg13g2_buf_1
 xlatch vdd 0 clk out_p out_n latch_p latch_n strongarm
 xcl_p out_p 0 cparasitic c=20f

@@ -7,9 +7,9 @@
 vsupply vdd 0 {vdd}
 vground vss 0 0
 ibias vdd ibias 10u
-xbias vdd vss ibias vb_tail vb_pcas vb_pload vb_ncas ib_cmfb ib_ref vcm_ref bias_tree
+xbias vdd vss ibias enable sleep vb_tail vb_pcas vb_pload vb_ncas ib_cmfb ib_ref vcm_ref bias_tree
 
-* code and round through kit buffers, levels set from the control block
+* enable, code and round through kit buffers, code levels set from the control block
 vcode5 code5_raw 0 0
 vcode4 code4_raw 0 0
 vcode3 code3_raw 0 0
@@ -24,9 +24,10 @@ xbuf_code2 code2 code2_raw vdd vss sg13g2_buf_1
 xbuf_code1 code1 code1_raw vdd vss sg13g2_buf_1
 xbuf_code0 code0 code0_raw vdd vss sg13g2_buf_1
 xbuf_round round round_raw vdd vss sg13g2_buf_1
+xbuf_enable enable vdd vdd vss sg13g2_buf_1
 
 * preamp, trim reference and DAC, latch as the load
-xpreamp vdd vss in_p in_n out_p out_n fold_p fold_n vb_tail vb_pcas vb_pload vb_ncas ib_cmfb vcm_ref preamp
+xpreamp vdd vss in_p in_n out_p out_n fold_p fold_n vb_tail vb_pcas vb_pload vb_ncas ib_cmfb vcm_ref sleep preamp
 xref vdd vss ib_ref vb_dac trim_ref
 xdac vdd vss vb_dac code5 code4 code3 code2 code1 code0 round fold_p fold_n trim_dac
 xlatch vdd vss clk out_p out_n set_b reset_b strongarm

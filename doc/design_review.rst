@@ -5,7 +5,8 @@ The plan was reviewed before design work, and each fault below was shown by a co
 A second reading of the plan and the specification added two cases (C1 and C2).
 The table keeps each fault that held, with its fix and the run that covers it.
 The first cut (D1 to D3) and the built specification (E1 to E3) were read again in the same way, and so was the plan
-beyond the specification (M1 to M5). M2 to M5 concern the modes, which are not built yet.
+beyond the specification (M1 to M5), the design with the trim path drawn (F1 to F6) and the plan for drawing every
+cell and the macro (P1 to P4). F1 to F6 and P1 to P4 are open and listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -171,6 +172,73 @@ beyond the specification (M1 to M5). M2 to M5 concern the modes, which are not b
      - The bench current is steered to vss through a switch and the cascode gates are pulled to vss. Not built yet,
        listed in signoff/pending.
      - the power-down current row (not built yet)
+   * - F1
+     - high
+     - The model's mid-scale step against each sample's servo reads at most 0.99% on CI's 12 samples, but reached 4.96%
+       at fast and 3.04% at cold on other samples, so the equations miss a term of the step.
+     - Open: the model's missing step term is found on at least 16 samples at fast and 16 at cold outside CI and added
+       to the per-sample prediction and the statistics alike. Listed in signoff/pending.
+     - model_step on CI's samples; the design note's table over the wider set (not run yet)
+   * - F2
+     - medium
+     - The trim_ref bench's replica is the old 41.6u, L=1u device and its step one 49.7u resistor, while the block's
+       replica is 83.2u, L=2u, so unit_tracking reads 1.061 to 1.144 where the block's own device gives 1.073 to 1.154.
+     - Open: the bench takes its replica and step from the block. Listed in signoff/pending.
+     - unit_tracking (not rerun yet)
+   * - F3
+     - medium
+     - trim_ref's copy cascode is in triode at cold (vds 0.092 V against a vdsat of 0.130 V) and at fs, 1.08 V, -40 C
+       with wcs passives.
+     - Open: hold it in saturation with 50 mV to spare, or take it out and show the copy ratio without it. Listed in
+       signoff/pending.
+     - trim_ref's own row at every corner; its design note (not done yet)
+   * - F4
+     - medium
+     - The SAR's constraints put comp's earliest change 0.5 ns after the clock, but the comparator moves 0.22 ns after
+       the edge at fast.
+     - Open: the SDC's earliest arrival on comp comes from the delay bench at fast, and the datasheet follows. Listed in
+       signoff/pending.
+     - sar_hold_slack (not rerun yet)
+   * - F5
+     - medium
+     - dac_msb_half is caught by 0.03 mV (29.97 mV against 30 mV at ss_cold_bcs), so any gain in range leaves it
+       uncaught.
+     - Open: a slip that moves the range far under 30 mV, keeping both entries. Listed in signoff/pending.
+     - the faults on trim_range_plus and model_trim_range (not changed yet)
+   * - F6
+     - low
+     - `make cal VCM=0.9` ends in a traceback, and `make cal CORNER=ss_cold_bcs` is refused.
+     - Open: refuse a common mode outside 0.05 to 0.3 V before simulating, and take the project's own corners. Listed
+       in signoff/pending.
+     - tests of the command line (not written yet)
+   * - P1
+     - high
+     - With the top listed as the one layout, the flat extraction renumbers devices and names inner nets by position,
+       so model_range no longer finds its device roles.
+     - Open: model_range keeps the leaf extractions or finds its roles by labels that the macro's script places; the
+       tail role moves with the tail. Listed in signoff/pending.
+     - model_range rows on the macro (not built yet)
+   * - P2
+     - medium
+     - A separate tail and capacitor cell would add about 5.9 fF of output routing a side, which takes the time constant
+       at ss, 1.32 V, -40 C past 65 ns in wiring that no netlist holds.
+     - Open: the tail and the cmim capacitors are drawn inside the core, whose time-constant row then runs with the
+       drawn latch as its load. Listed in signoff/pending.
+     - core_time_constant_crossing (not built yet)
+   * - P3
+     - medium
+     - A behavioural view checked on the +-3 mV function pattern passes with any trip point within about 2.1 mV of the
+       die's, sign flipped included.
+     - Open: the view is checked on the 0.1 mV staircase with the sample's trip point and on a run with enable
+       toggled, with a planted fault that flips the sign. Listed in signoff/pending.
+     - the behavioural view's own row and fault (not built yet)
+   * - P4
+     - medium
+     - The kit's clock-gating cell still draws about 0.12 uA with its gate low at 10 MHz, and the logic's flops go on
+       taking the free clock in power-down, which Verilator does not count.
+     - Open: the logic's own clock is gated in power-down, leaving only the enable synchronizer on the free clock, and
+       the power-down figure adds the logic's share from the flow's power report. Listed in signoff/pending.
+     - the power-down row (the gating cell's current is in it; the logic's share is not yet)
 
 Changes since the review
 ------------------------

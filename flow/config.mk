@@ -1,11 +1,11 @@
-# ORFS design configuration for sar_cal on ihp-sg13g2
+# ORFS design configuration for palisade_ctrl on ihp-sg13g2
 
-export DESIGN_NAME = sar_cal
-export DESIGN_NICKNAME = sar_cal
+export DESIGN_NAME = palisade_ctrl
+export DESIGN_NICKNAME = palisade_ctrl
 export PLATFORM = ihp-sg13g2
 
-export VERILOG_FILES = $(DESIGN_DIR)/../rtl/sar_cal.sv
-export SDC_FILE = $(DESIGN_DIR)/sar_cal.sdc
+export VERILOG_FILES = $(DESIGN_DIR)/../rtl/palisade_ctrl.sv $(DESIGN_DIR)/../rtl/sar_cal.sv
+export SDC_FILE = $(DESIGN_DIR)/palisade_ctrl.sdc
 
 # slow and fast corners in one session, so that both get repaired
 export CORNERS = slow fast

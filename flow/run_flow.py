@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Stock ORFS flow of sar_cal on ihp-sg13g2, then its violations and worst slack."""
+"""Stock ORFS flow of palisade_ctrl on ihp-sg13g2, then its violations and worst slack."""
 
 import argparse
 import json
@@ -15,7 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = ROOT / "flow" / "config.mk"
 PLATFORM = "ihp-sg13g2"
-DESIGN = "sar_cal"
+DESIGN = "palisade_ctrl"
 CORNERS = ("slow", "fast")
 EARLY_DERATE = 0.95
 LATE_DERATE = 1.05

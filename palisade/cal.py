@@ -11,7 +11,7 @@ import sys
 from . import closed_loop, offset, spice
 
 PERIOD = 100e-9
-START = 5.85e-6
+START = 6.05e-6
 
 
 def staircase_mv():
@@ -34,14 +34,16 @@ def stimulus(levels, start=START):
     return "vinp inp_source 0 pwl(\n+ " + "\n+ ".join(lines) + ")\n"
 
 
-def body(vcm, harness=None, start=START, name="cal", probes=()):
+def body(vcm, harness=None, start=START, name="cal", probes=(), levels=None, modes=None):
     """Deck of one sample: power-up through the harness, then the staircase from `start`.
 
-    The harness defaults to the bench harness with the SAR; `probes` are nets inside the top cell
-    whose voltages are measured as the staircase starts."""
-    levels = staircase_mv()
+    The harness defaults to the bench harness with the mode logic, the staircase to the residual's
+    and the mode inputs to benches/modes_idle.spice; `probes` are nets inside the top cell whose
+    voltages are measured as the staircase starts."""
+    levels = staircase_mv() if levels is None else levels
     stop = start + (len(levels) + 1.5) * PERIOD
     harness = closed_loop.project_text("benches/harness.spice") if harness is None else harness
+    modes = closed_loop.project_text("benches/modes_idle.spice") if modes is None else modes
     measures = [f".meas tran done_level find v(done) at={start:.5e}"]
     measures += [f".meas tran code{k}_level find v(code{k}) at={start:.5e}" for k in range(6)]
     measures += [f".meas tran {net} find v(xdut.{net}) at={start:.5e}" for net in probes]
@@ -50,6 +52,7 @@ def body(vcm, harness=None, start=START, name="cal", probes=()):
     return f""".include {spice.ROOT / 'spice/preamp.spice'}
 .include {spice.ROOT / 'spice/palisade.spice'}
 {harness}
+{modes}
 .param vcm={vcm}
 vinn inn_source 0 {{vcm}}
 rinn inn_source inn 1k
@@ -68,9 +71,9 @@ quit
 """, stop
 
 
-def run(setup, vcm, harness=None, start=START, name="cal", probes=()):
+def run(setup, vcm, harness=None, start=START, name="cal", probes=(), levels=None, modes=None):
     """Simulates one sample; returns its trim code at `start`, the staircase's trip points and the run's log."""
-    text, stop = body(vcm, harness, start, name, probes)
+    text, stop = body(vcm, harness, start, name, probes, levels, modes)
     (setup.folder / f"{name}_decisions.txt").unlink(missing_ok=True)
     log, setting, cpu = closed_loop.simulate(setup, text, name)
     if closed_loop.measured(log, "done_level") < setup.vdd / 2:

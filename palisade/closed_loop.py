@@ -1,4 +1,4 @@
-"""Whole-circuit transients (palisade with its SAR through d_cosim), run by ngspice.
+"""Whole-circuit transients (palisade with its mode logic through d_cosim), run by ngspice.
 
 Usage: python3 -m palisade.closed_loop function|current [--corner typ] [--seed N] [--residual V] [--out DIR]
 Under signoff the corner, seed, conditions and netlist come from its SIGNOFF_ variables.
@@ -12,7 +12,7 @@ import subprocess
 import sys
 from pathlib import Path
 
-from . import function, spice
+from . import function, modes, offset, spice
 
 LEAF_CELLS = ["bias_tree", "cal_switch", "preamp_core", "cmfb_amp", "trim_ref", "trim_dac", "strongarm", "sr_latch"]
 STDCELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
@@ -101,16 +101,38 @@ def measured(log, name):
     return float(match[1])
 
 
+# The function run's mode checks, from its start (the end of calibration); see benches/function.sp.
+FLAG_WINDOW = (3.45e-6, 4.85e-6)
+LAST_BLANKED_EDGE = 4.1e-6
+ENABLE_RISE = 6.2015e-6
+STOP = 8.65e-6
+
+
 def run_function(setup, residual):
     log, setting, cpu = simulate(setup, deck_body("benches/function.sp", residual=residual), "function")
     start = measured(log, "start")
     if measured(log, "calibrated") < setup.vdd / 2:
         sys.exit("calibration had not finished when the pattern started")
-    wrong = function.wrong_decisions(setup.folder / "decisions.txt", setup.vdd, start, 32, residual)
+    decisions, mode_log = setup.folder / "decisions.txt", setup.folder / "modes.txt"
+    wrong = function.wrong_decisions(decisions, setup.vdd, start, 32, residual)
     for edge, why in wrong:
         print(f"wrong decision at {'-' if edge is None else f'{edge * 1e9:.1f} ns'}: {why}")
+    try:
+        flags = modes.flag_highs(decisions, mode_log, setup.vdd, start + FLAG_WINDOW[0], start + FLAG_WINDOW[1])
+        disturbed = modes.disturbed_reads(decisions, setup.vdd, start + LAST_BLANKED_EDGE, steady=0)
+        wake = modes.wake_time(decisions, setup.vdd, start + ENABLE_RISE, start + STOP)
+    except offset.LogError as error:
+        sys.exit(f"function: {error}")
+    for edge in flags:
+        print(f"false flag after the edge at {edge * 1e9:.1f} ns")
     print(f"function ran with {setting} in {cpu:.0f} CPU seconds")
     print(f"wrong_decisions = {len(wrong)}")
+    print(f"false_flags = {len(flags)}")
+    print(f"blank_recovery_clocks = {disturbed}")
+    print(f"power_down_ua = {-(measured(log, 'down_analog') + measured(log, 'down_logic')) * 1e6:.4f}")
+    print(f"steered_bench_ua = {-measured(log, 'down_bench') * 1e6:.3f}")
+    print(f"steered_ibias_mv = {measured(log, 'down_ibias') * 1e3:.2f}")
+    print(f"wake_us = {wake * 1e6:.3f}")
 
 
 def run_current(setup):
@@ -120,6 +142,7 @@ def run_current(setup):
     print(f"current ran with {setting} in {cpu:.0f} CPU seconds")
     print(f"supply_ua = {measured(log, 'supply_ua'):.3f}")
     print(f"analog_ua = {measured(log, 'analog_ua'):.3f}")
+    print(f"bench_ua = {measured(log, 'bench_ua'):.3f}")
 
 
 def main():

@@ -17,8 +17,8 @@ ENDS = {"m40": -40, "125": 125}
 # common-mode feedback have settled (start-up is at most 2.0 us from the start of the ramp).
 FROZEN_START = 3.05e-6
 
-SAR_LINE = re.compile(r"(?m)^asar \[(?P<inputs>[^\]]*)\] \[(?P<outputs>[^\]]*)\] sar_cal\n")
-SAR_MODEL = re.compile(r"(?m)^\.model sar_cal d_cosim .*\n")
+LOGIC_LINE = re.compile(r"(?m)^actrl \[(?P<inputs>[^\]]*)\][\s+]*\[(?P<outputs>[^\]]*)\] palisade_ctrl\n")
+LOGIC_MODEL = re.compile(r"(?m)^\.model palisade_ctrl d_cosim .*\n")
 
 
 def largest_change(base, residuals):
@@ -46,22 +46,25 @@ def at_temperature(setup, temp, label):
 
 
 def frozen_harness(code):
-    """The harness with the SAR's d_cosim instance replaced by constant logic at the frozen code.
+    """The harness with the mode logic's d_cosim instance replaced by constant logic: awake, ready, the
+    code frozen and the calibration switches open.
 
     Only that one instance changes, and every analog and kit-cell instance keeps its place, so the
     mismatch draw of a seed is the same device for device as in the calibration run. XSPICE pull-ups
     and pull-downs draw nothing."""
     harness = closed_loop.project_text("benches/harness.spice")
-    sar = SAR_LINE.findall(harness)
-    if len(sar) != 1 or len(SAR_MODEL.findall(harness)) != 1:
-        fail("benches/harness.spice no longer holds exactly one asar instance and its d_cosim model")
-    outputs = sar[0][1].split()
-    if len(outputs) != 9:
-        fail(f"the SAR drives {len(outputs)} lines where done, round, cal and six code bits were expected")
-    levels = [1, 0, 0] + [(code >> bit) & 1 for bit in range(5, -1, -1)]
-    sources = "".join(f"afrozen_{net} {net} {'logic_one' if level else 'logic_zero'}\n" for net, level in zip(outputs, levels))
-    harness = SAR_LINE.sub(lambda match: sources, harness)
-    return SAR_MODEL.sub(".model logic_one d_pullup\n.model logic_zero d_pulldown\n", harness)
+    logic = LOGIC_LINE.findall(harness)
+    if len(logic) != 1 or len(LOGIC_MODEL.findall(harness)) != 1:
+        fail("benches/harness.spice no longer holds exactly one actrl instance and its d_cosim model")
+    levels = {"power_d": 1, "done_d": 1, "ready_d": 1, "flag_d": 0, "round_d": 0, "cal_d": 0}
+    for bit in range(6):
+        levels[f"code{bit}_d"] = levels[f"trim_code{bit}_d"] = (code >> bit) & 1
+    outputs = logic[0][1].replace("+", " ").split()
+    if sorted(outputs) != sorted(levels):
+        fail(f"the mode logic drives {' '.join(outputs)}, not the lines that a frozen code sets")
+    sources = "".join(f"afrozen_{net} {net} {'logic_one' if levels[net] else 'logic_zero'}\n" for net in outputs)
+    harness = LOGIC_LINE.sub(lambda match: sources, harness)
+    return LOGIC_MODEL.sub(".model logic_one d_pullup\n.model logic_zero d_pulldown\n", harness)
 
 
 PROBES = ("vb_tail", "vb_dac")

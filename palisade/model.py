@@ -98,8 +98,9 @@ def search(comparator, rng=None):
 
 # Block runs of one sample
 
-SUPPLY_LINES = ("vsupply vdd 0 pwl(0 0 1u {vdd})", "vlogic vdd_logic 0 pwl(0 0 1u {vdd})")
-LOGIC_LINE = re.compile(r"(?m)^a\S+ \[.*\n")
+SUPPLY_LINES = tuple(f"v{name} {node} 0 pwl(0 0 1u {{vdd}})" for name, node in
+                     (("supply", "vdd"), ("logic", "vdd_logic"), ("load", "vdd_load"), ("bench", "vdd_bench")))
+LOGIC_LINE = re.compile(r"(?m)^a\S+ \[.*\n(?:\+.*\n)*")
 LOGIC_MODEL = re.compile(r"(?m)^\.model \S+ (adc_bridge|dac_bridge|d_cosim)\b.*\n")
 CLOCK_LINE = re.compile(r"(?m)^vclock clock_source 0 pwl\(\n(?:\+.*\n)+")
 FIRST_EDGE = 20e-9
@@ -110,8 +111,8 @@ def fail(message):
 
 
 def block_harness(clocked):
-    """The bench harness with a steady supply, the code and round from parameters b0..b5 and br,
-    cal low, and the clock held low or running from FIRST_EDGE.
+    """The bench harness with a steady supply, the comparator enabled, the code and round from
+    parameters b0..b5 and br, cal low, and the clock held low or running from FIRST_EDGE.
 
     Only sources change. Every subcircuit instance keeps its place, so that a seed draws the same
     mismatch device for device as in the calibration run."""
@@ -126,8 +127,9 @@ def block_harness(clocked):
     held = clock.source(FIRST_EDGE, LATCH_EDGES + 1) if clocked else "vclock clock_source 0 0\n"
     harness = CLOCK_LINE.sub(lambda match: held, harness)
     lines = [f"vcode{bit} code{bit}_raw 0 {{b{bit}*vdd}}" for bit in range(BITS)]
-    lines += ["vround round_raw 0 {br*vdd}", "vcal cal_raw 0 0"]
-    return harness + "\n* code and round held by the bench, calibration switches open\n" + "\n".join(lines) + "\n"
+    lines += ["vround round_raw 0 {br*vdd}", "vcal cal_raw 0 0", "vpower power_raw 0 {vdd}"]
+    return (harness + "\n* comparator enabled, code and round held by the bench, calibration switches open\n"
+            + "\n".join(lines) + "\n")
 
 
 def deck_top(vcm, clocked):

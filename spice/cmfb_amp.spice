@@ -1,5 +1,5 @@
 * cmfb_amp
-.subckt cmfb_amp vdd vss cm_sense vcm_ref ib_cmfb vcmfb
+.subckt cmfb_amp vdd vss cm_sense vcm_ref ib_cmfb sleep vcmfb
 
 * input pair; gm/ID 23 at L=1u, 0.31 uA/um
 xmb sense_d cm_sense ib_cmfb vss sg13_lv_nmos w=8u l=1u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
@@ -20,6 +20,11 @@ xpao mirror_n ref_d vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.6
 * gain error left 6 to 8 mV of common-mode error.
 xnm mirror_n mirror_n vss vss sg13_lv_nmos w=0.3u l=3u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
 xno vcmfb mirror_n vss vss sg13_lv_nmos w=0.3u l=3u ng=1 ad=0.1p as=0.1p pd=1.28u ps=1.28u
+
+* sink gates to vss in power-down, narrowest finger to keep the loop's output node light
+* Both output devices are off then and would leave vcmfb between two leakages. From vss a wake-up
+* starts the loop where a power-up does.
+xpark vcmfb sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 
 * wiring
 xcw_out vcmfb vss cparasitic c=2f

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""SAR bench in Verilator and reset test in Icarus for the sar bench of signoff."""
+"""Mode logic bench in Verilator and reset test in Icarus for the sar bench of signoff."""
 
 import argparse
 import os
@@ -10,9 +10,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-RTL = ROOT / "rtl" / "sar_cal.sv"
-BENCH = ROOT / "tb" / "sar_cal_tb.sv"
-RESET_TEST = ROOT / "tb" / "sar_cal_reset_tb.sv"
+RTL = ROOT / "rtl"
+SOURCES = ("palisade_ctrl.sv", "sar_cal.sv")
+BENCH = ROOT / "tb" / "palisade_ctrl_tb.sv"
+RESET_TEST = ROOT / "tb" / "palisade_ctrl_reset_tb.sv"
 
 
 class BenchError(RuntimeError):
@@ -36,15 +37,24 @@ def figure(text, name):
     return int(values[0])
 
 
+def sources(folder):
+    """The RTL files of palisade_ctrl in folder; every one must be there."""
+    files = [Path(folder) / name for name in SOURCES]
+    for path in files:
+        if not path.is_file():
+            raise BenchError(f"missing RTL file {path}")
+    return [str(path) for path in files]
+
+
 def bench_failures(rtl, work):
     """Build the self-checking bench in Verilator, run it, return its failure count."""
     build = Path(work) / "verilator"
     shutil.rmtree(build, ignore_errors=True)
     build.mkdir(parents=True)
     run(["verilator", "--binary", "--timing", "--build-jobs", "2",
-         "--top-module", "sar_cal_tb", "-Mdir", str(build), "-o", "sar_cal_tb",
-         str(BENCH), str(rtl)], work, "verilator_build.log")
-    output = run([str(build / "sar_cal_tb")], work, "sar_cal_tb.log")
+         "--top-module", "palisade_ctrl_tb", "-Mdir", str(build), "-o", "palisade_ctrl_tb",
+         str(BENCH)] + rtl, work, "verilator_build.log")
+    output = run([str(build / "palisade_ctrl_tb")], work, "palisade_ctrl_tb.log")
     for line in output.splitlines():
         if line.startswith("FAIL "):
             print(line)
@@ -53,17 +63,17 @@ def bench_failures(rtl, work):
 
 def reset_unknowns(rtl, work):
     """Run the Icarus reset test, return the number of unknown output bits."""
-    image = Path(work) / "sar_cal_reset.vvp"
+    image = Path(work) / "palisade_ctrl_reset.vvp"
     image.unlink(missing_ok=True)
-    run(["iverilog", "-g2012", "-o", str(image), str(RESET_TEST), str(rtl)],
+    run(["iverilog", "-g2012", "-o", str(image), str(RESET_TEST)] + rtl,
         work, "iverilog_build.log")
-    output = run(["vvp", "-n", str(image)], work, "sar_cal_reset.log")
+    output = run(["vvp", "-n", str(image)], work, "palisade_ctrl_reset.log")
     return figure(output, "unknown_outputs")
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--rtl", type=Path, default=RTL)
+    parser.add_argument("--rtl", type=Path, default=RTL, help="folder of the RTL files")
     parser.add_argument("--work", type=Path,
                         default=Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "sar"))
     args = parser.parse_args()
@@ -71,8 +81,9 @@ def main():
     args.work.mkdir(parents=True, exist_ok=True)
 
     try:
-        failures = bench_failures(args.rtl.resolve(), args.work)
-        unknowns = reset_unknowns(args.rtl.resolve(), args.work)
+        rtl = sources(args.rtl.resolve())
+        failures = bench_failures(rtl, args.work)
+        unknowns = reset_unknowns(rtl, args.work)
     except (BenchError, OSError) as error:
         print(f"sar bench: {error}", file=sys.stderr)
         return 1

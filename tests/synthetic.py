@@ -30,3 +30,32 @@ def synthetic_log(path, offset_mv, hysteresis_mv=0.0, delay=3e-9, levels=None):
     columns = np.column_stack([time, vin, time, out, time, clock])
     np.savetxt(path, columns, fmt="%.9e")
     return path
+
+
+def decision_log(path, levels, bits, delay=3e-9):
+    """A comparator log with the decision of each edge given outright: bits[k] is decided on edge k,
+    when the input is levels[k] (mV), and the output follows `delay` later."""
+    clocks = len(levels) + 1
+    time = np.arange(0, clocks * PERIOD, STEP)
+    phase = np.mod(time, PERIOD)
+    clock = np.where(phase < PERIOD / 2, VDD, 0.0)
+    vin = np.full_like(time, levels[0] * 1e-3)
+    out = np.zeros_like(time)
+    for k, (level, bit) in enumerate(zip(levels, bits)):
+        vin[time >= k * PERIOD - PERIOD + 1e-9] = level * 1e-3
+        out[time >= k * PERIOD + delay] = bit * VDD
+    np.savetxt(path, np.column_stack([time, vin, time, out, time, clock]), fmt="%.9e")
+    return path
+
+
+def level_log(path, rows, vectors=3):
+    """A wrdata log of logic vectors, each row a tuple of levels held for one clock from its edge."""
+    time = np.arange(0, (len(rows) + 1) * PERIOD, STEP)
+    columns = []
+    for vector in range(vectors):
+        values = np.zeros_like(time)
+        for k, row in enumerate(rows):
+            values[time >= k * PERIOD + 2e-9] = row[vector] * VDD
+        columns += [time, values]
+    np.savetxt(path, np.column_stack(columns), fmt="%.9e")
+    return path

@@ -20,7 +20,7 @@ def test_no_residuals():
 @pytest.mark.parametrize("code", [0, 1, 31, 32, 37, 63])
 def test_frozen_code_reaches_each_line(code):
     harness = drift.frozen_harness(code)
-    assert not re.search(r"(?m)^\.model .* d_cosim|^asar ", harness)
+    assert not re.search(r"(?m)^\.model .* d_cosim|^actrl ", harness)
     levels = dict(re.findall(r"(?m)^afrozen_(\S+) \S+ (logic_one|logic_zero)$", harness))
     for bit in range(6):
         assert levels[f"code{bit}_d"] == ("logic_one" if code >> bit & 1 else "logic_zero")

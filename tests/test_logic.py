@@ -30,7 +30,7 @@ LOOSE_METRICS = {"6_report.json": lambda text: text.replace('"finish__timing__ho
 def flow_work(tmp_path, edit=None):
     """A flow work folder laid out as ORFS leaves it, from the cases."""
     for name, kind in FILES.items():
-        folder = tmp_path / kind / "ihp-sg13g2" / "sar_cal" / "base"
+        folder = tmp_path / kind / "ihp-sg13g2" / run_flow.DESIGN / "base"
         folder.mkdir(parents=True, exist_ok=True)
         text = (CASES / name).read_text()
         if edit and name in edit:
@@ -133,12 +133,20 @@ def test_bench_figure_needs_one_line():
         run_sar.figure("failures = 1\nfailures = 0\n", "failures")
 
 
-# Reset counter on a copy of the RTL whose code register has no reset value
+# Reset counter on a copy of the RTL whose base code register has no reset value
 
 def test_reset_test_counts_unknown_code(tmp_path):
-    text = (ROOT / "rtl" / "sar_cal.sv").read_text()
-    reset_line = "            code <= 6'b100000;\n"
+    text = (ROOT / "rtl" / "palisade_ctrl.sv").read_text()
+    reset_line = "            trim_code <= 6'b100000;\n"
     assert text.count(reset_line) == 1
-    broken = tmp_path / "sar_cal.sv"
-    broken.write_text(text.replace(reset_line, ""))
-    assert run_sar.reset_unknowns(broken, tmp_path) == 6
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    (rtl / "palisade_ctrl.sv").write_text(text.replace(reset_line, ""))
+    (rtl / "sar_cal.sv").write_text((ROOT / "rtl" / "sar_cal.sv").read_text())
+    assert run_sar.reset_unknowns(run_sar.sources(rtl), tmp_path) == 6
+
+
+def test_missing_rtl_file_fails(tmp_path):
+    (tmp_path / "palisade_ctrl.sv").write_text((ROOT / "rtl" / "palisade_ctrl.sv").read_text())
+    with pytest.raises(run_sar.BenchError):
+        run_sar.sources(tmp_path)

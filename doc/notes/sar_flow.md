@@ -1,8 +1,8 @@
-# sar_cal through the stock flow
+# The mode logic through the stock flow
 
-`flow/run_flow.py` runs the kit's stock ORFS flow on `rtl/sar_cal.sv` with `flow/config.mk` and `flow/sar_cal.sdc`, then the flow's own KLayout DRC (`make drc`, the platform's sg13g2_minimal deck), and reads the reports. The slow and fast Liberty corners are loaded together (CORNERS = slow fast), so the flow repairs both and its final report gives the worst path over the two, with the 5% derate from the SDC. The script refuses reports whose final SDC lacks the derate or whose report stage did not read both corners.
+`flow/run_flow.py` runs the kit's stock ORFS flow on the whole logic block (`rtl/palisade_ctrl.sv` with `rtl/sar_cal.sv` inside it) with `flow/config.mk` and `flow/palisade_ctrl.sdc`, then the flow's own KLayout DRC (`make drc`, the platform's sg13g2_minimal deck), and reads the reports. The slow and fast Liberty corners are loaded together (CORNERS = slow fast), so the flow repairs both and its final report gives the worst path over the two, with the 5% derate from the SDC. The script refuses reports whose final SDC lacks the derate or whose report stage did not read both corners.
 
-The run of `python3 flow/run_flow.py` (what `make flow` calls) into build/flow took 99 s of wall time with NUM_CORES=2 and printed 0 violations, a setup slack of 78.3 ns and a hold slack of 0.095 ns. `signoff sim signoff/palisade.toml sar_flow` took 86 s and 109 s in two runs, and the second, with the final report parser, printed the same figures. These figures come from the routed layout with OpenRCX parasitics. The block has 135 cells (20 flip-flops) on a 121 by 121 um die.
+With the mode logic, `python3 flow/run_flow.py` (what `make flow` calls) took about 3 minutes and printed 0 violations, a setup slack of 77.2 ns and a hold slack of 0.095 ns, from the routed layout with OpenRCX parasitics. The block has 350 cells, 53 of them flip-flops. sar_cal alone had 135 cells (20 flip-flops) and gave 78.3 ns and 0.095 ns.
 
 ## Violations
 

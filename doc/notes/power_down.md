@@ -1,0 +1,114 @@
+# Power-down
+
+With enable low the comparator draws only leakage and the switching of the clock-gating cell's own inverters. The enable input of the analog top goes to the bias tree and to the kit's clock-gating cell sg13g2_lgcp_1 (GATE = enable), which stops the StrongARM's clock low, so the latch sits in its reset phase and the SR latch keeps the last decision. The bias tree makes sleep, the complement of enable, with an inverter of kit inv_1 sizes and hands it to the CMFB amplifier through the preamp.
+
+| cell | ports |
+|---|---|
+| palisade | vdd vss ibias enable inp inn clk cal code5 .. code0 round out |
+| bias_tree | vdd vss ibias enable sleep vb_tail vb_pcas vb_pload vb_ncas ib_cmfb ib_ref vcm_ref (sleep is an output) |
+| preamp | vdd vss in_p in_n out_p out_n fold_p fold_n vb_tail vb_pcas vb_pload vb_ncas ib_cmfb vcm_ref sleep |
+| preamp_split | as preamp, then vcmfb_amp vcmfb |
+| cmfb_amp | vdd vss cm_sense vcm_ref ib_cmfb sleep vcmfb |
+
+A bench that keeps the comparator on drives enable from vdd through a kit buffer and leaves sleep unconnected.
+
+## Switches
+
+Every switch is at L = 0.13 um. The ones that only hold gate charge are the narrowest finger (0.3 um), so their junctions add little to the bias lines and to vcmfb, and nothing is placed on the preamp outputs.
+
+| device | cell | size | in power-down |
+|---|---|---|---|
+| xsteer | bias_tree | NMOS 1u | takes the bench current from ibias to vss |
+| xpark_mirror | bias_tree | NMOS 0.3u | mirror_g to vss |
+| xpark_ncas | bias_tree | NMOS 0.3u | vb_ncas to vss |
+| xpark_tail, xpark_pload, xpark_pcas | bias_tree | PMOS 0.3u | vb_tail, vb_pload and vb_pcas to vdd |
+| xpark_ref | bias_tree | PMOS 0.3u | ib_ref (trim_ref's mirror gate) to vdd |
+| xcut_cm | bias_tree | PMOS 8u | opens the vcm_ref divider at its top |
+| xsleep_n, xsleep_p | bias_tree | NMOS 0.74u, PMOS 1.12u | sleep from enable |
+| xpark | cmfb_amp | NMOS 0.3u | vcmfb (the sinks' gate) to vss |
+| xpark_dac | palisade | PMOS 0.3u | vb_dac to vdd |
+| xclock_gate | palisade | sg13g2_lgcp_1 | holds the latch clock low |
+
+The bench current is steered, not cut. Pulling only mirror_g down would leave the 10 uA flowing through the diode cascodes, and a series switch would push ibias up until a junction conducts, with the NMOS cascode gates on it. With xsteer on, ibias sits 5.5 mV (fast) to 10.8 mV (slow) above vss, so every cascode whose gate is on ibias is off.
+
+The divider switch is 8 um wide because the divider carries only about 2 uA. It lowers vcm_ref by 0.26 mV at fast to 0.37 mV at slow against the bare divider. With it open, vcm_ref rests at vss through the lower resistor.
+
+vcmfb would otherwise sit between the leakages of the two output devices of the CMFB amplifier. Held at vss, a wake-up starts the loop from where a power-up starts it.
+
+Two parks go beyond the bias lines that feed the preamp. trim_ref's copy device (xnout) still leaks about 30 nA at the slow corner with its gate at vss, and the unit diode on vb_dac would pass that on to the DAC about 13 times over, into the folded nodes and the sinks. With vb_dac held at vdd the DAC units are off and only the copy's own leakage is left. In a slow run this took the power-down current from 0.69 to 0.38 uA. The switch sits in the top because vb_dac joins two drawn blocks whose ports stay as they are. ib_ref is parked at vdd for the same reason at a smaller scale (0.73 to 0.69 uA at slow).
+
+With enable high every switch that is open leaks at most 0.11 nA at the slow corner (xsteer, against the 10 uA bench current), and the others 0.02 to 0.06 nA into lines that carry microamps.
+
+## What holds each node
+
+Most nodes are tied to a rail through a switch, a resistor or a diode-connected device. The nodes marked leakage sit wherever the leakages of the off devices around them balance, which differs between corners (the preamp outputs rest at 0.33 V at slow and 0.04 V at cold). None of them drives a gate whose device has a current path of its own, so their level costs no current beyond leakage.
+
+| cell | node | held by |
+|---|---|---|
+| bias_tree | ibias, mirror_g, vb_ncas | vss through xsteer, xpark_mirror, xpark_ncas |
+| bias_tree | vb_tail, vb_pload, vb_pcas, ib_ref | vdd through the xpark switches |
+| bias_tree | vcm_ref, cm_top | vss through xrcm2 (and xrcm1) |
+| bias_tree | pcas_s, ncas_s | vdd through xrpcas, vss through xrncas |
+| bias_tree | sleep | the inverter |
+| bias_tree | ref_c, tail_c, load_c | leakage, between a sink and its cascode, no gate on them |
+| bias_tree, cmfb_amp | ib_cmfb | leakage, the sources of the CMFB pair over an off sink, no gate on it |
+| cmfb_amp | vcmfb | vss through xpark |
+| cmfb_amp | sense_d, ref_d | the PMOS diode loads to vdd |
+| cmfb_amp | mirror_n | the NMOS diode to vss |
+| preamp | out_p, out_n, cm_sense and the resistor taps | leakage, joined by the summing resistors; their gate loads are the StrongARM pair (tail switch off) and the CMFB pair (sink off) |
+| preamp | tail, fold_p, fold_n, load_p, load_n | leakage, no gate on them |
+| trim_ref | ib_ref, vb_dac | vdd through xpark_ref and xpark_dac |
+| trim_ref | g1, g2 and the resistor taps | vss through the step and level resistors |
+| trim_ref | x, y | the NMOS diodes to vss |
+| trim_ref | common | leakage; its one gate load (xncas) passes only the copy's leakage |
+| trim_ref | out_low | leakage, no gate on it |
+| trim_dac | code and round complements | the inverters, from the kit buffers |
+| trim_dac | source5 .. source0, sourceh | fold_p or fold_n through the steering switch that is on |
+| trim_dac | stack | leakage, between the two off half units, no gate on it |
+| strongarm | out_p, out_n, x_p, x_n | vdd through the precharge devices |
+| strongarm | tail | leakage, over the off tail switch, no gate on it |
+| sr_latch, cal_switch, clock gate | every node | static CMOS, driven by the cells themselves or by inp and inn |
+
+## Power-down current
+
+The figures below come from a deck of the analog top that is not in the repository: kit buffers on cal, code, round and enable as in benches/delay.sp (code 31, round off, cal low, enable low), the 10 MHz clock from 50 ohm with 0.2 ns edges, inputs at 0.3 V through 1 kOhm, the flip-flop load and the bench current source each on a supply of its own. The run starts from the power-down operating point with the SR latch resolved, and the current is averaged over the 20 clocks from 2.5 to 4.5 us. The 20 clocks before that gave the same figure within 1 nA. The logic block's share (from the flow's power report) is not in these figures.
+
+| corner | analog vdd, gating cell included | kit buffers | IP total | steered bench current |
+|---|---|---|---|---|
+| typ | 0.133 uA | 0.8 nA | 0.134 uA | 10.0 uA |
+| slow | 0.379 uA | 4.4 nA | 0.383 uA | 10.0 uA |
+| fast | 0.149 uA | 1.1 nA | 0.150 uA | 10.0 uA |
+| cold | 0.102 uA | 0.1 nA | 0.102 uA | 10.0 uA |
+
+At cold the static current with the clock stopped is 1.2 nA, so the 0.1 uA there is the gating cell's clock inverters. At slow the static current is 0.275 uA, nearly all of it subthreshold leakage through NMOS devices with their gates at vss: the vb_pcas sink xnpcas (53 nA), the CMFB tail sink xncmfb (34 nA), trim_ref's copy (31 nA), the cascoded sinks under vb_tail, vb_pload and ib_ref (20 nA each) and the folding sinks (50 nA), which take the leakage of the preamp's tail devices. A run at slow with vcm 0.05 V gave the same picture.
+
+## Wake-up
+
+The same deck starts in power-down, holds enable low for 1.12 us with the clock running and then raises it. Times are from enable rising at the top's pin. The output common mode is taken 1 ns before each rising edge of the latch clock, because the StrongARM kicks it by tens of millivolts for a few nanoseconds at every edge, and the time is that of the first clock from which it stays within 10 mV of vcm_ref. The DAC unit current is that of a copy of one unit outside the IP, gate on vb_dac and drain held at 0.2 V, and the other times are those of the last excursion beyond 1% of the average over the last 0.5 us of a 6 us run.
+
+| time after enable rises | cold | slow |
+|---|---|---|
+| output common mode within 10 mV of vcm_ref | 1.43 us | 0.83 us |
+| vb_dac within 1% | 0.77 us | 0.81 us |
+| DAC unit current within 1% | 1.08 us | 1.00 us |
+| preamp tail current within 1% | 0.47 us | 0.08 us |
+
+The bias lines are back within about 0.1 us. At cold the preamp outputs have rested near vss, and on wake-up the loads pull them to vdd at once, while cm_sense follows through the summing resistors. The CMFB amplifier keeps vcmfb near vss until cm_sense passes vcm_ref (about 0.3 us), the folded nodes and the tail node rise meanwhile and the tail current stops, and the common mode then settles as in a power-up. Inputs at 0.05 V gave the same times within 0.02 us. A power-down of 1 us after normal operation, whose nodes have not drifted to their resting levels yet, wakes faster (1.03 us at cold and 0.73 us at slow). A variant that held cm_sense at vdd in power-down woke more slowly (1.53 us at cold), so it was not kept. Each current run took 36 to 70 CPU seconds and each wake-up run 80 to 115.
+
+## Effect on the rows
+
+Each check ran once before and once after the change, with `signoff sim` on the extracted drawn blocks.
+
+| check | before | after |
+|---|---|---|
+| start-up, cold and slow, -40 C | 1.7956 us | 1.7912 us |
+| start-up, cold and slow, 125 C | 1.4642 us | 1.4635 us |
+| preamp gain, slow, vcm 0.05 V | 41.841 dB | 41.838 dB |
+| output time constant, cold, vcm 0.3 V | 56.281 ns | 56.271 ns |
+| CMFB phase margin, fast, vcm 0.05 V | 61.856 deg | 61.858 deg |
+| clock-to-output delay, slow, vcm 0.05 V | 0.836 ns | 1.009 ns |
+| input noise, slow, 125 C | 60.436 uV | 60.442 uV |
+| trim range, ss_cold_bcs, vcm 0.05 V | -40.906 / +41.714 mV | -40.906 / +41.714 mV |
+| core gain (preamp_core.toml), typ, vcm 0.05 V and 0.3 V | 44.695 and 45.194 dB | 44.693 and 45.192 dB |
+
+The delay grows by the gating cell's insertion delay, about 0.17 ns at slow. At fast the delay after the change is 0.32 ns (rising) to 0.37 ns (falling) at both ends of vcm, so the output still moves later than the 0.22 ns earliest arrival that the SAR's constraints take. The start-up figures at slow and cold are the same runs, because the temperature given with `--at` replaces the corner's and both corners are ss at 1.08 V with wcs passives.
