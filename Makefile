@@ -80,7 +80,7 @@ build/model/%/fit.json: build/.setup palisade/model.py benches/harness.spice $(w
 crossings: build/.setup $(COSIM) $(LAYOUTS)
 	$(PYTHON) -m palisade.crossings $(if $(JOBS),--jobs $(JOBS))
 
-# datasheet plots: calibration on the schematic, the bench plots on the extracted blocks, and the drawn blocks
+# datasheet plots: calibration on the schematic, the bench plots and the modes on the extracted blocks, and the drawn blocks
 PLOTS := build/plots
 plots: build/.setup $(COSIM) $(LAYOUTS) $(FITS)
 	$(PYTHON) -m palisade.layout --png doc/preamp_core.png
@@ -96,6 +96,8 @@ plots: build/.setup $(COSIM) $(LAYOUTS) $(FITS)
 	$(PYTHON) -m palisade.plots startup $(PLOTS)/startup/spec/startup/typ_temp_-40.0 $(PLOTS)/startup/spec/startup/typ_temp_125.0 doc/startup_typ.png
 	signoff sim $(CONFIG) trip_code --corner typ,slow,fast --at vcm=0.3 -j 3 --out $(PLOTS)/trip_code
 	$(PYTHON) -m palisade.plots trip_code $(foreach corner,typ slow fast,$(PLOTS)/trip_code/spec/trip_code/$(corner)_vcm_0.3) doc/trip_code.png
+	signoff sim $(CONFIG) function --corner typ --out $(PLOTS)/function
+	$(PYTHON) -m palisade.plots modes $(PLOTS)/function/spec/function/typ doc/modes_typ.png
 	$(PYTHON) -m palisade.model stats --samples $(SAMPLES) --plot doc/offset_histograms.png
 
 # drawn blocks from the kit's PCells, each by its own script; always redrawn, as they take seconds

@@ -5,7 +5,7 @@ The plan was reviewed before design work, and each fault below was shown by a co
 A second reading of the plan and the specification added two cases (C1 and C2).
 The table keeps each fault that held, with its fix and the run that covers it.
 The first cut (D1 to D3) and the built specification (E1 to E3) were read again in the same way, and so was the plan
-beyond the specification (M1 to M5), the design with the trim path drawn (F1 to F6) and the plan for drawing every
+beyond the specification (M1 to M5, the modes now built), the design with the trim path drawn (F1 to F6) and the plan for drawing every
 cell and the macro (P1 to P4). F1 to F6 and P1 to P4 are open and listed in signoff/pending.
 
 .. list-table::
@@ -148,30 +148,36 @@ cell and the macro (P1 to P4). F1 to F6 and P1 to P4 are open and listed in sign
      - high
      - Reset released with enable low: the latch clock is gated, the SAR reads a stale decision for every bit and ends
        on code 0 or 63, and on wake-up the code is kept and ready rises.
-     - Enable low before done aborts the search and marks the code invalid, a wake-up without a valid code runs the
-       whole calibration, and recal and trim_load wait for the wake-up. Not built yet, listed in signoff/pending.
-     - the mode logic's testbench, with enable falling in each phase, and one whole-circuit run (not built yet)
+     - palisade_ctrl holds the SAR at its start until power is up, and power follows enable through two flip-flops.
+       Enable low before done aborts the search and marks the code invalid, a wake-up without a valid code runs the
+       whole calibration, and recal and trim_load that arrive while enable is low take effect at the wake-up.
+     - the logic's testbench: enable falling in the wait, in each bit, on the round and done edges and inside a
+       recalibration, and reset released with enable low (sar bench, 0 failures); the function runs at every corner
+       end with a power-down and a wake-up on the transistors (rows power_down_current and wake_up)
    * - M3
      - high
      - Hysteresis of 4 steps keyed on the raw decision, 1 mV below the threshold: a 20 mV spike under blank flips the
        decision, the trip point moves 5 mV down and the flag rises falsely and stays up.
-     - Hysteresis follows the filtered and blanked flag, and decisions are discarded while blank is high and for K of
-       at least 2 clocks after it falls. Not built yet, listed in signoff/pending.
-     - logic bench cases and a whole-circuit run with a blanked spike (not built yet)
+     - Hysteresis follows the filtered and blanked flag, and decisions are discarded while blank is high and for 2
+       clocks after it falls (one for the read latency, one for the preamp's recovery).
+     - the logic's testbench (blank over opposite decisions, 0 to 2 of them after blank falls) and the planted fault
+       hyst_raw_decision, which it fails; the function runs at slow and cold with a blanked 20 mV, 200 ns spike
+       (rows blanked_spike, no false flag, and blank_recovery, 1 disturbed read against the 2 discarded)
    * - M4
      - medium
      - trim_code read back with hysteresis on gives c+-1 or c+-2 without the round bit, so reloading it leaves 2.5 to
        3.0 mV of offset.
-     - trim_code reads the frozen base code, which trim_load writes, and hysteresis is applied after that register.
-       Not built yet, listed in signoff/pending.
-     - a logic bench case that reloads a code read back with hysteresis on (not built yet)
+     - trim_code reads the frozen base code, which only a finished search and trim_load write, and hysteresis is
+       applied after that register.
+     - the logic's testbench: a code read back with hysteresis of 1, 2 and 4 steps and loaded again gives the same
+       applied codes (sar bench, 0 failures)
    * - M5
      - medium
      - Pulling the mirror gate to vss in power-down leaves the bench current in the diode cascodes, and a series
        switch instead pushes it into a node with only junctions on it.
-     - The bench current is steered to vss through a switch and the cascode gates are pulled to vss. Not built yet,
-       listed in signoff/pending.
-     - the power-down current row (not built yet)
+     - The bench current is steered from ibias to vss by an NMOS switch (ibias then sits 5 to 11 mV above vss), and
+       the mirror and NMOS cascode gates are pulled to vss and the PMOS gates to vdd (design note on power-down).
+     - the power-down current row at every corner, with the steered bench current and the ibias level printed apart
    * - F1
      - high
      - The model's mid-scale step against each sample's servo reads at most 0.99% on CI's 12 samples, but reached 4.96%

@@ -34,7 +34,8 @@ CORNERS = [
 
 # rows held at the crossings, in bench order
 ROWS = {
-    "function": ["function"],
+    "function": ["function", "power_down_current", "wake_up", "blanked_spike", "blank_recovery"],
+    "hysteresis": ["hysteresis"],
     "trim": ["trim_range_minus", "trim_range_plus"],
     "delay": ["delay"],
     "gain": ["preamp_gain", "preamp_time_constant"],

@@ -5,6 +5,7 @@ Usage: python3 -m palisade.plots cal RUN_FOLDER OUT.png
        python3 -m palisade.plots cmfb RUN_FOLDER OUT.png
        python3 -m palisade.plots startup COLD_RUN_FOLDER HOT_RUN_FOLDER OUT.png
        python3 -m palisade.plots trip_code RUN_FOLDER [RUN_FOLDER ...] OUT.png
+       python3 -m palisade.plots modes RUN_FOLDER OUT.png
 A run folder is one that `python3 -m palisade.cal` or `signoff sim` leaves for a single run.
 """
 
@@ -21,7 +22,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import cal, offset
+from . import cal, closed_loop, offset
 
 ROW_SIZE = (9, 3.4)
 DPI = 100
@@ -299,13 +300,44 @@ def trip_code(folders, png):
     save(figure, png)
 
 
+def modes(folder, png):
+    """The end of a function run: the blanked spike with hysteresis on, the power-down and the wake-up."""
+    run = read_run(folder)
+    vdd = float(run.vdd)
+    begin = cal.START + 3.2e-6
+    time, (vin, out, _) = read_wrdata(Path(folder, "decisions.txt"), 3)
+    logic, (flag, ready, enable) = read_wrdata(Path(folder, "modes.txt"), 3)
+    if time[-1] < cal.START + closed_loop.STOP * 0.999:
+        raise PlotDataError(f"{folder}: the run stops at {time[-1] * 1e6:.2f} us, before the wake-up ends")
+    shown = time >= begin
+    shown_logic = logic >= begin
+
+    figure, (signal, decision, state) = plt.subplots(3, 1, figsize=(9, 5.4), sharex=True)
+    signal.plot((time[shown] - cal.START) * 1e6, vin[shown] * 1e3, color="tab:blue")
+    signal.axvspan((closed_loop.LAST_BLANKED_EDGE - 0.3e-6) * 1e6,
+                   (closed_loop.LAST_BLANKED_EDGE + 1e-9) * 1e6, color="tab:gray", alpha=0.3, label="blank")
+    signal.set_ylabel("inp - inn (mV)")
+    signal.legend(loc="upper right", fontsize=8)
+    decision.plot((time[shown] - cal.START) * 1e6, out[shown] / vdd + 0.05, color="tab:orange", label="out")
+    decision.plot((logic[shown_logic] - cal.START) * 1e6, flag[shown_logic] / vdd - 0.05, color="tab:green", label="flag")
+    decision.set_ylabel("logic level")
+    decision.legend(loc="upper right", fontsize=8)
+    state.plot((logic[shown_logic] - cal.START) * 1e6, enable[shown_logic] / vdd + 0.05, color="tab:red", label="power (analog enable)")
+    state.plot((logic[shown_logic] - cal.START) * 1e6, ready[shown_logic] / vdd - 0.05, color="tab:purple", label="ready")
+    state.set_ylabel("logic level")
+    state.set_xlabel("time after calibration (us)")
+    state.legend(loc="center right", fontsize=8)
+    signal.set_title(f"blanked spike with hysteresis of four steps, power-down and wake-up, {run.title()}", fontsize=9)
+    save(figure, png)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("kind", choices=["cal", "gain", "cmfb", "startup", "trip_code"])
+    parser.add_argument("kind", choices=["cal", "gain", "cmfb", "startup", "trip_code", "modes"])
     parser.add_argument("folders", nargs="+", metavar="RUN_FOLDER")
     parser.add_argument("png")
     args = parser.parse_args()
-    single = args.kind in ("cal", "gain", "cmfb")
+    single = args.kind in ("cal", "gain", "cmfb", "modes")
     if single and len(args.folders) != 1:
         parser.error(f"{args.kind} takes one run folder")
     if args.kind == "startup" and len(args.folders) != 2:
@@ -321,6 +353,8 @@ def main():
             cmfb(args.folders[0], args.png)
         elif args.kind == "startup":
             startup(args.folders, args.png)
+        elif args.kind == "modes":
+            modes(args.folders[0], args.png)
         else:
             trip_code(args.folders, args.png)
     except (PlotDataError, offset.LogError) as error:

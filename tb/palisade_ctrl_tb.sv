@@ -208,6 +208,20 @@ module palisade_ctrl_tb;
         end
     endtask
 
+    // one-clock pulses of the synchronous requests
+    task automatic load_code(logic [5:0] stored);
+        trim_in = stored;
+        trim_load = 1'b1;
+        tick();
+        trim_load = 1'b0;
+    endtask
+
+    task automatic pulse_recal();
+        recal = 1'b1;
+        tick();
+        recal = 1'b0;
+    endtask
+
     task automatic check_reset_values(string when);
         if (power !== 1'b0 || cal !== 1'b1 || code !== 6'b100000 || round !== 1'b0 || done !== 1'b0
             || ready !== 1'b0 || flag !== 1'b0 || trim_code !== 6'b100000) begin
@@ -460,10 +474,7 @@ module palisade_ctrl_tb;
         power_on_reset(1'b0, start);
         searches = 0;
         tick(3);
-        trim_in = stored;
-        trim_load = 1'b1;
-        tick();
-        trim_load = 1'b0;
+        load_code(stored);
         trim_in = ~stored;
         if (!done || cal || power || ready) begin
             fail($sformatf("load while off: done=%b cal=%b power=%b ready=%b", done, cal, power, ready));
@@ -813,10 +824,7 @@ module palisade_ctrl_tb;
         case_name = "trim_load while off";
         enable = 1'b0;
         tick(5);
-        trim_in = 6'd50;
-        trim_load = 1'b1;
-        tick();
-        trim_load = 1'b0;
+        load_code(6'd50);
         expect_value("trim_code", int'(trim_code), 50);
         stay_off(10, "trim_load while off");
         searches = 0;
@@ -830,14 +838,9 @@ module palisade_ctrl_tb;
         case_name = "recal then trim_load while off";
         enable = 1'b0;
         tick(5);
-        recal = 1'b1;
-        tick();
-        recal = 1'b0;
+        pulse_recal();
         tick(3);
-        trim_in = 6'd22;
-        trim_load = 1'b1;
-        tick();
-        trim_load = 1'b0;
+        load_code(6'd22);
         stay_off(5, "recal then trim_load while off");
         searches = 0;
         enable = 1'b1;
@@ -850,14 +853,9 @@ module palisade_ctrl_tb;
         case_name = "trim_load then recal while off";
         enable = 1'b0;
         tick(5);
-        trim_in = 6'd44;
-        trim_load = 1'b1;
-        tick();
-        trim_load = 1'b0;
+        load_code(6'd44);
         tick(3);
-        recal = 1'b1;
-        tick();
-        recal = 1'b0;
+        pulse_recal();
         stay_off(5, "trim_load then recal while off");
         wake_with_search(-20.8, "wake-up after a load and a recal");
 

@@ -6,6 +6,8 @@ It is meant for the low-side overcurrent and window detectors of a motor-driver 
 A PMOS-input folded-cascode preamp with resistor-summing common-mode feedback drives a StrongARM latch and an SR latch.
 A 6-bit current-steering DAC injects a differential current at the preamp's folded nodes.
 At power-up a small SAR (SystemVerilog) shorts the inputs through the calibration switches, searches the code and then freezes it.
+The mode logic around the SAR (`rtl/palisade_ctrl.sv`) adds power-down and wake-up, recalibration on request, a stored code loaded in place of the search and read back, hysteresis of 1, 2 or 4 trim steps, a decision filter and blanking of the PWM's switching edges.
+In power-down the bias tree steers the bench current to vss and parks every bias line at a rail, and the kit's clock-gating cell stops the latch clock, so the comparator draws leakage only.
 
 The DAC's unit current is set by a replica of the input pair driven by a fixed 25 mV step, so one trim step follows the input pair's transconductance over process, supply and temperature.
 A half-unit rounding source is on during the search and off after it, which leaves the trip point within half a step of zero.
@@ -14,11 +16,14 @@ A half-unit rounding source is on during the search and off after it, which leav
             cal                       fold_p/fold_n
  inp ──┐   ┌────────────┐  in_p/in_n  ┌─────────────────────┐  pre_p/pre_n  ┌───────────┐  set_b/reset_b  ┌──────────┐
        ├──►│ cal_switch ├────────────►│ preamp              ├──────────────►│ strongarm ├────────────────►│ sr_latch ├──► out
- inn ──┘   └────────────┘             │  preamp_core        │               └─────▲─────┘                 └──────────┘
-                                      │  cmfb_amp, cmim     │◄── fold_p/n ── trim_dac ◄── trim_ref               │
-                                      └─────────────────────┘                  ▲ code[5:0], round                 │
- ibias ──► bias_tree ──► bias lines to every block                             │                                  │
- clk, rst_n ────────────────────────────────────────────────────────► sar_cal (SystemVerilog) ◄───────────────────┘
+ inn ──┘   └────────────┘             │  preamp_core        │               └─────▲─────┘                 └────┬─────┘
+                                      │  cmfb_amp, cmim     │◄── fold_p/n ── trim_dac ◄── trim_ref  │ latch_clk       │
+                                      └─────────────────────┘                  ▲ code[5:0], round ┌──┴──────────┐      │
+ ibias ──► bias_tree ──► bias lines to every block, parked while enable is low  │                  │sg13g2_lgcp_1│◄ clk │
+              ▲ enable (power)                                                 │                  └──▲──────────┘      │
+              └────────────────────────────────────────────────────────────────┴─────────────────────┴──────┐          │
+ clk, rst_n, enable, recal, hyst, filter, blank, trim_load, trim_in ──► palisade_ctrl with sar_cal (SystemVerilog) ◄───┘
+                                                                        └──► flag, ready, done, trim_code
 ```
 
 ## Results
@@ -77,7 +82,8 @@ Every planted fault was caught in the same run:
 | dac_msb_half | the DAC's MSB drawn with 16 unit fingers, not 32, in the layout and the schematic alike | the positive trim range (29.97 mV at ss_cold_bcs, vcm 0.05 V) and the model's trim range (29.7 mV at fast, sample 2) |
 | dac_unit_wrong_bit | one MSB unit finger drawn onto bit 4's source | LVS of the drawn DAC |
 | model_no_sinks | the sinks' term left out of the model's raw offset | the model's raw offset against each sample (1.2 to 2.4 mV on all 12 samples) |
-| sar_keeps_bit | the SAR keeps the trial bit whatever the decision | the SAR testbench (2886 failed checks) |
+| sar_keeps_bit | the SAR keeps the trial bit whatever the decision | the logic's testbench (2886 failed checks) |
+| hyst_raw_decision | the hysteresis keyed on the raw decision instead of the flag | the logic's testbench |
 | resistor_segment | one summing resistor segment drawn 40 um short | LVS of the drawn core |
 
 dac_msb_half is caught with little margin, at one corner of each row, because the trim step grew from 1.27 to 1.43 mV at typ when trim_ref was resized, and half an MSB now leaves about 30 mV of range.
@@ -123,10 +129,10 @@ make test           # the project's tests
 | `make layout` | every drawn block from the kit's PCells: the preamp core (`build/preamp_core.gds`, palisade/layout.py), the trim DAC (`build/trim_dac.gds`, palisade/layout_dac.py) and the trim reference (`build/trim_ref.gds`, palisade/layout_ref.py) |
 | `make crossings` | the shortest benches at the crossings of process, supply, temperature and passives, into `doc/crossings.md` |
 | `make model` | block runs without mismatch at the four corners and at ss_cold_bcs (`make -j5 model`, under a minute), then 1,000,000 model samples a corner: offset before and after trim and the trim range |
-| `make sar` | the SAR testbench in Verilator and its reset test in Icarus, into `build/sar` |
-| `make flow` | the stock OpenROAD flow on the SAR at 10 MHz with its slow and fast corners, into `build/flow` (about 2 minutes) |
+| `make sar` | the logic's testbench in Verilator and its reset test in Icarus, into `build/sar` |
+| `make flow` | the stock OpenROAD flow on the whole logic block (palisade_ctrl with sar_cal) at 10 MHz with its slow and fast corners, into `build/flow` (about 3 minutes) |
 | `make plots` | the datasheet plots in doc/: calibration, trip point against code, gain, CMFB loop, start-up, offset histograms and the three drawn blocks |
-| `make test` | pytest, with the SAR built through Verilator and the blocks drawn; includes our own LU.b and wide-metal checks on the three drawn blocks |
+| `make test` | pytest, with the logic built through Verilator and the blocks drawn; includes our own LU.b and wide-metal checks on the three drawn blocks |
 
 ## Sign-off
 
@@ -135,7 +141,7 @@ The project needs the `signoff` command, which is installed on the machines that
 `signoff run signoff/preamp_core.toml`, `signoff/trim_dac.toml` and `signoff/trim_ref.toml` run the kit's DRC, LVS and extraction on each drawn block, and the block's own rows.
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every row, cell and fault that is not built yet.
-`.ci/run` installs what it uses (the Python packages in requirements.txt, gdstk and klayout among them, and Icarus from apt where it is missing), builds the SAR and the drawn blocks from source, runs `make test`, then `signoff run` on every configuration in signoff/, and prints `signoff/pending`.
+`.ci/run` installs what it uses (the Python packages in requirements.txt, gdstk and klayout among them, and Icarus from apt where it is missing), builds the logic and the drawn blocks from source, runs `make test`, then `signoff run` on every configuration in signoff/, and prints `signoff/pending`.
 In the final CI run all four configurations ended in `SIGNOFF PASS`, and the lock check compared the limits with the locked copy beside the clone.
 No release run was made, and none can pass while `signoff/pending` lists the modes that are not built.
 
@@ -144,11 +150,11 @@ No release run was made, and none can pass while `signoff/pending` lists the mod
 | folder | holds |
 |---|---|
 | spice/ | one subcircuit a file; palisade.spice is the analog top |
-| rtl/ | sar_cal.sv and its d_cosim wrapper |
-| tb/ | the SAR testbench (Verilator), its reset test (Icarus) and their runner |
-| flow/ | ORFS configuration, SDC and the flow script for the SAR |
-| benches/ | ngspice decks for the sign-off benches, the harness of the whole-circuit runs and its clock (benches/clock.spice, written by `python3 -m palisade.clock`) |
-| palisade/ | Python: tables, the whole-circuit runner, calibration and drift runs, offset measurement, function check, error model, layout scripts, our own rule checks, crossings, plots |
+| rtl/ | palisade_ctrl.sv (the mode logic), sar_cal.sv (the search inside it) and the d_cosim wrapper |
+| tb/ | the logic's testbench (Verilator), its reset test (Icarus) and their runner |
+| flow/ | ORFS configuration, SDC and the flow script for the logic block |
+| benches/ | ngspice decks for the sign-off benches, the harness of the whole-circuit runs, its idle mode inputs and its clock (benches/clock.spice, written by `python3 -m palisade.clock`) |
+| palisade/ | Python: tables, the whole-circuit runner, calibration, drift and hysteresis runs, offset measurement, function and mode checks, error model, layout scripts, our own rule checks, crossings, plots |
 | signoff/ | the sign-off configurations (palisade and the drawn preamp_core, trim_dac and trim_ref), the locked limits copy and the pending list |
 | tests/ | pytest; tests/cases holds the small layouts of the rule tests and the flow reports of the flow parser's tests, tests/faults the planted faults |
 | doc/ | datasheet, design review table, design notes, plots |

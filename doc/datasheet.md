@@ -5,6 +5,7 @@ A PMOS-input folded-cascode preamp with resistor-summing common-mode feedback dr
 A 6-bit current-steering DAC injects a differential current at the preamp's folded nodes, and its unit current comes from a replica of the input pair, so one trim step follows the pair's transconductance over process, supply and temperature.
 At power-up the SAR (`rtl/sar_cal.sv`) shorts the inputs, searches the code that nulls the offset and then freezes it.
 From then on, `out` is the sign of inp - inn against the trimmed trip point at each rising clock edge.
+The mode logic around the SAR (`rtl/palisade_ctrl.sv`) adds what a motor driver's overcurrent and window detectors expect: power-down and wake-up, recalibration on request, a stored code loaded in place of the search and read back, hysteresis, a decision filter and blanking of the PWM's switching edges.
 
 The preamp core (input pair, folding sinks, cascodes, loads and summing resistors), the trim DAC and the trim reference are drawn.
 Every figure below names the run that made it and says whether it comes from the extracted blocks (with the other blocks as schematics), from the schematic alone or from the error model.
@@ -17,43 +18,85 @@ The analog top (`spice/palisade.spice`):
 | pin | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| ibias | input | 10 uA bias current, pushed into the pin |
+| ibias | input | 10 uA bias current, pushed into the pin; steered to vss in power-down |
+| enable | input | high powers the comparator; low cuts every bias current and stops the latch clock |
 | inp, inn | input | comparator inputs, common mode 0.05 to 0.3 V |
 | clk | input | 10 MHz clock, the latch decides on its rising edge |
 | cal | input | high during calibration, ties both preamp inputs to inn |
 | code5 .. code0 | input | trim code, binary; raising it raises the trip point |
-| round | input | high during the search, lowers the trip point by half a step |
+| round | input | lowers the trip point by half a step |
 | out | output | 1 when inp - inn is above the trip point |
 
-The SAR logic drives cal, code and round through kit buffers (sg13g2_buf_1) and reads out:
+The mode logic (`rtl/palisade_ctrl.sv`, with `rtl/sar_cal.sv` inside) drives enable, cal, code and round through kit buffers (sg13g2_buf_1) and reads out. Every input but clk, rst_n and enable is synchronous to clk, and every output is a flip-flop.
 
 | port | direction | description |
 |---|---|---|
 | clk | input | the comparator clock |
-| rst_n | input | asynchronous reset, low active; a new calibration starts when it is released |
+| rst_n | input | asynchronous reset, low active |
 | comp | input | the comparator output, sampled on each rising edge |
-| cal, code[5:0], round | output | to the analog top; reset values 1, 100000 and 1 |
-| done | output | high once the code is frozen |
+| enable | input | asynchronous; low powers the comparator down, high wakes it |
+| recal | input | a rising edge starts a new calibration |
+| hyst[1:0] | input | hysteresis of 0, 1, 2 or 4 trim steps |
+| filter[1:0] | input | the flag changes after 1, 2, 4 or 8 equal decisions in a row |
+| blank | input | while high, and for 2 clocks after, decisions are discarded and the flag holds |
+| trim_load | input | high on an edge loads trim_in[5:0] as the frozen code, without a search |
+| trim_in[5:0] | input | the stored code |
+| power | output | the analog top's enable |
+| cal, code[5:0], round | output | to the analog top; reset values 1, 100000 and 0 |
+| done | output | high while a valid code is held (frozen by a search or loaded) |
+| ready | output | high once done and the comparator is awake and settled |
+| flag | output | the filtered and blanked decision; low while ready is low |
+| trim_code[5:0] | output | the frozen code, whatever the hysteresis, for the chip's test and for storing |
 
 ## Operation
 
-The comparator decides on each rising edge and its output settles about 1 ns later, so the SAR, sampling comp on a rising edge, reads the decision of the edge before.
+The comparator decides on each rising edge and its output settles 1.0 ns later at slow and 0.32 to 0.37 ns later at fast (the delay bench, which now includes the clock-gating cell), so the logic, sampling comp on a rising edge, reads the decision of the edge before.
+
+After reset with enable high, power rises on the second clock edge, through the two flip-flops that synchronize enable, and the search starts at once:
 
 | phase | clocks | what happens |
 |---|---|---|
 | wait | 15 | bias tree and common-mode feedback start, the preamp settles with its inputs tied |
 | search | 6 x 5 | each bit from the MSB down is set, held for 5 clocks and kept if the decision made 4 clocks after the change is 1 |
-| release | 2 | round falls, then cal falls and done rises |
-| done | - | code frozen until the next reset |
+| release | 2 | round falls, then cal falls and done and ready rise |
+| done | - | code frozen until the next reset, recal or trim_load |
 
 Without mismatch the trip point is (code - 31.25) steps with round off, and half a step lower with round on, so no code puts it exactly at zero.
 With the inputs shorted, a 1 means the trip point is still below zero, so the search ends on the highest code whose lowered trip point is below zero.
 Releasing round then leaves the trip point within half a step of zero.
 For example, a die whose offset puts the trip point at -2.9 mV at the start code (step 1.27 mV) keeps the MSB, drops bits 4 to 2, keeps bit 1 and drops bit 0, and ends on code 34 with a residual of +0.27 mV.
 
-The whole calibration takes 47 clocks from the release of rst_n, 4.7 us at 10 MHz.
+The whole calibration takes 49 clocks from the release of rst_n, 4.9 us at 10 MHz, two more than the SAR alone for the synchronizer.
 The start-up row allows 2 us from the start of a 1 us supply ramp, which is 1 us after the supply is up, and the wait adds 0.5 us to that before the first trial, so rst_n may be released as soon as the supply is up.
 Four clocks are 6 output time constants of the preamp at its slowest (65 ns), so a trial that moves the trip point by 5 mV, about where the preamp's output leaves its linear range, leaves less than 15 uV of lag at the read.
+
+## Modes
+
+All mode timing is in clocks of clk, counted from the edge that first samples the input.
+
+**Power-down.** With enable low the bias tree steers the bench current from ibias to vss (ibias then sits 5 to 11 mV above vss), pulls its mirror and NMOS cascode gates to vss and its PMOS gates to vdd, opens the vcm_ref divider, and the CMFB amplifier's output is held at vss. The preamp, the CMFB amplifier, trim_ref and the DAC then carry no current, and the kit's clock-gating cell (sg13g2_lgcp_1) holds the latch clock low, so the StrongARM stays in its reset phase and the SR latch keeps its last decision. power follows enable two clocks later, and ready and flag fall with it. A search that is running is aborted and its code marked invalid (done low), so the next wake-up calibrates again.
+
+**Wake-up.** When power rises with a valid code, the logic waits 18 clocks for the bias tree and the common-mode feedback and then raises ready, 20 clocks (2.0 us) after enable rose. Without a valid code, or with a recal pending, it runs the whole calibration instead, whose 15-clock wait covers the same start-up. The first right decision came 0.30 us after enable rose in the runs below, on the first edge of the ungated latch clock, so the bias lines and the preamp's differential path are back within one clock. The output common mode takes longer (1.43 us at cold, the design note on power-down), and ready waits for it.
+
+**Recalibration.** A rising edge of recal while ready starts a new search (ready and flag fall, cal rises), which takes 47 clocks and writes the new code at its end. A recal while enable is low waits for the wake-up, and one during a search is ignored.
+
+**Trim load and read-back.** trim_code always reads the frozen code, which a finished search or trim_load writes and nothing else. trim_load high on an edge writes trim_in, marks the code valid, cancels a pending recal and aborts a running search, and ready follows 18 clocks later. While enable is low the code is written and used from the wake-up on. A code read back on trim_code with hysteresis on and loaded again gives the same applied codes as before.
+
+**Hysteresis.** The applied code follows the frozen code c through the flag. With the flag low the trip point is raised by half the setting, and with it high lowered by the same amount: (c+1, round on) and (c, round on) for one step, c+1 and c-1 for two, c+2 and c-2 for four, each with round off. A code outside 0 to 63 is clamped. The hysteresis is therefore a whole number of trim steps and tracks the step over process, supply and temperature. The search always runs with hysteresis off.
+
+**Filter and blanking.** The flag changes after 1, 2, 4 or 8 decisions in a row that differ from it. While blank is high, and for 2 clocks after it falls, the decisions are discarded and the flag, the filter's count and the hysteresis hold. One clock covers the read latency (the decision read on the first edge after blank was made inside it) and one the preamp's recovery from the spike. Hysteresis follows the flag and never the raw decision, so a blanked spike cannot move the trip point, and the SAR reads the raw decision, never the flag.
+
+These rows ride on the end of the function runs, after the 32 decisions, and in the hysteresis runs:
+
+| row | condition | limit | worst | where |
+|---|---|---|---|---|
+| power-down current, the IP's own (analog supply, gating cell and kit buffers), clock running | every corner | at most 1 uA | 0.478 uA | slow |
+| wake-up, enable rising to the first right decision at +-2 mV about zero | slow and cold | at most 2.0 us | 0.299 us | slow and cold |
+| flags after a blanked 20 mV, 200 ns spike, input 1 mV below zero, hysteresis of four steps | slow and cold | 0 | 0 | |
+| reads after blank falls that still carry the spike | slow and cold | at most 2 (the logic's K) | 1 | slow and cold |
+| hysteresis at the four-step setting against four mid-scale steps | typ and cold | within 30% | 0.73% | typ |
+
+The wake-up bound is the start-up row's 2.0 us, because a wake-up repeats the start-up of the bias tree and the common-mode feedback with the supply already up, and ready rises 2.0 us after enable. The function runs have no mismatch, so the calibrated code sits within about two codes of mid-scale and the DAC's own recovery, which brings its unit current within 1% at 1.08 us at cold, moves the trip point little there. The steered bench current (10.0 uA) is counted apart, and the logic's own share of the power-down current is not in the figure, because Verilator draws none. The hysteresis staircase runs from -5 to +5 mV and back in 0.25 mV steps, one a clock, so each trip point is known to about 0.15 mV, and the four mid-scale steps come from a servo of the same comparator at codes 32 and 31.
 
 ## Performance
 
@@ -112,18 +155,20 @@ Both blocks are drawn. The DAC's 65 unit fingers (0.5 um by 4 um) form one commo
 
 Magic extracts every finger as its own transistor, so the DAC comes out as 93 transistors against 36 in its schematic, and trim_ref as 41 against 15.
 
-## SAR logic
+## Logic
 
 | check | result | run |
 |---|---|---|
-| failed checks of the SAR testbench | 0 (limit 0) | Verilator, `sar` bench |
+| failed checks of the logic's testbench | 0 (limit 0) | Verilator, `sar` bench |
 | outputs unknown after reset | 0 (limit 0) | Icarus, `sar` bench |
 | routing and DRC violations | 0 (limit 0) | stock OpenROAD flow, `sar_flow` bench |
-| worst setup slack, slow and fast, 5% derate | 78.3 ns (limit 0) | routed block with extracted parasitics |
-| worst hold slack, slow and fast, 5% derate | 0.090 ns (limit 0) | routed block with extracted parasitics |
+| worst setup slack, slow and fast, 5% derate | 77.2 ns (limit 0) | routed block with extracted parasitics |
+| worst hold slack, slow and fast, 5% derate | 0.095 ns (limit 0) | routed block with extracted parasitics |
 
-The testbench (`tb/sar_cal_tb.sv`) wraps the SAR in a comparator model with a known offset and the one-clock read latency. It sweeps offsets from -50 to +50 mV at steps of 1.07, 1.2 and 1.34 mV, puts offsets 1 uV either side of every rounding boundary, checks the final code, the residual, the order of round, cal and done, and resets the SAR in each phase.
-All figures are from the CI sign-off. The flow figures come from the routed block with extracted parasitics, the worst of the slow and fast Liberty corners with a 5% derate, and the flow took 130 s. The flow's KLayout check reports 15 of the kit's global and windowed density rules on a block this small. These are met by fill over the whole chip, so the flow script prints them by name and leaves them out of the violation count.
+The testbench (`tb/palisade_ctrl_tb.sv`) wraps the logic in a comparator model with a known offset and the one-clock read latency, which decides only while power is high and gives random decisions for its first 10 clocks after power rises. It sweeps offsets from -50 to +50 mV at steps of 1.07, 1.2 and 1.34 mV, puts offsets 1 uV either side of every rounding boundary, checks the final code, the residual and the exact edges of power, round, cal, done and ready, and resets the logic in each phase.
+For the modes it takes enable low in the wait, in each of the six bits, on the round and done edges and inside a recalibration, releases reset with enable low, powers down after done and wakes up with the code kept, runs a recal with hysteresis on, blanks runs of opposite decisions with 0, 1 or 2 of them after blank falls, holds every filter length against runs one shorter and one equal, loads codes 0, 63 and 29 at every hysteresis setting, reads a code back with hysteresis on and loads it again, and sends recal and trim_load while enable is low in every order. On every edge it checks that the flag is low while ready is low, that ready implies done and power, and that the applied code follows the hysteresis table.
+The planted faults sar_keeps_bit (the SAR keeps every trial bit) and hyst_raw_decision (the hysteresis keyed on the raw decision) each fail it.
+The flow takes the whole logic block (350 cells, 53 of them flip-flops). The flow's KLayout check reports the kit's global and windowed density rules on a block this small. These are met by fill over the whole chip, so the flow script prints them by name and leaves them out of the violation count.
 
 ## Error model
 

@@ -112,3 +112,20 @@ Each check ran once before and once after the change, with `signoff sim` on the 
 | core gain (preamp_core.toml), typ, vcm 0.05 V and 0.3 V | 44.695 and 45.194 dB | 44.693 and 45.192 dB |
 
 The delay grows by the gating cell's insertion delay, about 0.17 ns at slow. At fast the delay after the change is 0.32 ns (rising) to 0.37 ns (falling) at both ends of vcm, so the output still moves later than the 0.22 ns earliest arrival that the SAR's constraints take. The start-up figures at slow and cold are the same runs, because the temperature given with `--at` replaces the corner's and both corners are ss at 1.08 V with wcs passives.
+
+## The fast, hot, low-supply crossing
+
+`make crossings` runs the function bench, and with it the power-down row, at the crossings as well. At ff, 1.08 V, 125 C with wcs passives the IP draws 1.83 uA in power-down with the clock running, against the 1 uA that the row holds at the sign-off corners (0.13 to 0.48 uA there). This case misses and is listed in signoff/pending.
+
+An operating point of the analog top in power-down at that crossing (clock held low, the exploration deck of the leakage table above) gives 1.43 uA static, so about 0.4 uA is the gating cell and the SR latch switching at 10 MHz. The static part is NMOS subthreshold current through the bias tree's mirror outputs, whose gates sit at vss while their drains are held near vdd by the PMOS parks and diodes above them:
+
+| path | current |
+|---|---|
+| xnpcas (vb_pcas sink, no cascode) through xpark_pcas | 314 nA |
+| xncmfb (CMFB tail) through the CMFB pair and its diode loads | 160 nA |
+| xntail, xnload and xnref with their cascodes, through xpark_tail, xpark_pload and xpark_ref | 143 nA each |
+| the diode stack xndc1 and xndc2 (61 nA each) into xpark_mirror | 119 nA |
+| trim_ref's copy through xpark_dac | 104 nA |
+| the preamp's four folding sinks | 117 nA |
+
+The cascodes do not help, because their gates sit on ibias, 9 mV above vss, and at L = 0.5 um they are four times stronger than the L = 2 um mirrors below them, so the node between rises only about 75 mV. Parking the PMOS gates lower does not help either, because a diode-connected PMOS then holds each drain about 0.13 V below vdd at these currents. What cuts the current is a negative gate-source voltage on the off mirrors: their sources on a common node that a footer switch to vss releases in power-down, so that the node rises until the footer's own leakage matches. The footer must carry the bias tree's 40 uA with a few millivolts of drop, because the vb_pcas sink has only about 0.1 V to spare at cold. This goes with the bias tree's drawing, where its mirrors are also to grow (which adds leakage in proportion to their width), and is not done yet.
