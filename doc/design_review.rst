@@ -6,7 +6,7 @@ A second reading of the plan and the specification added two cases (C1 and C2).
 The table keeps each fault that held, with its fix and the run that covers it.
 The first cut (D1 to D3) and the built specification (E1 to E3) were read again in the same way, and so was the plan
 beyond the specification (M1 to M5, the modes now built), the design with the trim path drawn (F1 to F6) and the plan for drawing every
-cell and the macro (P1 to P4). F1 to F6 and P1 to P4 are open and listed in signoff/pending.
+cell and the macro (P1 to P4). F1 is answered; F2 to F6 and P1 to P4 are open and listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -181,10 +181,15 @@ cell and the macro (P1 to P4). F1 to F6 and P1 to P4 are open and listed in sign
    * - F1
      - high
      - The model's mid-scale step against each sample's servo reads at most 0.99% on CI's 12 samples, but reached 4.96%
-       at fast and 3.04% at cold on other samples, so the equations miss a term of the step.
-     - Open: the model's missing step term is found on at least 16 samples at fast and 16 at cold outside CI and added
-       to the per-sample prediction and the statistics alike. Listed in signoff/pending.
-     - model_step on CI's samples; the design note's table over the wider set (not run yet)
+       at fast and 3.04% at cold on other samples, so the equations miss a term of the step. When the power-down
+       switches redrew every sample, CI's fast sample 3 missed too (3.46%).
+     - Seven terms were found by zeroing groups of device deltas in a sample's servo deck and added to the per-sample
+       prediction and the statistics alike: the bias tree's mirror diodes, each device's current against its width
+       and length, the replica's and the pair's transfer slopes, the DAC's switches, the rppd step pieces and the
+       replica's shared tail. The planted fault model_no_mirror_sizes drops the two largest.
+     - model_step on CI's samples (at most 0.29% before the CI sign-off); 17 samples other than CI's at fast and at
+       cold, worst 0.99% and 0.88% against 4.20% and 4.12% before (`signoff sim signoff/palisade.toml model_range
+       --corner fast,cold --samples 20`, the design note on the model's equations against each sample)
    * - F2
      - medium
      - The trim_ref bench's replica is the old 41.6u, L=1u device and its step one 49.7u resistor, while the block's

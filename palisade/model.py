@@ -384,11 +384,15 @@ def seed_prediction(setup, vcm):
     take the sample's device deltas as ngspice drew them. Returns the sample's servo values, the
     model's comparator, the nominal fit, the offset terms and the CPU time."""
     roles = netlist_roles(setup)
-    seed, _, cpu = block_runs(setup, vcm, latch=False, devices=probes(roles, DELTAS), noise=False, ac=False,
+    resistors = kit_resistors()
+    seed, _, cpu = block_runs(setup, vcm, latch=False, devices=probes(roles, DELTAS, RESISTOR_DELTAS), noise=False, ac=False,
                               points=SAMPLE_CODES)
-    fit, _, more = block_runs(nominal_setup(setup), vcm, latch=False, devices=probes(roles), noise=False, ac=False,
+    nominal = nominal_setup(setup)
+    fit, _, more = block_runs(nominal, vcm, latch=False, devices=fit_probes(roles), noise=False, ac=False,
                               name="model_nominal", points=NOMINAL_CODES)
     fit.update(role_sums(fit, roles))
+    sizes, sized = size_sensitivities(nominal, fit, roles)
+    fit.update(sizes)
 
     # The lower bits' nominal weights enter only through their units' errors of a few percent, so
     # binary multiples of the nominal mid-scale step serve and save ten operating points. On the
@@ -397,7 +401,7 @@ def seed_prediction(setup, vcm):
     fit.update({f"up{bit}": fit["start"] + midstep * 2 ** bit for bit in range(BITS - 1)})
     fit.update({f"down{bit}": fit["below"] - midstep * 2 ** bit for bit in range(BITS - 1)})
     fit.update(noise=0.0, latch_shift=0.0)
-    draw = Measured(roles, device_deltas(seed, roles))
+    draw = Measured(roles, device_deltas(seed, roles), resistors)
     terms = {role: side_difference(fit, draw, role)[0] / fit["gm_pair_p"] for role in ("pair", "sink", "load")}
     terms["cascode"] = cascodes(fit, draw)[0] / fit["gm_pair_p"]
     terms["step"] = step_factor(fit, draw)[0] - 1
@@ -406,7 +410,7 @@ def seed_prediction(setup, vcm):
                                     upper=tuple(float(weight[0]) for weight in predicted.upper),
                                     lower=tuple(float(weight[0]) for weight in predicted.lower),
                                     round_unit=float(predicted.round_unit[0]))
-    return seed, predicted, fit, terms, cpu + more
+    return seed, predicted, fit, terms, cpu + more + sized
 
 
 def run_range(args, parser):
@@ -457,13 +461,21 @@ ROLES = {
     "difference": ("trim_ref", "nmos", "y", ("y", "vss")),
     "copy": ("trim_ref", "nmos", "y", ("out_low", "vss")),
     "unit_diode": ("trim_ref", "pmos", "vb_dac", ("vb_dac", "vdd")),
+    "mirror_diode": ("bias_tree", "nmos", "mirror_g", ("mirror_g", "vss")),
     "reference_sink": ("bias_tree", "nmos", "mirror_g", ("ref_c", "vss")),
     "tail_sink": ("bias_tree", "nmos", "mirror_g", ("tail_c", "vss")),
     "tail_diode": ("bias_tree", "pmos", "vb_tail", ("vb_tail", "vdd")),
     **{f"unit{bit}": ("trim_dac", "pmos", "vb_dac", (f"source{bit}", "vdd")) for bit in range(BITS)},
+    **{f"switch{bit}_p": ("trim_dac", "pmos", f"code{bit}", ("fold_p", f"source{bit}")) for bit in range(BITS)},
+    **{f"switch{bit}_n": ("trim_dac", "pmos", f"code{bit}_b", ("fold_n", f"source{bit}")) for bit in range(BITS)},
     "half_top": ("trim_dac", "pmos", "vb_dac", ("stack", "vdd")),
     "half_bottom": ("trim_dac", "pmos", "vb_dac", ("sourceh", "stack")),
 }
+
+# Resistor roles take every piece of one kind in a cell. trim_ref's only rppd pieces are the step's,
+# in series from g2 to g1.
+RESISTOR_ROLES = {"step_resistor": ("trim_ref", "rppd", ("g2", "g1"))}
+MOS = ("nmos", "pmos")
 
 # instance path of each cell in the bench harness; preamp_split is in spice/preamp.spice, not a leaf
 PLACES = {
@@ -487,10 +499,12 @@ class Device:
     source: str
     width: float
     length: float
+    fingers: int = 1
 
     @property
     def path(self):
-        return f"n.{PLACES[self.cell]}.{self.name}.nsg13_lv_{self.kind}".lower()
+        inner = f"nsg13_lv_{self.kind}" if self.kind in MOS else "nr1"
+        return f"n.{PLACES[self.cell]}.{self.name}.{inner}".lower()
 
 
 def number(text):
@@ -501,24 +515,28 @@ def number(text):
 
 
 def cell_devices(text, cell):
-    """Kit MOS devices of one subcircuit in a netlist."""
+    """Kit MOS devices and poly resistors of one subcircuit in a netlist; a resistor's two ends are
+    its drain and source, and it has no gate."""
     text = re.sub(r"\n\+", " ", text)
     match = re.search(rf"(?ims)^\.subckt\s+{cell}\s.*?$(.*?)^\.ends\b", text)
     if not match:
         raise ModelError(f"the netlist holds no subcircuit {cell}")
     devices = []
     for line in match[1].splitlines():
-        fields = line.split()
-        if len(fields) < 6 or not fields[0].lower().startswith("x"):
+        fields = [field.lower() for field in line.split()]
+        if len(fields) < 5 or not fields[0].startswith("x"):
             continue
-        kind = re.fullmatch(r"sg13_lv_(nmos|pmos)", fields[5].lower())
-        if not kind:
+        values = dict(field.split("=", 1) for field in fields if "=" in field)
+        if len(fields) >= 6 and re.fullmatch(r"sg13_lv_(nmos|pmos)", fields[5]):
+            kind, (drain, gate, source) = fields[5][-4:], fields[1:4]
+        elif fields[4] in ("rppd", "rhigh", "rsil"):
+            kind, (drain, gate, source) = fields[4], (fields[1], "", fields[2])
+        else:
             continue
-        values = dict(field.lower().split("=", 1) for field in fields[6:] if "=" in field)
         if "w" not in values or "l" not in values:
-            raise ModelError(f"{cell} device {fields[0]} has no w or l")
-        drain, gate, source = (net.lower() for net in fields[1:4])
-        devices.append(Device(cell, fields[0], kind[1], drain, gate, source, number(values["w"]), number(values["l"])))
+            raise ModelError(f"{cell} device {line.split()[0]} has no w or l")
+        devices.append(Device(cell, line.split()[0], kind, drain, gate, source, number(values["w"]), number(values["l"]),
+                              int(number(values.get("ng", "1")))))
     return devices
 
 
@@ -536,6 +554,12 @@ def find_roles(netlist, split=None):
             raise ModelError(f"no {kind} in {cell} has its gate on {gate} and its channel between {channel[0]} and {channel[1]}, "
                              f"so the model's {role} is missing")
         found[role] = devices
+    for role, (cell, kind, ends) in RESISTOR_ROLES.items():
+        devices = [device for device in cell_devices(netlist, cell) if device.kind == kind]
+        nets = {net for device in devices for net in (device.drain, device.source)}
+        if not devices or not set(ends) <= nets:
+            raise ModelError(f"no {kind} in {cell} reaches {ends[0]} and {ends[1]}, so the model's {role} is missing")
+        found[role] = devices
     return found
 
 
@@ -544,44 +568,113 @@ def role_devices(roles):
 
 
 QUANTITIES = ("gm", "ids", "gds")
+# the standard deviations that the kit's lines drew for each resistor's sheet resistance, width and length
+RESISTOR_DELTAS = ("nsmm_rsh", "nsmm_w", "nsmm_l")
 
 
-def probes(roles, quantities=QUANTITIES):
+def probes(roles, quantities=QUANTITIES, resistor_quantities=()):
     """Labels and ngspice expressions of each device quantity, read at the start code."""
     return [(f"{quantity}_{number}", f"@{device.path}[{quantity}]")
-            for number, device in enumerate(role_devices(roles)) for quantity in quantities]
+            for number, device in enumerate(role_devices(roles))
+            for quantity in (quantities if device.kind in MOS else resistor_quantities)]
+
+
+def mos_roles(roles):
+    return {role: devices for role, devices in roles.items() if devices[0].kind in MOS}
 
 
 def role_sums(values, roles):
-    """Each role's gm, drain current and output conductance, summed over its devices."""
+    """Each MOS role's gm, drain current and output conductance, summed over its devices."""
     sums = {}
     number = 0
     for role, devices in roles.items():
-        for quantity in QUANTITIES:
-            sums[f"{quantity}_{role}"] = 0.0
-        for _ in devices:
-            for quantity in QUANTITIES:
-                sums[f"{quantity}_{role}"] += abs(values[f"{quantity}_{number}"])
+        for device in devices:
+            if device.kind in MOS:
+                for quantity in QUANTITIES:
+                    sums[f"{quantity}_{role}"] = sums.get(f"{quantity}_{role}", 0.0) + abs(values[f"{quantity}_{number}"])
             number += 1
     return sums
 
 
 def device_deltas(values, roles):
     """The deltas that ngspice drew for each device, keyed by its path."""
-    return {device.path: {quantity: values[f"{quantity}_{number}"] for quantity in ("delvto", "factuo", "w", "l")}
+    return {device.path: {quantity: values[f"{quantity}_{number}"]
+                          for quantity in (DELTAS if device.kind in MOS else RESISTOR_DELTAS)}
             for number, device in enumerate(role_devices(roles))}
+
+
+# Drain current against size
+
+# A device's current does not follow its drawn W/L, because the kit moves the threshold with size.
+# The DAC's 0.5 um units gain 0.78% of current for 1% of width at fast and 0.91% at cold, and the
+# 0.13 um cascodes gain current with length. So each role's first device is simulated alone at its
+# own bias, as drawn and 1% wider and longer.
+SIZE_STEP = 0.01
+BIAS = ("vgs", "vds", "vsb", "ids")
+# below this the device is off at the start code and its own current is not checked
+CONDUCTING = 1e-9
+
+
+def fit_probes(roles):
+    """What a run without mismatch reads at the start code: each device's gm, current and output
+    conductance, the bias of each role's first device (in the device's own polarity) and the
+    replica's gate step."""
+    place = PLACES["trim_ref"]
+    first = [(f"bias_{quantity}_{role}", f"@{devices[0].path}[{quantity}]")
+             for role, devices in mos_roles(roles).items() for quantity in BIAS]
+    return probes(roles) + first + [("step_voltage", f"v({place}.g2) - v({place}.g1)")]
+
+
+SIZES = (("drawn", 1.0, 1.0), ("wide", 1 + SIZE_STEP, 1.0), ("long", 1.0, 1 + SIZE_STEP))
+
+
+def size_deck(values, roles):
+    lines, control = [], ["op"]
+    for number, (role, devices) in enumerate(mos_roles(roles).items()):
+        device = devices[0]
+        sign = 1 if device.kind == "nmos" else -1
+        lines += [f"vg{number} g{number} 0 {sign * values[f'bias_vgs_{role}']:.9g}",
+                  f"vd{number} d{number} 0 {sign * values[f'bias_vds_{role}']:.9g}",
+                  f"vb{number} b{number} 0 {-sign * values[f'bias_vsb_{role}']:.9g}"]
+        for name, widening, lengthening in SIZES:
+            width, length = device.width * widening, device.length * lengthening
+            area, perimeter = 0.34e-6 * width, 2 * (width + 0.34e-6 * device.fingers)
+            lines.append(f"x{name}{number} d{number} g{number} 0 b{number} sg13_lv_{device.kind} w={width:.6g} l={length:.6g} "
+                         f"ng={device.fingers} as={area:.4g} ad={area:.4g} ps={perimeter:.4g} pd={perimeter:.4g}")
+            control += [f"let {name}_{number} = @n.x{name}{number}.nsg13_lv_{device.kind}[ids]", f"print {name}_{number}"]
+    return "\n".join(lines) + "\n\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+
+
+def size_sensitivities(setup, values, roles):
+    """Relative drain current change of each MOS role for a relative change of width and of length."""
+    log, _, cpu = closed_loop.simulate(setup, size_deck(values, roles), "model_sizes")
+    sizes = {}
+    for number, role in enumerate(mos_roles(roles)):
+        drawn, wide, long = (measured(log, f"{name}_{number}") for name, _, _ in SIZES)
+        own = values[f"bias_ids_{role}"]
+        if abs(own) > CONDUCTING and not abs(drawn / own - 1) < 1e-3:
+            raise ModelError(f"{role}'s device alone at its bias carries {drawn:.4e} A, not its {own:.4e} A in the circuit")
+        sizes[f"width_{role}"] = (wide / drawn - 1) / SIZE_STEP
+        sizes[f"length_{role}"] = (long / drawn - 1) / SIZE_STEP
+    return sizes, cpu
 
 
 # Mismatch of one role
 
 class Draw:
-    """Threshold and current errors of a role's devices, each weighted by its W/L."""
+    """Threshold and current errors of a role's devices, each weighted by its W/L, and resistance
+    errors of a role's resistors, with the kit's resistor mismatch in `resistors`."""
 
-    def __init__(self, roles):
+    def __init__(self, roles, resistors):
         self.roles = roles
+        self.resistors = resistors
 
     def parts(self, device):
-        """Threshold shift (V), relative current factor error and relative size error of one device."""
+        """Threshold shift (V) and relative errors of current factor, width and length of one MOS device."""
+        raise NotImplementedError
+
+    def counts(self, device):
+        """Standard deviations drawn for one resistor's sheet resistance, width and length."""
         raise NotImplementedError
 
     def weighted(self, role, value):
@@ -590,18 +683,36 @@ class Draw:
         return sum(device.width / device.length / total * value(*self.parts(device)) for device in devices)
 
     def threshold(self, role):
-        return self.weighted(role, lambda threshold, factor, size: threshold)
+        return self.weighted(role, lambda threshold, factor, width, length: threshold)
 
-    def current(self, role, gm_over_id):
-        """Relative drain current error of a role at a given gm/ID."""
-        return self.weighted(role, lambda threshold, factor, size: -gm_over_id * threshold + factor + size)
+    def current(self, role, gm_over_id, width_weight, length_weight):
+        """Relative drain current error of a role at a given gm/ID and sensitivities to width and length."""
+        return self.weighted(role, lambda threshold, factor, width, length:
+                             -gm_over_id * threshold + factor + width_weight * width + length_weight * length)
+
+    def resistance(self, role):
+        """Relative error of a role's pieces in series."""
+        devices = self.roles[role]
+        total = sum(device.length / device.width for device in devices)
+        return sum(device.length / device.width / total * resistor_error(device, self.counts(device), self.resistors[device.kind])
+                   for device in devices)
+
+
+def resistor_error(device, counts, kit):
+    """Relative resistance error of one kit resistor as r3_cmc forms it from its drawn counts, with
+    lengths in um: the sheet term over the root of the area, the length term over the root of the
+    width and the width term over the root of the length."""
+    width, length = device.width * 1e6, device.length * 1e6
+    sheet, widening, lengthening = counts
+    return (0.01 * kit["rsh"] * sheet / math.sqrt(width * length) + kit["l"] * lengthening / math.sqrt(width) / length
+            - kit["w"] * widening / math.sqrt(length) / width)
 
 
 class Mismatch(Draw):
-    """Random errors drawn as the kit's agauss lines draw them, once a device and sample."""
+    """Random errors drawn as the kit's agauss and gauss lines draw them, once a device and sample."""
 
-    def __init__(self, coefficients, rng, count, roles):
-        super().__init__(roles)
+    def __init__(self, coefficients, resistors, rng, count, roles):
+        super().__init__(roles, resistors)
         self.coefficients = coefficients
         self.rng = rng
         self.count = count
@@ -613,23 +724,33 @@ class Mismatch(Draw):
             area = device.width * device.length * 1e12
             threshold = self.rng.normal(0.0, entry["delvto"] / math.sqrt(area), self.count)
             factor = self.rng.normal(0.0, entry["factuo"] / math.sqrt(area), self.count)
-            size = (self.rng.normal(0.0, entry["dw"], self.count) / device.width
-                    - self.rng.normal(0.0, entry["dl"], self.count) / device.length)
-            self.drawn[device.path] = (threshold, factor, size)
+            width = self.rng.normal(0.0, entry["dw"], self.count) / device.width
+            length = self.rng.normal(0.0, entry["dl"], self.count) / device.length
+            self.drawn[device.path] = (threshold, factor, width, length)
+        return self.drawn[device.path]
+
+    def counts(self, device):
+        if device.path not in self.drawn:
+            entry = self.resistors[device.kind]
+            self.drawn[device.path] = tuple(self.rng.normal(entry["mean"], entry["sigma"], self.count) for _ in RESISTOR_DELTAS)
         return self.drawn[device.path]
 
 
 class Measured(Draw):
     """The errors that ngspice drew for one sample, read back from its instance parameters."""
 
-    def __init__(self, roles, deltas):
-        super().__init__(roles)
+    def __init__(self, roles, deltas, resistors):
+        super().__init__(roles, resistors)
         self.deltas = deltas
 
     def parts(self, device):
         values = self.deltas[device.path]
         return (np.array([values["delvto"]]), np.array([values["factuo"] - 1.0]),
-                np.array([(values["w"] - device.width) / device.width - (values["l"] - device.length) / device.length]))
+                np.array([(values["w"] - device.width) / device.width]),
+                np.array([(values["l"] - device.length) / device.length]))
+
+    def counts(self, device):
+        return tuple(np.array([self.deltas[device.path][quantity]]) for quantity in RESISTOR_DELTAS)
 
 
 def kit_mismatch(text):
@@ -644,6 +765,23 @@ def kit_mismatch(text):
     return table
 
 
+def kit_resistor_mismatch(text, kinds=("rppd",)):
+    """Mismatch of the kit's poly resistors, per kind: smm_rsh (% um), smm_w and smm_l (um^1.5), and
+    the mean and sigma of the standard-deviation counts that the kit's gauss lines draw."""
+    table = {}
+    for kind in kinds:
+        body = re.search(rf"(?ims)^\.subckt\s+{kind}\s(.*?)^\.ends\b", text)
+        found = dict(re.findall(r"(?m)^\+\s*(smm_\w+)\s*=\s*([-+0-9.e]+)", body[1])) if body else {}
+        count = re.search(r"nsmm_rsh\s*=\s*'gauss\(\s*([-+0-9.e]+)\s*,\s*([-+0-9.e]+)\s*,", body[1]) if body else None
+        try:
+            table[kind] = {key: float(found[f"smm_{key}"]) for key in ("rsh", "w", "l")}
+            # gauss(nominal, relative, sigma) draws nominal * (1 + relative * N(0, 1))
+            table[kind].update(mean=float(count[1]), sigma=float(count[1]) * float(count[2]))
+        except (KeyError, TypeError, ValueError):
+            raise ModelError(f"the kit's resistor file has no usable {kind} mismatch") from None
+    return table
+
+
 # Model equations
 
 def gm_over_id(fit, role):
@@ -652,7 +790,7 @@ def gm_over_id(fit, role):
 
 def error(fit, draw, role):
     """Relative current error of a role."""
-    return draw.current(role, gm_over_id(fit, role))
+    return draw.current(role, gm_over_id(fit, role), fit[f"width_{role}"], fit[f"length_{role}"])
 
 
 def side_difference(fit, draw, role):
@@ -689,27 +827,80 @@ def raw_offset(fit, draw, latch=True):
     return offset
 
 
+def mirrored(fit, draw, output, diode):
+    """Relative current error of a mirror output against its diode: the diode's error moves the
+    shared gate by its error over its gm/ID, and the output follows with its own gm/ID."""
+    return error(fit, draw, output) - gm_over_id(fit, output) / gm_over_id(fit, diode) * error(fit, draw, diode)
+
+
+def replica_pair(fit, draw):
+    """Relative error of the replica's branch difference from the replica devices themselves.
+
+    The two halves share a fixed tail, so a current error on one half moves the common node and
+    takes part of it back from the other. Each half's error is weighted by the other half's gm."""
+    plus, minus = fit["gm_replica_plus"], fit["gm_replica_minus"]
+    difference = fit["ids_replica_plus"] - fit["ids_replica_minus"]
+    return 2 * (minus * fit["ids_replica_plus"] * error(fit, draw, "replica_plus")
+                - plus * fit["ids_replica_minus"] * error(fit, draw, "replica_minus")) / ((plus + minus) * difference)
+
+
+def replica_slopes(fit):
+    """Relative change of the replica's branch difference for a relative change of its gate step
+    and of its tail current; neither is one, because the pair's transfer bends at the 25 mV step."""
+    plus, minus = fit["gm_replica_plus"], fit["gm_replica_minus"]
+    difference = fit["ids_replica_plus"] - fit["ids_replica_minus"]
+    step = 2 * plus * minus / (plus + minus) * fit["step_voltage"] / difference
+    tail = (plus - minus) / (plus + minus) * (fit["ids_replica_plus"] + fit["ids_replica_minus"]) / difference
+    return step, tail
+
+
+def pair_exponent(fit):
+    """Exponent of the input pair's gm against its tail current. The replica's halves sit at the
+    pair's current per square, one above it and one below, so their gm ratio over their current
+    ratio gives it."""
+    gm_ratio = fit["gm_replica_plus"] / fit["gm_replica_minus"]
+    return math.log(gm_ratio) / math.log(fit["ids_replica_plus"] / fit["ids_replica_minus"])
+
+
 def step_factor(fit, draw):
-    """Relative error of one step: the replica pair and its drive against the 25 mV step, the
-    subtraction mirror against the branch difference, the copy into the unit diode, and the bias
-    currents of the replica and the input pair."""
+    """Relative error of one step: the replica's branch difference, copied into the unit diode,
+    over the input pair's gm.
+
+    The difference follows the gate step (the 1 uA drive times the rppd step) and the replica's
+    tail, and both currents come from the bias tree's reference sink, whose mirror diode also
+    sets the input pair's tail."""
     def part(role):
         return error(fit, draw, role)
 
     difference = fit["ids_difference"]
-    replica = (fit["ids_replica_plus"] * part("replica_plus") - fit["ids_replica_minus"] * part("replica_minus")) / difference
+    step_slope, tail_slope = replica_slopes(fit)
+    reference = mirrored(fit, draw, "reference_sink", "mirror_diode")
+    tail = mirrored(fit, draw, "tail_sink", "mirror_diode") + mirrored(fit, draw, "tail", "tail_diode")
+
     # xpref is one device in two paths (the 1 uA drive and the replica's tail), so it is drawn once
-    reference_diode = part("reference")
-    drive = part("drive") - reference_diode
+    drive = reference + mirrored(fit, draw, "drive", "reference")
+    gate_step = drive + draw.resistance("step_resistor")
+    replica_tail = reference + mirrored(fit, draw, "replica_tail", "reference")
+
     subtract = fit["ids_subtract"] * (part("subtract") - part("subtract_mirror")) / difference
     copy = part("copy") - part("difference")
     unit_diode = part("unit_diode")
+    return (1 + step_slope * gate_step + tail_slope * replica_tail + replica_pair(fit, draw)
+            + subtract + copy - unit_diode - pair_exponent(fit) * tail)
 
-    # The replica's and the input pair's transconductance follow their own currents, which two
-    # mirror paths of the bias tree set, so their ratio errors scale the step too.
-    reference = part("reference_sink") - reference_diode + part("replica_tail")
-    tail = part("tail_sink") - part("tail_diode") + part("tail")
-    return 1 + replica + drive + subtract + copy - unit_diode + reference - tail
+
+def switch_shift(fit, draw, bit):
+    """Relative current error of one bit's units from its two steering switches.
+
+    A switch that carries more current at the same gate voltage sits lower on its bit's source
+    node, which widens the units' source-drain voltage. The bit's weight is the sum of its current
+    steered either way, so each switch counts half. Only one switch of a pair conducts at the start
+    code, and the pair is matched, so that one gives both their gm/ID and size sensitivities."""
+    sides = (f"switch{bit}_p", f"switch{bit}_n")
+    conducting = max(sides, key=lambda role: fit[f"ids_{role}"])
+    sensitivities = (gm_over_id(fit, conducting), fit[f"width_{conducting}"], fit[f"length_{conducting}"])
+    shift = sum(draw.current(role, *sensitivities) for role in sides) / (2 * sensitivities[0])
+    return fit[f"gds_unit{bit}"] / fit[f"ids_unit{bit}"] * shift
 
 
 def sample_comparators(fit, draw, with_noise=True, latch=True):
@@ -718,7 +909,8 @@ def sample_comparators(fit, draw, with_noise=True, latch=True):
     lower_bits = [(up + down) / 2 for up, down in zip(nominal.upper, nominal.lower)]
     weights = lower_bits + [nominal.midstep + sum(lower_bits)]
     step = step_factor(fit, draw)
-    drawn = [weight * step * (1 + error(fit, draw, f"unit{bit}")) for bit, weight in enumerate(weights)]
+    drawn = [weight * step * (1 + error(fit, draw, f"unit{bit}") + switch_shift(fit, draw, bit))
+             for bit, weight in enumerate(weights)]
     half = nominal.round_unit * step * (1 + (error(fit, draw, "half_top") + error(fit, draw, "half_bottom")) / 2)
 
     # each bit steers its current to one side, so the DAC's own imbalance at the start code shifts the trip
@@ -734,6 +926,14 @@ def sample_comparators(fit, draw, with_noise=True, latch=True):
 # Fit and statistics
 
 KIT_MISMATCH = "ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moslv_mismatch.lib"
+KIT_RESISTORS = "ihp-sg13g2/libs.tech/ngspice/models/resistors_mod_mismatch.lib"
+
+
+def kit_resistors():
+    path = spice.pdk_root() / KIT_RESISTORS
+    if not path.is_file():
+        raise ModelError(f"{path}: the kit's resistor mismatch file is missing")
+    return kit_resistor_mismatch(path.read_text())
 
 
 def schematic_roles():
@@ -748,10 +948,13 @@ def run_fit(args, parser):
         parser.error(str(error))
     try:
         roles = netlist_roles(setup)
-        servo, shift, cpu = block_runs(setup, args.vcm, devices=probes(roles))
+        servo, shift, cpu = block_runs(setup, args.vcm, devices=fit_probes(roles))
+        servo.update(role_sums(servo, roles))
+        sizes, sized = size_sensitivities(setup, servo, roles)
     except ModelError as error:
         fail(str(error))
-    servo.update(role_sums(servo, roles))
+    servo.update(sizes)
+    cpu += sized
     servo["latch_shift"] = shift
     servo["vcm"] = args.vcm
     (setup.folder / "fit.json").write_text(json.dumps(servo, indent=1) + "\n")
@@ -769,9 +972,9 @@ def read_fit(corner, folder=FIT_FOLDER):
         fit = json.loads(path.read_text())
     except json.JSONDecodeError as error:
         raise ModelError(f"{path}: not a fit ({error})") from None
-    needed = ["start", "start_off", "below", "high", "low", "gain_db", "tau", "noise", "latch_shift"]
+    needed = ["start", "start_off", "below", "high", "low", "gain_db", "tau", "noise", "latch_shift", "step_voltage"]
     needed += [f"{side}{bit}" for side in ("up", "down") for bit in range(BITS - 1)]
-    needed += [f"{quantity}_{role}" for role in ROLES for quantity in QUANTITIES]
+    needed += [f"{quantity}_{role}" for role in ROLES for quantity in QUANTITIES + ("width", "length")]
     missing = [name for name in needed if not isinstance(fit.get(name), (int, float)) or not math.isfinite(fit[name])]
     if missing:
         raise ModelError(f"{path}: no usable {', '.join(missing[:4])}")
@@ -784,10 +987,10 @@ def summary(values):
             "within": float(np.mean(magnitude <= LIMIT))}
 
 
-def statistics(fit, coefficients, count, seed, roles):
+def statistics(fit, coefficients, resistors, count, seed, roles):
     """Offset before trim (trip point at the power-up code, round on) and after the search, with decision noise on."""
     rng = np.random.default_rng(seed)
-    samples = sample_comparators(fit, Mismatch(coefficients, rng, count, roles))
+    samples = sample_comparators(fit, Mismatch(coefficients, resistors, rng, count, roles))
     before = samples.trip(START, 1)
     codes, after = search(samples, rng)
     return before, after, codes, samples.trim_range
@@ -801,9 +1004,11 @@ def run_stats(args, parser):
     results = {}
     try:
         coefficients = kit_mismatch(kit.read_text())
+        resistors = kit_resistors()
         roles = schematic_roles()
         for number, corner in enumerate(spice.corners()):
-            results[corner] = statistics(read_fit(corner, args.fits), coefficients, args.samples, args.seed + number, roles)
+            results[corner] = statistics(read_fit(corner, args.fits), coefficients, resistors, args.samples, args.seed + number,
+                                         roles)
     except ModelError as error:
         fail(str(error))
 

@@ -1,4 +1,5 @@
 import json
+import math
 import re
 
 import numpy as np
@@ -173,13 +174,35 @@ def fit():
         values[f"down{bit}"] = nominal.trip_start - STEP - STEP * 2 ** bit
     values.update(high=nominal.trip_start + STEP * 31.5, low=nominal.trip_start - STEP * 32)
     for role in model.ROLES:
-        values.update({f"gm_{role}": 50e-6, f"ids_{role}": 5e-6, f"gds_{role}": 0.5e-6})
+        values.update({f"gm_{role}": 50e-6, f"ids_{role}": 5e-6, f"gds_{role}": 0.5e-6,
+                       f"width_{role}": 1.0, f"length_{role}": -1.0})
+    return replica(values)
+
+
+# an exponential replica pair: gm = I / nUT, and the 25 mV step shares 8 uA between the halves
+THERMAL = 26e-3
+GATE_STEP = 25e-3
+
+
+def replica(values):
+    plus = 8e-6 / (1 + math.exp(-GATE_STEP / THERMAL))
+    minus = 8e-6 - plus
+    values.update(ids_replica_plus=plus, gm_replica_plus=plus / THERMAL, ids_replica_minus=minus,
+                  gm_replica_minus=minus / THERMAL, ids_difference=plus - minus, step_voltage=GATE_STEP)
     return values
+
+
+# the branch difference of that pair is 8 uA times tanh(25 mV / 52 mV)
+HALF = GATE_STEP / (2 * THERMAL)
+BEND = math.tanh(HALF)
+
+
+RESISTORS = {"rppd": {"rsh": 1.5, "w": 0.01, "l": 0.01, "mean": 1.0, "sigma": 1.0}}
 
 
 def test_statistics_trim_to_half_a_step():
     coefficients = {kind: {"delvto": 3e-3, "factuo": 4e-3, "dw": 4e-9, "dl": 2e-9} for kind in ("nmos", "pmos")}
-    before, after, codes, ranges = model.statistics(fit(), coefficients, 5000, 7, model.schematic_roles())
+    before, after, codes, ranges = model.statistics(fit(), coefficients, RESISTORS, 5000, 7, model.schematic_roles())
     assert 0.3e-3 < np.std(before) < 5e-3
     assert np.mean(np.abs(after) <= 0.6 * STEP * 1.2) > 0.99
     assert np.std(after) < np.std(before) / 2
@@ -218,13 +241,14 @@ X12 out_p sum_p vss rhigh l=73.25u w=0.5u b=0
 CORE_ROLES = ["pair_p", "pair_n", "sink_p", "sink_n", "load_p", "load_n", "cascode_p", "cascode_n", "load_cascode_p", "load_cascode_n"]
 
 
-def core_roles():
-    saved = model.ROLES
-    model.ROLES = {role: saved[role] for role in CORE_ROLES}
+def core_roles(netlist=CORE):
+    saved = model.ROLES, model.RESISTOR_ROLES
+    model.ROLES = {role: saved[0][role] for role in CORE_ROLES}
+    model.RESISTOR_ROLES = {}
     try:
-        return model.find_roles(CORE, split="")
+        return model.find_roles(netlist, split="")
     finally:
-        model.ROLES = saved
+        model.ROLES, model.RESISTOR_ROLES = saved
 
 
 def test_roles_are_found_by_their_nets_in_either_channel_order():
@@ -240,12 +264,7 @@ def test_roles_are_found_by_their_nets_in_either_channel_order():
 
 def test_a_missing_role_or_garbled_device_fails():
     with pytest.raises(model.ModelError, match="sink_n"):
-        saved = model.ROLES
-        model.ROLES = {role: saved[role] for role in CORE_ROLES}
-        try:
-            model.find_roles(CORE.replace("X5 fold_n vcmfb vss", "X5 fold_n vcmfb vdd"), split="")
-        finally:
-            model.ROLES = saved
+        core_roles(CORE.replace("X5 fold_n vcmfb vss", "X5 fold_n vcmfb vdd"))
     with pytest.raises(model.ModelError, match="no subcircuit"):
         model.cell_devices(CORE, "trim_ref")
     with pytest.raises(model.ModelError, match="no w or l"):
@@ -259,6 +278,7 @@ def test_a_missing_role_or_garbled_device_fails():
 def deltas(roles, changed=None):
     """Zero deltas at the drawn sizes, with some devices changed."""
     values = {device.path: {"delvto": 0.0, "factuo": 1.0, "w": device.width, "l": device.length}
+              if device.kind in model.MOS else dict.fromkeys(model.RESISTOR_DELTAS, 0.0)
               for devices in roles.values() for device in devices}
     for path, change in (changed or {}).items():
         values[path].update(change)
@@ -269,7 +289,8 @@ def core_fit(roles):
     fit = {}
     for role in roles:
         current = {"pair": 20e-6, "sink": 39e-6, "load": 9.6e-6, "cascode": 9.6e-6, "load_cascode": 9.6e-6}[role.rsplit("_", 1)[0]]
-        fit.update({f"ids_{role}": current, f"gm_{role}": 20 * current, f"gds_{role}": current / 4})
+        fit.update({f"ids_{role}": current, f"gm_{role}": 20 * current, f"gds_{role}": current / 4,
+                    f"width_{role}": 1.0, f"length_{role}": -1.0})
     return fit
 
 
@@ -277,23 +298,23 @@ def test_measured_threshold_gives_the_offset_with_its_sign():
     roles = core_roles()
     fit = core_fit(roles)
     shifted = model.Measured(roles, deltas(roles, {roles["pair_p"][0].path: {"delvto": 1e-3},
-                                                   roles["pair_p"][1].path: {"delvto": 1e-3}}))
+                                                   roles["pair_p"][1].path: {"delvto": 1e-3}}), RESISTORS)
     # the whole p side 1 mV up: its current falls by gm times 1 mV, so the trip point falls by 1 mV
     assert model.raw_offset(fit, shifted, latch=False)[0] == pytest.approx(-1e-3)
-    half = model.Measured(roles, deltas(roles, {roles["pair_p"][0].path: {"delvto": 1e-3}}))
+    half = model.Measured(roles, deltas(roles, {roles["pair_p"][0].path: {"delvto": 1e-3}}), RESISTORS)
     assert model.raw_offset(fit, half, latch=False)[0] == pytest.approx(-0.5e-3)
-    other = model.Measured(roles, deltas(roles, {roles["pair_n"][0].path: {"delvto": 1e-3}}))
+    other = model.Measured(roles, deltas(roles, {roles["pair_n"][0].path: {"delvto": 1e-3}}), RESISTORS)
     assert model.raw_offset(fit, other, latch=False)[0] == pytest.approx(1e-3)
 
 
 def test_sink_and_load_errors_enter_with_opposite_signs():
     roles = core_roles()
     fit = core_fit(roles)
-    sink = model.Measured(roles, deltas(roles, {roles["sink_p"][0].path: {"factuo": 1.01}}))
-    load = model.Measured(roles, deltas(roles, {roles["load_p"][0].path: {"factuo": 1.01}}))
+    sink = model.Measured(roles, deltas(roles, {roles["sink_p"][0].path: {"factuo": 1.01}}), RESISTORS)
+    load = model.Measured(roles, deltas(roles, {roles["load_p"][0].path: {"factuo": 1.01}}), RESISTORS)
     assert model.raw_offset(fit, sink, latch=False)[0] == pytest.approx(0.01 * 39e-6 / 400e-6)
     assert model.raw_offset(fit, load, latch=False)[0] == pytest.approx(-0.01 * 9.6e-6 / 400e-6)
-    wide = model.Measured(roles, deltas(roles, {roles["sink_p"][0].path: {"w": 10.1e-6}}))
+    wide = model.Measured(roles, deltas(roles, {roles["sink_p"][0].path: {"w": 10.1e-6}}), RESISTORS)
     assert model.raw_offset(fit, wide, latch=False)[0] == pytest.approx(0.01 * 39e-6 / 400e-6)
 
 
@@ -301,7 +322,7 @@ def test_cascode_threshold_moves_the_folded_node():
     roles = core_roles()
     fit = core_fit(roles)
     # 1 mV more threshold on the p cascode lowers fold_p by 1 mV: less sink current, more pair current into it
-    cascode = model.Measured(roles, deltas(roles, {roles["cascode_p"][0].path: {"delvto": 1e-3}}))
+    cascode = model.Measured(roles, deltas(roles, {roles["cascode_p"][0].path: {"delvto": 1e-3}}), RESISTORS)
     expected = -(39e-6 / 4 + 20e-6 / 4) * 1e-3 / 400e-6
     assert model.raw_offset(fit, cascode, latch=False)[0] == pytest.approx(expected)
 
@@ -350,3 +371,78 @@ def test_missing_device_delta_fails():
         model.read_servo(text.replace("delvto_3_start = 1.0e-03\n", ""), points, devices, noise=False, ac=False)
     with pytest.raises(model.ModelError, match="at high"):
         model.read_servo(text.replace("null_high = 1.0e-08", "null_high = 5.0e-03"), points, devices, noise=False, ac=False)
+
+
+# Terms of the step
+
+def schematic_draw(changed=None):
+    roles = model.schematic_roles()
+    named = {}
+    for role, change in (changed or {}).items():
+        named.update({device.path: change for device in roles[role]})
+    return model.Measured(roles, deltas(roles, named), RESISTORS)
+
+
+def test_replica_slopes_follow_the_pair_transfer():
+    # an exponential pair's difference is the tail times tanh(step / 2 nUT)
+    step, tail = model.replica_slopes(fit())
+    assert step == pytest.approx(HALF * (1 - BEND ** 2) / BEND)
+    assert step == pytest.approx(0.8610, abs=1e-4)
+    assert tail == pytest.approx(1.0)
+    assert model.pair_exponent(fit()) == pytest.approx(1.0)
+
+
+def test_replica_threshold_enters_through_the_pair_transfer():
+    # 1 mV more threshold on the driven half is 1 mV less gate step, less the part that the tail returns
+    draw = schematic_draw({"replica_plus": {"delvto": 1e-3}})
+    expected = -(1 - BEND ** 2) / (2 * THERMAL * BEND) * 1e-3
+    assert model.replica_pair(fit(), draw)[0] == pytest.approx(expected)
+    assert expected == pytest.approx(-0.03444, abs=1e-5)
+
+
+def test_mirror_diode_moves_both_bias_currents():
+    # a 1% stronger diode takes 1% off the reference and the tail alike; the tail's share cancels
+    # in an exponential pair, and the gate step's is left
+    draw = schematic_draw({"mirror_diode": {"factuo": 1.01}})
+    assert model.step_factor(fit(), draw)[0] - 1 == pytest.approx(-0.01 * 0.86105, rel=1e-4)
+
+
+def test_step_resistor_scales_the_step_through_the_gate_step():
+    roles = model.schematic_roles()
+    piece = roles["step_resistor"][0]
+    assert len(roles["step_resistor"]) == 4
+    assert model.resistor_error(piece, (1.0, 0.0, 0.0), RESISTORS["rppd"]) == pytest.approx(0.015 / math.sqrt(0.5 * 12.425))
+    assert model.resistor_error(piece, (0.0, 1.0, 0.0), RESISTORS["rppd"]) == pytest.approx(-0.01 / math.sqrt(12.425) / 0.5)
+    draw = model.Measured(roles, deltas(roles, {piece.path: {"nsmm_rsh": 1.0}}), RESISTORS)
+    assert model.step_factor(fit(), draw)[0] - 1 == pytest.approx(0.86105 * 0.0060181 / 4, rel=1e-4)
+
+
+def test_switch_threshold_shifts_its_bit():
+    # 1 mV on one switch of bit 3 lifts its source node by half a millivolt over both steerings
+    values = fit()
+    draw = schematic_draw({"switch3_n": {"delvto": 1e-3}})
+    assert model.switch_shift(values, draw, 3)[0] == pytest.approx(-0.5e-3 * 0.5e-6 / 5e-6)
+    assert model.switch_shift(values, draw, 2)[0] == 0
+
+
+def test_width_sensitivity_scales_width_errors():
+    roles = core_roles()
+    values = core_fit(roles)
+    values["width_sink_p"] = 0.78
+    wide = model.Measured(roles, deltas(roles, {roles["sink_p"][0].path: {"w": 10.1e-6}}), RESISTORS)
+    assert model.raw_offset(values, wide, latch=False)[0] == pytest.approx(0.78 * 0.01 * 39e-6 / 400e-6)
+
+
+def test_size_deck_biases_a_pmos_below_its_source():
+    roles = {"unit5": model.schematic_roles()["unit5"]}
+    deck = model.size_deck({"bias_vgs_unit5": 0.5, "bias_vds_unit5": 0.7, "bias_vsb_unit5": 0.1}, roles)
+    assert "vg0 g0 0 -0.5\n" in deck and "vd0 d0 0 -0.7\n" in deck and "vb0 b0 0 0.1\n" in deck
+    assert re.search(r"(?m)^xwide0 d0 g0 0 b0 sg13_lv_pmos w=1\.616e-05 l=4e-06 ng=32 ", deck)
+
+
+def test_kit_resistor_mismatch_is_read_and_garbage_fails():
+    text = (".subckt rppd 1 2 bn\n.param w=0.5e-6\n+nsmm_rsh='gauss(1, 1, (mm_ok != 1 ? 0 : 1))'\n"
+            ".model res_rppd r3_cmc\n+smm_rsh=1.5 ; relative\n+smm_w=0.01\n+smm_l=0.01\n.ends rppd\n")
+    assert model.kit_resistor_mismatch(text) == {"rppd": {"rsh": 1.5, "w": 0.01, "l": 0.01, "mean": 1.0, "sigma": 1.0}}
+    with pytest.raises(model.ModelError, match="rppd"):
+        model.kit_resistor_mismatch(text.replace("+smm_w", "+other"))

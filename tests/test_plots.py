@@ -130,3 +130,23 @@ def test_trip_code_with_missing_codes_raises(tmp_path):
     path.write_text("\n".join(path.read_text().splitlines()[:40]) + "\n")
     with pytest.raises(plots.PlotDataError, match="rows"):
         plots.trip_code([folder], tmp_path / "trip_code.png")
+
+
+def modes_run(tmp_path, stop):
+    folder = run_folder(tmp_path, "typ")
+    time = np.arange(0, stop, 1e-9)
+    clock = np.where(np.mod(time, 100e-9) < 50e-9, 1.2, 0.0)
+    write_wrdata(folder / "decisions.txt", time, np.full_like(time, -1e-3), np.zeros_like(time), clock)
+    write_wrdata(folder / "modes.txt", time, np.zeros_like(time), np.full_like(time, 1.2), np.full_like(time, 1.2))
+    return folder
+
+
+def test_modes_plots(tmp_path):
+    png = tmp_path / "modes.png"
+    plots.modes(modes_run(tmp_path, 15e-6), png)
+    assert png.stat().st_size > 1000
+
+
+def test_modes_plot_refuses_a_run_cut_short(tmp_path):
+    with pytest.raises(plots.PlotDataError):
+        plots.modes(modes_run(tmp_path, 12e-6), tmp_path / "modes.png")

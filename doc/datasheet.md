@@ -203,28 +203,29 @@ The planted fault model_no_sinks leaves the sinks' term out of the raw offset, a
 
 For the statistics the model draws each device's threshold, current factor, width and length from the kit's own mismatch coefficients, and takes the operating points, gain, time constant, noise and bit weights from block runs without mismatch at each corner (schematic, `make model`).
 The raw offset is the input pair's, plus the sinks' and loads' current errors over the pair's transconductance, plus the cascodes' errors through the output conductance on their source nodes, plus the latch's offset over the preamp gain, plus the DAC's own imbalance at the start code.
-The step is drawn per sample from the replica pair, its drive and its mirrors, and each bit from its unit sources, each finger of a drawn block on its own.
+The step is drawn per sample from the replica pair, its drive and step resistor, its mirrors and the bias tree's, and each bit from its unit sources and switches, each taken from the schematic.
 `make model`, 1,000,000 samples a corner with decision noise on (mV):
 
 | corner | before: mean | sigma | worst | after: mean | sigma | worst | within 1.5 mV | codes | trim range: mean | sigma | least | below 30 mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | +0.339 | 1.725 | +7.91 | -0.000 | 0.420 | -1.26 | 100% | 25 to 37 | 48.7 | 1.61 | 41.1 | 0 |
-| slow | +0.389 | 1.678 | +8.65 | +0.004 | 0.468 | -1.38 | 100% | 26 to 37 | 53.2 | 1.40 | 46.1 | 0 |
-| fast | +0.323 | 1.746 | +8.24 | -0.003 | 0.378 | -1.30 | 100% | 25 to 38 | 44.5 | 1.78 | 36.5 | 0 |
-| cold | +0.348 | 1.763 | -8.71 | -0.000 | 0.438 | -1.40 | 100% | 26 to 38 | 54.3 | 2.08 | 44.2 | 0 |
-| ss_cold_bcs | +0.282 | 1.698 | +8.83 | -0.000 | 0.360 | -1.24 | 100% | 25 to 38 | 42.0 | 1.66 | 33.9 | 0 |
+| typ | +0.281 | 1.714 | +8.25 | -0.000 | 0.420 | -1.27 | 100% | 25 to 37 | 48.8 | 1.95 | 38.4 | 0 |
+| slow | +0.432 | 1.667 | +8.57 | +0.004 | 0.469 | -1.38 | 100% | 26 to 36 | 53.3 | 1.69 | 45.4 | 0 |
+| fast | +0.373 | 1.738 | +8.52 | -0.003 | 0.379 | -1.24 | 100% | 25 to 37 | 44.6 | 2.15 | 34.0 | 0 |
+| cold | +0.391 | 1.756 | +8.50 | +0.001 | 0.439 | -1.40 | 100% | 25 to 37 | 54.4 | 2.53 | 41.6 | 0 |
+| ss_cold_bcs | +0.327 | 1.688 | +8.39 | -0.000 | 0.361 | -1.21 | 100% | 25 to 38 | 42.1 | 2.01 | 33.0 | 0 |
 
 "Before" is the trip point at the power-up code with round on, "after" the trip point once round has fallen.
 Every one of the 5,000,000 samples ends within 1.5 mV, with the worst at 1.40 mV (cold), where decision noise has flipped the last bit. None of a million a corner lies outside, which bounds the share outside at 3 in a million (95% confidence), the two-sided tail of a normal distribution beyond 4.6 sigma.
 The trim range is half the span of the trip point from code 0 to code 63, round off, and without mismatch it equals the trim bench's at every corner, because the fit servos the end codes as that bench does.
-Its mean lies 7.2 sigma above 30 mV at ss_cold_bcs and at least 8.1 sigma above it at the four sign-off corners, and the least of the million samples is 33.9 mV.
-The trim range's spread is 2.6 to 4.0% of its mean. The bias tree's two mirror paths alone (the replica's tail and the input pair's tail, 2.1% and 2.45% of the step) would give 3.2%, so larger mirrors there, in a block that is not drawn yet, are what would cut it further.
-A die with less range still trims, as long as its offset is inside that range. The raw offset has a sigma of 1.68 to 1.76 mV, so no sample was left outside.
-The statistics take about 23 CPU seconds after the block runs, which take about 20 CPU seconds a corner (`make -j5 model`).
+Its mean lies 6.0 sigma above 30 mV at ss_cold_bcs and at least 6.8 sigma above it at the four sign-off corners, and the least of the million samples is 33.0 mV.
+The trim range's spread is 3.2 to 4.8% of its mean. It grew from 2.6 to 4.0% when the step's equations gained the terms that a comparison with samples beyond CI's showed missing (the bias tree's mirror diodes, each device's current against its width and length, the replica's and the pair's transfer slopes, the DAC's switches and the rppd step pieces; see the design note on the model's equations against each sample). The bias tree's two mirror paths (the replica's tail and the input pair's tail) are still the largest part, so larger mirrors there, in a block that is not drawn yet, are what would cut it.
+The statistics take each DAC bit as its schematic device, whose width is drawn once for all of its fingers, while each finger of the drawn DAC draws its own, so the statistics understate the DAC's width mismatch.
+A die with less range still trims, as long as its offset is inside that range. The raw offset has a sigma of 1.67 to 1.76 mV, so no sample was left outside.
+The statistics take about 28 CPU seconds after the block runs, which take about 20 CPU seconds a corner (`make -j5 model`, run on this code).
 
 ## Crossings
 
-The sign-off corners pair slow transistors with slow passives. The crossings that the ranges allow (ss at -40 C with bcs passives, ff at 125 C and 1.08 V with wcs passives, sf and fs at 27 C, and ss at -40 C and 1.32 V with wcs passives) are in `doc/crossings.md`, from `make crossings` with the three drawn blocks extracted. Every figure there meets its row. The tightest are the gain at ff, 1.08 V, 125 C and vcm 0.05 V (40.25 dB against 40 dB), which the larger DAC current at the folded nodes lowered from 40.4 dB, and the output time constant at ss, 1.32 V, -40 C (62.5 ns against 65 ns).
+The sign-off corners pair slow transistors with slow passives. The crossings that the ranges allow (ss at -40 C with bcs passives, ff at 125 C and 1.08 V with wcs passives, sf and fs at 27 C, and ss at -40 C and 1.32 V with wcs passives) are in `doc/crossings.md`, from `make crossings` with the three drawn blocks extracted, the mode rows included. Every figure there meets its row but one. The power-down current at ff, 1.08 V, 125 C is 1.83 uA against 1 uA, from the bias tree's off NMOS mirrors with the supply across them (design note on power-down), and the case is listed in signoff/pending. The tightest of the others are the gain at ff, 1.08 V, 125 C and vcm 0.05 V (40.26 dB against 40 dB) and the output time constant at ss, 1.32 V, -40 C (62.5 ns against 65 ns).
 
 ## Plots
 

@@ -53,3 +53,76 @@ trim_ref was then resized and drawn, and the DAC drawn, so every finger of both 
 | ss_cold_bcs | 0.173 / 0.041 / 0.319 | 0.90 / 0.01 / 0.40 | 39.1 |
 
 The step now agrees within 1% on every sample. The raw offset of sample 3 is still missed by 0.28 to 0.50 mV, with 0.10 mV left below the bound at slow, so the part of its offset that the model does not explain is in the preamp and not in the trim path. ss_cold_bcs is not one of the rows' corners, and its figures come from the same bench, which the row model_trim_range_crossing runs there.
+
+## Samples beyond CI's
+
+The power-down switches moved every later device's mismatch draw, so CI's three seeds became other dice, and fast sample 3 then missed model_step (3.46%). We ran the bench on 20 samples at fast and at cold outside CI, the first command below on the old equations and the second on the new ones:
+
+```
+signoff sim signoff/palisade.toml model_range --corner fast,cold --samples 20 -j 3 --out build/f1_work/before
+signoff sim signoff/palisade.toml model_range --corner fast,cold --samples 20 -j 3 --out build/f1_work/after1
+signoff sim signoff/palisade.toml model_range --corner cold --samples 2 --seed 2 -j 2
+```
+
+The last command adds two cold dice (seeds 20001 and 20002), run on the new equations and on a copy with the old ones, because cold samples 5 and 19 give no figure. Their servo's first operating point fails gmin and source stepping, and ngspice's transient operating point had not finished when signoff stopped it, with the old equations and the new alike. Step error (%) of each sample, with samples 1 to 3 being CI's:
+
+| sample | fast, before | fast, after | cold, before | cold, after |
+|---|---|---|---|---|
+| 1 (CI) | 1.48 | 0.18 | 0.80 | 0.29 |
+| 2 (CI) | 0.47 | 0.03 | 0.28 | 0.09 |
+| 3 (CI) | 3.46 | 0.02 | 1.96 | 0.02 |
+| 4 | 1.01 | 0.76 | 0.93 | 0.85 |
+| 5 | 2.79 | 0.34 | no figure | no figure |
+| 6 | 0.06 | 0.47 | 0.93 | 0.04 |
+| 7 | 2.97 | 0.04 | 0.70 | 0.21 |
+| 8 | 2.59 | 0.48 | 1.54 | 0.46 |
+| 9 | 4.14 | 0.04 | 3.51 | 0.02 |
+| 10 | 0.20 | 0.99 | 0.79 | 0.71 |
+| 11 | 0.79 | 0.30 | 1.48 | 0.14 |
+| 12 | 3.05 | 0.83 | 2.33 | 0.87 |
+| 13 | 2.00 | 0.56 | 2.39 | 0.58 |
+| 14 | 2.42 | 0.15 | 1.30 | 0.01 |
+| 15 | 1.48 | 0.66 | 1.57 | 0.43 |
+| 16 | 4.20 | 0.68 | 4.12 | 0.70 |
+| 17 | 1.31 | 0.89 | 0.06 | 0.88 |
+| 18 | 3.06 | 0.02 | 4.01 | 0.04 |
+| 19 | 0.74 | 0.27 | no figure | no figure |
+| 20 | 2.33 | 0.34 | 3.35 | 0.44 |
+| 20001 | | | 1.79 | 0.08 |
+| 20002 | | | 2.29 | 0.37 |
+
+Over the 17 samples other than CI's at each corner the worst error fell from 4.20% to 0.99% at fast and from 4.12% to 0.88% at cold, and the rms over all samples from 2.4% and 2.2% to 0.5%. The raw offset error fell too, from at most 0.56 mV (rms 0.26 and 0.29 mV) to at most 0.21 mV (rms 0.10 and 0.11 mV), although it grew on 12 of the 38 samples.
+
+### How the terms were found
+
+In a copy of a sample's servo deck we set a group's deltas back to nominal with `alter` (delvto 0, factuo 1, w and l as drawn, and the resistors' nsmm_rsh, nsmm_w and nsmm_l 0) and compared the step's change with the equations' change for the same group. With every group zeroed the deck gives the nominal step exactly. The bias tree accounted for most of the miss (3.3% of fast sample 16), then the DAC's units (2.9% of fast sample 17), the switches (0.9% of cold sample 10) and the step resistor. Finite differences in the zeroed deck then gave the weights, for example 1.61 for the reference current at fast where the old equation had 1, and 0.73 for the pair's tail current. A single unit finger alone showed that 1% more width gives 0.78% more current at fast and 0.91% at cold.
+
+Note that the kit draws each resistor count as gauss(1, 1, ...), which has a mean of one standard deviation. Every rppd piece is therefore about 0.15% high on average, and the statistics draw the counts the same way.
+
+### The terms
+
+| term | in palisade/model.py | worst step error without it, fast / cold (%) |
+|---|---|---|
+| the bias tree's mirror diodes move the reference and the pair's tail together | `mirrored`, role mirror_diode | 3.17 / 3.31 |
+| a device's current against its width and length, from the device alone at its bias | `size_sensitivities` | 3.52 / 1.84 |
+| the replica's difference against its gate step and its tail (0.95 and 0.75 at fast, not 1) | `replica_slopes` | 2.10 / 2.14 |
+| the pair's gm against its tail current (0.74 at fast, not 1) | `pair_exponent` | 2.02 / 1.97 |
+| each bit's two switches move its source node | `switch_shift` | 1.25 / 1.81 |
+| the rppd step pieces | `Draw.resistance`, role step_resistor | 1.25 / 1.00 |
+| the replica's halves share a fixed tail | `replica_pair` | 1.14 / 1.13 |
+
+The size sensitivities also explain most of what the raw offset missed, because the preamp's 0.13 um cascodes gain about 2.5% of current for 1% more length at fast, where the old equation took a 1% loss. Still left out are the bias tree's cascodes and trim_ref's rhigh level, each worth under 0.2% on the samples probed. The statistics use the same equations. Their trim range spread at fast grew from 1.78 to 2.15 mV (sigma, 1,000,000 samples), and the least range there fell from 36.5 to 34.0 mV.
+
+### CI's samples
+
+`signoff sim signoff/palisade.toml model_range --corner typ,slow,fast,cold,ss_cold_bcs --samples 3 -j 3`, before and after (samples 1 / 2 / 3):
+
+| corner | step error (%), before | step error (%), after | raw offset error (mV), before | raw offset error (mV), after |
+|---|---|---|---|---|
+| typ | 0.93 / 0.14 / 2.17 | 0.19 / 0.02 / 0.04 | 0.145 / 0.030 / 0.202 | 0.227 / 0.044 / 0.146 |
+| slow | 0.55 / 0.02 / 1.16 | 0.16 / 0.14 / 0.06 | 0.225 / 0.056 / 0.238 | 0.257 / 0.059 / 0.203 |
+| fast | 1.48 / 0.47 / 3.46 | 0.18 / 0.03 / 0.02 | 0.107 / 0.023 / 0.176 | 0.206 / 0.033 / 0.113 |
+| cold | 0.80 / 0.28 / 1.96 | 0.29 / 0.09 / 0.02 | 0.130 / 0.010 / 0.235 | 0.171 / 0.055 / 0.202 |
+| ss_cold_bcs | 0.74 / 0.22 / 1.97 | 0.27 / 0.16 / 0.02 | 0.138 / 0.004 / 0.238 | 0.164 / 0.054 / 0.212 |
+
+No single new term moves CI's samples past 3%. Without the size sensitivities fast sample 3 is missed by 2.5%, and without the mirror diodes by 1.2%. The planted fault model_no_mirror_sizes therefore drops both, and fails model_step at fast sample 3 (3.62%) while the other 11 samples stay within 2.4%. The size run and the added reads cost about 1 CPU second a sample, on runs of 11 to 23 CPU seconds.

@@ -129,3 +129,5 @@ An operating point of the analog top in power-down at that crossing (clock held 
 | the preamp's four folding sinks | 117 nA |
 
 The cascodes do not help, because their gates sit on ibias, 9 mV above vss, and at L = 0.5 um they are four times stronger than the L = 2 um mirrors below them, so the node between rises only about 75 mV. Parking the PMOS gates lower does not help either, because a diode-connected PMOS then holds each drain about 0.13 V below vdd at these currents. What cuts the current is a negative gate-source voltage on the off mirrors: their sources on a common node that a footer switch to vss releases in power-down, so that the node rises until the footer's own leakage matches. The footer must carry the bias tree's 40 uA with a few millivolts of drop, because the vb_pcas sink has only about 0.1 V to spare at cold. This goes with the bias tree's drawing, where its mirrors are also to grow (which adds leakage in proportion to their width), and is not done yet.
+
+One attempt was run outside the repository: the same operating point with the sources of all seven 8u/2u mirror devices (the two diodes and the five outputs) on one node and an 8u/0.13u footer from it to vss, gated by enable. The node rose to 46 mV, the output branches fell from 143 to 42 nA each and xnpcas from 314 to 94 nA, and the static current fell from 1.43 to 0.79 uA. The two diodes then leak backwards, though, from the raised node into mirror_g, which xpark_mirror holds at vss (125 nA each), so the diodes need a footer of their own, matched to the outputs' in drop, or the 0.4 uA of switching leaves the total above 1 uA. A footer per branch makes the mirror ratios depend on the footers' matching as well, which the model would have to carry.
