@@ -6,7 +6,7 @@ A second reading of the plan and the specification added two cases (C1 and C2).
 The table keeps each fault that held, with its fix and the run that covers it.
 The first cut (D1 to D3) and the built specification (E1 to E3) were read again in the same way, and so was the plan
 beyond the specification (M1 to M5, the modes now built), the design with the trim path drawn (F1 to F6) and the plan for drawing every
-cell and the macro (P1 to P4). F1 is answered; F2 to F6 and P1 to P4 are open and listed in signoff/pending.
+cell and the macro (P1 to P4). F1 and F5 are answered; F2 to F4, F6 and P1 to P4 are open and listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -213,9 +213,14 @@ cell and the macro (P1 to P4). F1 is answered; F2 to F6 and P1 to P4 are open an
    * - F5
      - medium
      - dac_msb_half is caught by 0.03 mV (29.97 mV against 30 mV at ss_cold_bcs), so any gain in range leaves it
-       uncaught.
-     - Open: a slip that moves the range far under 30 mV, keeping both entries. Listed in signoff/pending.
-     - the faults on trim_range_plus and model_trim_range (not changed yet)
+       uncaught. With the power-down switches every sample was drawn anew, and the model's trim range then caught it
+       on no sample.
+     - The fault is now dac_msb_swapped: the MSB's steering gates swapped in the schematic and the layout alike, so
+       LVS matches while the MSB steers to the wrong folded node and the span from code 0 to code 63 shrinks to about
+       a step. Its two entries stay. The model finds each steering switch by its channel, whichever code line
+       drives it, so it measures that die instead of refusing its netlist.
+     - the faults dac_msb_swapped_range (trim_range_plus, -0.30 mV at ss_cold_bcs and vcm 0.05 V in a single-bench run)
+       and dac_msb_swapped_model (model_trim_range, -0.78 mV at fast, sample 2)
    * - F6
      - low
      - `make cal VCM=0.9` ends in a traceback, and `make cal CORNER=ss_cold_bcs` is refused.

@@ -306,8 +306,9 @@ def comparator(servo, latch_shift=0.0, noise=None):
 
 
 LATCH_EDGES = BIT_CLOCKS - 1
-LATCH_STEPS = 7
-LATCH_SPAN = 200e-6
+# +-800 uV in 9 halvings keeps the 3.1 uV resolution, four times the largest shift seen on a sample
+LATCH_STEPS = 9
+LATCH_SPAN = 800e-6
 
 
 def block_runs(setup, vcm, latch=True, devices=(), noise=True, ac=True, ends=True, name="model_servo", points=None):
@@ -466,8 +467,10 @@ ROLES = {
     "tail_sink": ("bias_tree", "nmos", "mirror_g", ("tail_c", "vss")),
     "tail_diode": ("bias_tree", "pmos", "vb_tail", ("vb_tail", "vdd")),
     **{f"unit{bit}": ("trim_dac", "pmos", "vb_dac", (f"source{bit}", "vdd")) for bit in range(BITS)},
-    **{f"switch{bit}_p": ("trim_dac", "pmos", f"code{bit}", ("fold_p", f"source{bit}")) for bit in range(BITS)},
-    **{f"switch{bit}_n": ("trim_dac", "pmos", f"code{bit}_b", ("fold_n", f"source{bit}")) for bit in range(BITS)},
+    # a steering switch is known by its channel, whichever code line drives it; its term takes the
+    # conducting switch of each pair by its current
+    **{f"switch{bit}_p": ("trim_dac", "pmos", (f"code{bit}", f"code{bit}_b"), ("fold_p", f"source{bit}")) for bit in range(BITS)},
+    **{f"switch{bit}_n": ("trim_dac", "pmos", (f"code{bit}", f"code{bit}_b"), ("fold_n", f"source{bit}")) for bit in range(BITS)},
     "half_top": ("trim_dac", "pmos", "vb_dac", ("stack", "vdd")),
     "half_bottom": ("trim_dac", "pmos", "vb_dac", ("sourceh", "stack")),
 }
@@ -548,10 +551,11 @@ def find_roles(netlist, split=None):
     for role, (cell, kind, gate, channel) in ROLES.items():
         if cell not in cells:
             cells[cell] = cell_devices(split if cell == "preamp_split" else netlist, cell)
-        devices = [device for device in cells[cell] if device.kind == kind and device.gate == gate
+        gates = gate if isinstance(gate, tuple) else (gate,)
+        devices = [device for device in cells[cell] if device.kind == kind and device.gate in gates
                    and sorted((device.drain, device.source)) == sorted(channel)]
         if not devices:
-            raise ModelError(f"no {kind} in {cell} has its gate on {gate} and its channel between {channel[0]} and {channel[1]}, "
+            raise ModelError(f"no {kind} in {cell} has its gate on {' or '.join(gates)} and its channel between {channel[0]} and {channel[1]}, "
                              f"so the model's {role} is missing")
         found[role] = devices
     for role, (cell, kind, ends) in RESISTOR_ROLES.items():

@@ -10,7 +10,12 @@ xlatch vdd vss latch_clk pre_p pre_n set_b reset_b strongarm
 xhold vdd vss set_b reset_b out out_b sr_latch
 
 * latch clock, stopped low while enable is low so that the StrongARM stays in its reset phase
-xclock_gate latch_clk clk enable vdd vss sg13g2_lgcp_1
+xclock_gate latch_clk_raw clk enable vdd vss sg13g2_lgcp_1
+
+* The gating cell's own output stage (1.12u and 0.74u) edges the StrongARM's clock so slowly that
+* the latch's offset grew to -198 uV input-referred on one sample and changed with the decisions
+* before it; a buf_4 restores a sharp edge.
+xclock_buf latch_clk latch_clk_raw vdd vss sg13g2_buf_4
 
 * DAC gate line to vdd in power-down, narrowest finger
 * trim_ref's copy device still leaks about 30 nA at the slow corner, which its unit diode would pass
@@ -25,6 +30,7 @@ xw_pre_n pre_n vss cparasitic c=6f
 xw_dac vb_dac vss cparasitic c=5f
 xw_clk clk vss cparasitic c=5f
 xw_latch_clk latch_clk vss cparasitic c=1f
+xw_latch_clk_raw latch_clk_raw vss cparasitic c=1f
 xw_enable enable vss cparasitic c=3f
 xw_sleep sleep vss cparasitic c=2f
 xw_out out vss cparasitic c=3f
