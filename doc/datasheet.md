@@ -50,7 +50,7 @@ The mode logic (`rtl/palisade_ctrl.sv`, with `rtl/sar_cal.sv` inside) drives ena
 
 ## Operation
 
-The comparator decides on each rising edge and its output settles 1.0 ns later at slow and 0.32 to 0.37 ns later at fast (the delay bench, which now includes the clock-gating cell), so the logic, sampling comp on a rising edge, reads the decision of the edge before.
+The comparator decides on each rising edge and its output settles 1.11 ns later at slow and 0.36 to 0.41 ns later at fast (delay bench, drawn blocks extracted, with the clock-gating cell and its buffer in the clock path), so the logic, sampling comp on a rising edge, reads the decision of the edge before.
 
 After reset with enable high, power rises on the second clock edge, through the two flip-flops that synchronize enable, and the search starts at once:
 
@@ -74,7 +74,7 @@ Four clocks are 6 output time constants of the preamp at its slowest (65 ns), so
 
 All mode timing is in clocks of clk, counted from the edge that first samples the input.
 
-**Power-down.** With enable low the bias tree steers the bench current from ibias to vss (ibias then sits 5 to 11 mV above vss), pulls its mirror and NMOS cascode gates to vss and its PMOS gates to vdd, opens the vcm_ref divider, and the CMFB amplifier's output is held at vss. The preamp, the CMFB amplifier, trim_ref and the DAC then carry no current, and the kit's clock-gating cell (sg13g2_lgcp_1) holds the latch clock low, so the StrongARM stays in its reset phase and the SR latch keeps its last decision. power follows enable two clocks later, and ready and flag fall with it. A search that is running is aborted and its code marked invalid (done low), so the next wake-up calibrates again.
+**Power-down.** With enable low the bias tree steers the bench current from ibias to vss (ibias then sits 5 to 11 mV above vss), pulls its mirror and NMOS cascode gates to vss and its PMOS gates to vdd, opens the vcm_ref divider, and the CMFB amplifier's output is held at vss. The preamp, the CMFB amplifier, trim_ref and the DAC then carry no current, and the kit's clock-gating cell (sg13g2_lgcp_1, buffered by a sg13g2_buf_4 because its own output edges the latch's clock too slowly) holds the latch clock low, so the StrongARM stays in its reset phase and the SR latch keeps its last decision. power follows enable two clocks later, and ready and flag fall with it. A search that is running is aborted and its code marked invalid (done low), so the next wake-up calibrates again.
 
 **Wake-up.** When power rises with a valid code, the logic waits 18 clocks for the bias tree and the common-mode feedback and then raises ready, 20 clocks (2.0 us) after enable rose. Without a valid code, or with a recal pending, it runs the whole calibration instead, whose 15-clock wait covers the same start-up. The first right decision came 0.30 us after enable rose in the runs below, on the first edge of the ungated latch clock, so the bias lines and the preamp's differential path are back within one clock. The output common mode takes longer (1.43 us at cold, the design note on power-down), and ready waits for it.
 

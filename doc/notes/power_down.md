@@ -28,6 +28,7 @@ Every switch is at L = 0.13 um. The ones that only hold gate charge are the narr
 | xpark | cmfb_amp | NMOS 0.3u | vcmfb (the sinks' gate) to vss |
 | xpark_dac | palisade | PMOS 0.3u | vb_dac to vdd |
 | xclock_gate | palisade | sg13g2_lgcp_1 | holds the latch clock low |
+| xclock_buf | palisade | sg13g2_buf_4 | drives the latch clock from the gating cell (design note on the gated latch clock); static while the gate is closed |
 
 The bench current is steered, not cut. Pulling only mirror_g down would leave the 10 uA flowing through the diode cascodes, and a series switch would push ibias up until a junction conducts, with the NMOS cascode gates on it. With xsteer on, ibias sits 5.5 mV (fast) to 10.8 mV (slow) above vss, so every cascode whose gate is on ibias is off.
 
@@ -67,7 +68,7 @@ Most nodes are tied to a rail through a switch, a resistor or a diode-connected 
 | trim_dac | stack | leakage, between the two off half units, no gate on it |
 | strongarm | out_p, out_n, x_p, x_n | vdd through the precharge devices |
 | strongarm | tail | leakage, over the off tail switch, no gate on it |
-| sr_latch, cal_switch, clock gate | every node | static CMOS, driven by the cells themselves or by inp and inn |
+| sr_latch, cal_switch, clock gate and its buffer | every node | static CMOS, driven by the cells themselves or by inp and inn |
 
 ## Power-down current
 
@@ -111,7 +112,7 @@ Each check ran once before and once after the change, with `signoff sim` on the 
 | trim range, ss_cold_bcs, vcm 0.05 V | -40.906 / +41.714 mV | -40.906 / +41.714 mV |
 | core gain (preamp_core.toml), typ, vcm 0.05 V and 0.3 V | 44.695 and 45.194 dB | 44.693 and 45.192 dB |
 
-The delay grows by the gating cell's insertion delay, about 0.17 ns at slow. At fast the delay after the change is 0.32 ns (rising) to 0.37 ns (falling) at both ends of vcm, so the output still moves later than the 0.22 ns earliest arrival that the SAR's constraints take. The start-up figures at slow and cold are the same runs, because the temperature given with `--at` replaces the corner's and both corners are ss at 1.08 V with wcs passives.
+The delay grows by the gating cell's insertion delay, about 0.17 ns at slow, and by the buf_4 that later followed it (design note on the gated latch clock) to 1.11 ns at slow and 0.36 to 0.41 ns at fast. At fast it was 0.32 ns (rising) to 0.37 ns (falling) at both ends of vcm with the gating cell alone. Both are earlier than the 0.5 ns earliest arrival on comp that the logic's constraints take, which review case F4 leaves open. The start-up figures at slow and cold are the same runs, because the temperature given with `--at` replaces the corner's and both corners are ss at 1.08 V with wcs passives.
 
 ## The fast, hot, low-supply crossing
 
