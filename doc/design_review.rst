@@ -142,8 +142,8 @@ cell and the macro (P1 to P4). F1 and F5 are answered; F2 to F4, F6 and P1 to P4
        with a 25 ns largest step, which takes a clock from about 93 timepoints to 44. One calibration run went from
        229 to 33 CPU seconds, and its residual moved by 4.5 uV. The bench clock is now a PWL with every corner written
        out, because the looser tolerance let a timestep cross a clock edge whose PULSE breakpoint ngspice had dropped.
-     - the CPU time of a clean clone's `.ci/run`, in the README: 102.6 CPU minutes and 15.4 minutes of wall time on 8
-       cores in the final CI run, with the preamp core, trim DAC and trim reference all extracted
+     - the CPU time of a clean clone's `.ci/run`, in the README: 116.3 CPU minutes and 17.0 minutes of wall time on 8
+       cores in the final CI run, with the modes checked inside the function runs and two hysteresis runs of their own
    * - M2
      - high
      - Reset released with enable low: the latch clock is gated, the SAR reads a stale decision for every bit and ends
@@ -187,7 +187,7 @@ cell and the macro (P1 to P4). F1 and F5 are answered; F2 to F4, F6 and P1 to P4
        prediction and the statistics alike: the bias tree's mirror diodes, each device's current against its width
        and length, the replica's and the pair's transfer slopes, the DAC's switches, the rppd step pieces and the
        replica's shared tail. The planted fault model_no_mirror_sizes drops the two largest.
-     - model_step on CI's samples (at most 0.29% before the CI sign-off); 17 samples other than CI's at fast and at
+     - model_step on CI's samples (at most 0.28% in the final CI run); 17 samples other than CI's at fast and at
        cold, worst 0.99% and 0.88% against 4.20% and 4.12% before (`signoff sim signoff/palisade.toml model_range
        --corner fast,cold --samples 20`, the design note on the model's equations against each sample)
    * - F2
@@ -215,12 +215,12 @@ cell and the macro (P1 to P4). F1 and F5 are answered; F2 to F4, F6 and P1 to P4
      - dac_msb_half is caught by 0.03 mV (29.97 mV against 30 mV at ss_cold_bcs), so any gain in range leaves it
        uncaught. With the power-down switches every sample was drawn anew, and the model's trim range then caught it
        on no sample.
-     - The fault is now dac_msb_swapped: the MSB's steering gates swapped in the schematic and the layout alike, so
-       LVS matches while the MSB steers to the wrong folded node and the span from code 0 to code 63 shrinks to about
-       a step. Its two entries stay. The model finds each steering switch by its channel, whichever code line
-       drives it, so it measures that die instead of refusing its netlist.
-     - the faults dac_msb_swapped_range (trim_range_plus, -0.30 mV at ss_cold_bcs and vcm 0.05 V in a single-bench run)
-       and dac_msb_swapped_model (model_trim_range, -0.78 mV at fast, sample 2)
+     - The fault is now dac_msb_four_units: the MSB keeps only its four middle-row unit fingers, in the layout and
+       the schematic alike, so LVS matches while the range falls to about 55%. Its two entries stay. A first choice,
+       the MSB's steering gates swapped, collapsed the range to a step, but the model's servo did not converge on
+       one sample of it, and a run that gives no figure catches nothing.
+     - the faults dac_msb_four_units_range (trim_range_plus, 21.95 mV at ss_cold_bcs and vcm 0.05 V) and
+       dac_msb_four_units_model (model_trim_range, 22.9 to 28.8 mV, all 12 samples under 30 mV), in the final CI run
    * - F6
      - low
      - `make cal VCM=0.9` ends in a traceback, and `make cal CORNER=ss_cold_bcs` is refused.

@@ -30,38 +30,48 @@ A half-unit rounding source is on during the search and off after it, which leav
 
 Three blocks are drawn: the preamp core (input pair, folding sinks, cascodes, loads and summing resistors), the trim DAC and the trim reference.
 Every row below simulates their Magic extractions, with every other block from its schematic.
-signoff's own table labels these rows "schematic", because the latch, bias tree, CMFB amplifier, calibration switches and SAR interface cells are not drawn.
-Each figure is the worst over the corners and conditions that its row names, from the final CI run on a clean clone (`.ci/run`, which calls `signoff run` on every configuration in signoff/; on the code as it lands; later commits changed only documents and the Makefile's `bench` target and a comment, which CI does not run), and the bench that printed it is named.
+signoff's own table labels these rows "schematic", because the latch, bias tree, CMFB amplifier, calibration switches and the logic's interface cells are not drawn.
+Each figure is the worst over the corners and conditions that its row names, from the final CI run on a clean clone (`.ci/run`, which calls `signoff run` on every configuration in signoff/; on the code as it lands, later commits changed only documents), and the bench that printed it is named.
 Rows that name no corners run at the four sign-off corners and at ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives), a corner of our own where the trim step is smallest.
-The model rows compare the error model (Python, fitted to block runs of the same sample) with the transistors, and the SAR rows come from Verilator, Icarus and the routed SAR.
+The model rows compare the error model (Python, fitted to block runs of the same sample) with the transistors, and the logic rows come from Verilator, Icarus and the routed logic block.
+The mode rows ride on the end of the function runs (a blanked spike with hysteresis on, a power-down and a wake-up) and on a hysteresis run of their own.
 
 | row | limit | worst figure | where | bench |
 |---|---|---|---|---|
 | wrong decisions after calibration, typ | 0 | 0 | typ | function |
 | wrong decisions after calibration, every corner | 0 | 0 | all five corners | function |
 | wrong decisions with the pattern shifted by 1.2 mV either way (own row) | 0 | 0 | slow and cold | function |
-| residual offset after calibration, 4 mismatch samples | at most 1.5 mV | 0.848 mV | slow, vcm 0.3 V, sample 4 | cal |
+| residual offset after calibration, 4 mismatch samples | at most 1.5 mV | 0.750 mV | typ, vcm 0.05 V, sample 4 | cal |
 | trim range, negative side | at least 30 mV | 40.9 mV | ss_cold_bcs, vcm 0.05 V | trim |
 | trim range, positive side | at least 30 mV | 41.7 mV | ss_cold_bcs, vcm 0.05 V | trim |
-| clock-to-output delay at 2 mV overdrive | at most 15 ns | 0.84 ns | slow, vcm 0.05 V | delay |
+| clock-to-output delay at 2 mV overdrive | at most 15 ns | 1.11 ns | slow, vcm 0.05 V | delay |
 | preamp DC gain | at least 40 dB | 41.8 dB | slow, vcm 0.05 V | gain |
 | preamp output time constant (own row) | at most 65 ns | 56.3 ns | cold, vcm 0.3 V | gain |
 | CMFB phase margin | at least 55 deg | 61.9 deg | fast, vcm 0.05 V | cmfb |
-| start-up to output common mode within 10 mV of vcm_ref | at most 2.0 us | 1.80 us | slow and cold, -40 C | startup |
+| start-up to output common mode within 10 mV of vcm_ref | at most 2.0 us | 1.79 us | slow and cold, -40 C | startup |
 | input-referred noise at 125 C (estimate from .noise) | at most 400 uV (stretch 250 uV) | 64.4 uV | ss, 1.08 V, bcs passives | noise |
-| supply current at 10 MHz | at most 200 uA | 136.1 uA | typ | current |
-| residual drift, trim code frozen, 2 samples (stretch) | at most 2 mV | 0.301 mV | typ, sample 2 | drift |
-| trim code, error model against transistors, 3 mismatch samples | at most 1 step | 0 steps | all four corners | model |
-| residual offset, error model against transistors, 3 mismatch samples | at most 1 mV | 0.054 mV | slow, sample 1 | model |
-| trim range from each sample's end codes, 3 mismatch samples (own row) | at least 30 mV | 41.3 mV | fast, sample 2 | model_range |
-| trim range at ss_cold_bcs, 3 mismatch samples (own row) | at least 30 mV | 39.1 mV | sample 2 | model_range |
-| raw offset, the model's equations against each sample (own row) | at most 0.6 mV | 0.497 mV | slow, sample 3 | model_range |
-| mid-scale step, the model's equations against each sample (own row) | at most 3% | 0.99% | fast, sample 3 | model_range |
-| failed checks of the self-checking SAR testbench (Verilator) | 0 | 0 | | sar |
-| SAR outputs unknown after reset (Icarus) | 0 | 0 | | sar |
-| routing and DRC violations of the routed SAR (density rules left to chip fill) | 0 | 0 | | sar_flow |
-| worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 78.3 ns | | sar_flow |
-| worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.090 ns | | sar_flow |
+| supply current at 10 MHz | at most 200 uA | 136.8 uA | typ | current |
+| residual drift, trim code frozen, 2 samples (stretch) | at most 2 mV | 0.100 mV | typ, sample 1 | drift |
+| power-down current, clock running, bench current apart (own row) | at most 1 uA | 0.520 uA | slow | function |
+| wake-up, enable to the first right decision at +-2 mV (own row) | at most 2.0 us | 0.299 us | slow and cold | function |
+| false flags after a blanked 20 mV spike, hysteresis on (own row) | 0 | 0 | slow and cold | function |
+| reads after blank that still carry the spike (own row) | at most 2 clocks | 1 clock | slow and cold | function |
+| hysteresis at four steps against four mid-scale steps (own row) | within 30% | 3.64% | typ | hysteresis |
+| trim code, error model against transistors, 3 mismatch samples | at most 1 step | 1 step | fast, sample 1 | model |
+| residual offset, error model against transistors, 3 mismatch samples | at most 1 mV | **1.250 mV, missed** (next worst 0.108 mV) | fast, sample 1 | model |
+| trim range from each sample's end codes, 3 mismatch samples (own row) | at least 30 mV | 44.0 mV | fast, sample 2 | model_range |
+| trim range at ss_cold_bcs, 3 mismatch samples (own row) | at least 30 mV | 41.6 mV | sample 2 | model_range |
+| raw offset, the model's equations against each sample (own row) | at most 0.6 mV | 0.257 mV | slow, sample 1 | model_range |
+| mid-scale step, the model's equations against each sample (own row) | at most 3% | 0.28% | cold, sample 1 | model_range |
+| failed checks of the logic's self-checking testbench (Verilator) | 0 | 0 | | sar |
+| logic outputs unknown after reset (Icarus) | 0 | 0 | | sar |
+| routing and DRC violations of the routed logic (density rules left to chip fill) | 0 | 0 | | sar_flow |
+| worst setup slack, slow and fast Liberty corners, 5% derate | at least 0 | 77.2 ns | | sar_flow |
+| worst hold slack, slow and fast Liberty corners, 5% derate | at least 0 | 0.095 ns | | sar_flow |
+
+`signoff run signoff/palisade.toml` therefore ended in SIGNOFF OPEN, not PASS. Its one unmet row is model_residual on fast sample 1, which sits on a rounding boundary: the model puts its trip point at code 33 (round on) 48 uV below zero, the calibration found it above, and the two end one code and 1.25 mV apart. The plan keeps such a sample as a listed miss, and it stands in `signoff/pending` with the analysis (design note on a sample on a rounding boundary). The model's latch shift on that sample agrees within 3 uV with and without the SAR's own code history, which points at the calibration's own conditions (inputs tied through the calibration switches), which the model's runs do not share; that was not run down further.
+
+Adding the power-down switches, the clock-gating cell and the buffer on enable ahead of most devices in the netlist drew every mismatch sample anew, so the sample rows above are on other dice than the last landing's. On the new dice the model's mid-scale step first missed (review case F1); its equations now carry seven more terms, found on 34 samples that CI does not run. The new dice also showed that the gating cell's own output edges the StrongARM's clock too slowly (one sample's latch shift grew to -198 uV and depended on the decisions before it), so the gated clock now passes through a sg13g2_buf_4 (design note on the gated latch clock).
 
 Each drawn block has a configuration of its own (kind analog), and all three ended in SIGNOFF PASS in the same run:
 
@@ -79,34 +89,36 @@ Every planted fault was caught in the same run:
 | fault | slip | caught by |
 |---|---|---|
 | cmfb_polarity | CMFB error amplifier inputs swapped | the CMFB phase margin (0 deg) and the start-up rows (no settling) |
-| dac_msb_half | the DAC's MSB drawn with 16 unit fingers, not 32, in the layout and the schematic alike | the positive trim range (29.97 mV at ss_cold_bcs, vcm 0.05 V) and the model's trim range (29.7 mV at fast, sample 2) |
+| dac_msb_four_units | the DAC's MSB drawn with only its four middle-row unit fingers, in the layout and the schematic alike | the positive trim range (21.95 mV at ss_cold_bcs, vcm 0.05 V) and the model's trim range (22.9 mV at fast, sample 2; all 12 samples under 30 mV) |
 | dac_unit_wrong_bit | one MSB unit finger drawn onto bit 4's source | LVS of the drawn DAC |
-| model_no_sinks | the sinks' term left out of the model's raw offset | the model's raw offset against each sample (1.2 to 2.4 mV on all 12 samples) |
-| sar_keeps_bit | the SAR keeps the trial bit whatever the decision | the logic's testbench (2886 failed checks) |
-| hyst_raw_decision | the hysteresis keyed on the raw decision instead of the flag | the logic's testbench |
+| model_no_sinks | the sinks' term left out of the model's raw offset | the model's raw offset against each sample (0.613 mV at cold, sample 1) |
+| model_no_mirror_sizes | the bias tree's mirror diodes and the size sensitivities left out of the model's step | the model's step against each sample (3.62% at fast, sample 3) |
+| sar_keeps_bit | the SAR keeps the trial bit whatever the decision | the logic's testbench (2926 failed checks) |
+| hyst_raw_decision | the hysteresis keyed on the raw decision instead of the flag | the logic's testbench (309 failed checks) |
 | resistor_segment | one summing resistor segment drawn 40 um short | LVS of the drawn core |
 
-dac_msb_half is caught with little margin, at one corner of each row, because the trim step grew from 1.27 to 1.43 mV at typ when trim_ref was resized, and half an MSB now leaves about 30 mV of range.
-The 32 calibrations ended on codes 30 to 33.
-`signoff/pending` lists the modes of the plan beyond the specification (power-down, recalibration, hysteresis, filter and blanking, trim load and readback), which are not built yet, and no unmet row.
-The crossings of process, supply, temperature and passives that the specification's ranges allow are in `doc/crossings.md`, made by `make crossings` outside CI on this code, and every row was met there.
+model_no_sinks and model_no_mirror_sizes are caught with little margin, each on one sample of twelve. The new dice happen to have small sinks' terms (0.28 to 0.78 mV, against 1.0 to 2.4 mV on the last landing's dice), and no single new step term moves CI's samples past 3%.
+The 32 calibrations ended on codes 29 to 33.
+`signoff/pending` lists the model_residual miss above, the cells not drawn yet, the macro and the behavioural view, the review cases still open (F2 to F4, F6 and P1 to P4), one crossing that misses a row of our own (the power-down current at ff, 1.08 V, 125 C: 1.83 uA, from the bias tree's off NMOS mirrors with the supply across them) and two cold seeds outside CI whose model servo does not converge.
+The crossings of process, supply, temperature and passives that the specification's ranges allow are in `doc/crossings.md`, made by `make crossings` outside CI before the latch clock's buffer was added, and every row was met there but that power-down current.
 
 ## CPU time
 
-The whole `.ci/run` on a clean clone with an empty HOME, build and tests included, took 102.6 CPU minutes (101.3 user and 1.3 system, from `time bash .ci/run`) and 15.4 minutes of wall time on 8 cores, against an aim of 130 CPU minutes and a ceiling of 180.
-The last landing took 235 CPU minutes and 30.9 minutes, with only the preamp core drawn.
-The design note on the CPU time of the whole-circuit transients gives each change with its figure before and after. Most of the saving came from three of them: every whole-circuit deck had simulated twice in batch mode, the calibration sequence is shorter (15 wait clocks and 5 clocks a bit, against 32 and 8), and the transients integrate trapezoidally at a looser charge tolerance. The looser tolerance let a long timestep cross a whole clock edge where ngspice had dropped a PULSE source's breakpoint, so the bench clock is now a PWL with every corner written out. In side-by-side runs the DAC's extraction made a whole-circuit run about 25% dearer than its schematic, and trim_ref's about 16%.
+The whole `.ci/run` on a clean clone with an empty HOME, build and tests included, took 116.3 CPU minutes (115.1 user and 1.2 system, from `time bash .ci/run`) and 17.0 minutes of wall time on 8 cores, against an aim of 130 CPU minutes and a ceiling of 180.
+The last landing took 102.6 CPU minutes and 15.4 minutes. The mode checks added 54 clocks to each of the 9 function runs and two hysteresis runs of their own, the logic block made the flow take about 3 minutes instead of 2, the model's latch search takes two more transients a run, and the new planted faults rerun their rows.
+The design note on the CPU time of the whole-circuit transients gives each earlier change with its figure before and after. In side-by-side runs the DAC's extraction made a whole-circuit run about 25% dearer than its schematic, and trim_ref's about 16%.
 
 | bench | runs | CPU seconds a run |
 |---|---|---|
-| cal | 32 | 56 to 89 |
-| model | 12 | 46 to 60 of block runs and 55 to 79 of calibration |
-| function | 9 | 43 to 59 |
-| drift | 2 | 46 to 73 for each of its three runs |
-| model_range | 15 | 9 to 13 |
-| current | 1 | 34 |
+| cal | 32 | 62 to 79 |
+| model | 12 | 46 to 80 of block runs and 59 to 78 of calibration |
+| function | 9 | 59 to 83 |
+| drift | 2 | 47 to 76 for each of its three runs |
+| hysteresis | 2 | 70 to 74, and 3 to 5 of servo |
+| model_range | 15 | 10 to 20 |
+| current | 1 | 36 |
 
-ngspice now and then collapses its timestep at a clock edge in this circuit, and the whole-circuit benches then repeat the run with the next integration setting and say so in their output. One of the 32 calibration runs needed that, at 0.62 us into its supply ramp. The CPU seconds of a run vary by 10 to 20% between CI runs of the same code on this machine, while every figure of the sign-off came out the same in the two runs made.
+ngspice now and then collapses its timestep at a clock edge in this circuit, and the whole-circuit benches then repeat the run with the next integration setting and say so in their output. One of the 9 function runs needed that, at 1.35 us into its supply ramp. The CPU seconds of a run vary by 10 to 20% between CI runs of the same code on this machine.
 
 ## Use
 
@@ -142,8 +154,8 @@ The project needs the `signoff` command, which is installed on the machines that
 Its last line is the verdict, and only `SIGNOFF PASS` is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which also lists every row, cell and fault that is not built yet.
 `.ci/run` installs what it uses (the Python packages in requirements.txt, gdstk and klayout among them, and Icarus from apt where it is missing), builds the logic and the drawn blocks from source, runs `make test`, then `signoff run` on every configuration in signoff/, and prints `signoff/pending`.
-In the final CI run all four configurations ended in `SIGNOFF PASS`, and the lock check compared the limits with the locked copy beside the clone.
-No release run was made, and none can pass while `signoff/pending` lists the modes that are not built.
+In the final CI run `preamp_core`, `trim_dac` and `trim_ref` ended in `SIGNOFF PASS` and `palisade` in `SIGNOFF OPEN` (the model_residual miss above), and the lock check compared the limits with the locked copy beside the clone.
+No release run was made, and none can pass while `signoff/pending` lists unmet rows and parts not built.
 
 ## Files
 

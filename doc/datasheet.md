@@ -86,15 +86,15 @@ All mode timing is in clocks of clk, counted from the edge that first samples th
 
 **Filter and blanking.** The flag changes after 1, 2, 4 or 8 decisions in a row that differ from it. While blank is high, and for 2 clocks after it falls, the decisions are discarded and the flag, the filter's count and the hysteresis hold. One clock covers the read latency (the decision read on the first edge after blank was made inside it) and one the preamp's recovery from the spike. Hysteresis follows the flag and never the raw decision, so a blanked spike cannot move the trip point, and the SAR reads the raw decision, never the flag.
 
-These rows ride on the end of the function runs, after the 32 decisions, and in the hysteresis runs:
+These rows ride on the end of the function runs, after the 32 decisions, and in the hysteresis runs. The figures are the CI sign-off's, drawn blocks extracted and every other block from its schematic:
 
 | row | condition | limit | worst | where |
 |---|---|---|---|---|
-| power-down current, the IP's own (analog supply, gating cell and kit buffers), clock running | every corner | at most 1 uA | 0.478 uA | slow |
+| power-down current, the IP's own (analog supply, gating cell and kit buffers), clock running | every corner | at most 1 uA | 0.520 uA | slow |
 | wake-up, enable rising to the first right decision at +-2 mV about zero | slow and cold | at most 2.0 us | 0.299 us | slow and cold |
 | flags after a blanked 20 mV, 200 ns spike, input 1 mV below zero, hysteresis of four steps | slow and cold | 0 | 0 | |
 | reads after blank falls that still carry the spike | slow and cold | at most 2 (the logic's K) | 1 | slow and cold |
-| hysteresis at the four-step setting against four mid-scale steps | typ and cold | within 30% | 0.73% | typ |
+| hysteresis at the four-step setting against four mid-scale steps | typ and cold | within 30% | 3.64% | typ |
 
 The wake-up bound is the start-up row's 2.0 us, because a wake-up repeats the start-up of the bias tree and the common-mode feedback with the supply already up, and ready rises 2.0 us after enable. The function runs have no mismatch, so the calibrated code sits within about two codes of mid-scale and the DAC's own recovery, which brings its unit current within 1% at 1.08 us at cold, moves the trip point little there. The steered bench current (10.0 uA) is counted apart, and the logic's own share of the power-down current is not in the figure, because Verilator draws none. The hysteresis staircase runs from -5 to +5 mV and back in 0.25 mV steps, one a clock, so each trip point is known to about 0.15 mV, and the four mid-scale steps come from a servo of the same comparator at codes 32 and 31.
 
@@ -105,24 +105,24 @@ Worst figures over the sign-off corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.08 V,
 | parameter | condition | limit | worst | unit | bench |
 |---|---|---|---|---|---|
 | wrong decisions after calibration | 32 decisions at +-3 mV, every corner, and shifted by 1.2 mV at slow and cold | 0 | 0 | | function |
-| residual offset after calibration | 4 mismatch samples a corner, both vcm | at most 1.5 | 0.848 | mV | cal |
-| residual drift, code frozen, 27 C to -40 C and 125 C | typ, 2 mismatch samples | at most 2 (stretch) | 0.301 | mV | drift |
+| residual offset after calibration | 4 mismatch samples a corner, both vcm | at most 1.5 | 0.750 | mV | cal |
+| residual drift, code frozen, 27 C to -40 C and 125 C | typ, 2 mismatch samples | at most 2 (stretch) | 0.100 | mV | drift |
 | trim range, negative side | no mismatch | at least 30 | 40.9 | mV | trim |
 | trim range, positive side | no mismatch | at least 30 | 41.7 | mV | trim |
-| clock-to-output delay | 2 mV overdrive, slow, flip-flop load | at most 15 | 0.84 | ns | delay |
+| clock-to-output delay | 2 mV overdrive, slow, flip-flop load | at most 15 | 1.11 | ns | delay |
 | preamp DC gain | latch load | at least 40 | 41.8 | dB | gain |
 | preamp output time constant | latch load | at most 65 | 56.3 | ns | gain |
 | CMFB phase margin | | at least 55 | 61.9 | deg | cmfb |
-| start-up, supply ramp to common mode within 10 mV of vcm_ref | -40 C and 125 C | at most 2.0 | 1.80 | us | startup |
+| start-up, supply ramp to common mode within 10 mV of vcm_ref | -40 C and 125 C | at most 2.0 | 1.79 | us | startup |
 | input-referred noise | 125 C, 1 Hz to 100 MHz | at most 400 (stretch 250) | 64.4 | uV rms | noise |
-| supply current | typ, 10 MHz, output toggling | at most 200 | 136.1 | uA | current |
+| supply current | typ, 10 MHz, output toggling | at most 200 | 136.8 | uA | current |
 
 The core sign-off adds the preamp's gain with the extracted core at each corner (41.8 dB at worst, slow and vcm 0.05 V) and its output time constant at ss, 1.32 V, -40 C, the worst crossing for it (61.8 ns against 65 ns). The start-up bench refuses any run whose output common mode ends more than 10 mV from vcm_ref, and every corner ended within 0.24 mV of it in single-bench runs (see the design note on the static common-mode error of the CMFB loop).
 
 At typ the preamp takes 59 uA, the bias tree 23 uA, the CMFB amplifier 5 uA, trim_ref 15.7 uA and trim_dac about 21.5 uA (block runs of the schematic).
 The noise figure is an estimate from `.noise` of the preamp, integrated from 1 Hz to 100 MHz and divided by the DC gain, because ngspice has no periodic noise analysis and its devices are silent in a transient.
 The latch's own noise is divided by the preamp gain and is left out.
-The supply current is the analog top and its kit interface cells with the 10 uA bench current, averaged over 20 clocks after calibration with the output toggling every clock.
+The supply current is the analog top and its kit interface cells with the 10 uA bench current and the flip-flop load, averaged over 20 clocks after calibration with the output toggling every clock.
 The SAR logic itself is not in that figure, because it runs in Verilator.
 
 ## Trim path
@@ -181,25 +181,25 @@ On three shared mismatch samples at each corner the model bench runs the block r
 
 | row | limit | worst | where |
 |---|---|---|---|
-| trim code, model against transistors | at most 1 step | 0 steps on all 12 samples | every corner |
-| residual, model against transistors | at most 1 mV | 0.054 mV | slow, sample 1 |
-| trim range from each sample's end codes, by servo (own row) | at least 30 mV | 41.3 mV | fast, sample 2 |
-| the same at ss_cold_bcs (own row) | at least 30 mV | 39.1 mV | sample 2 |
-| raw offset at the start code, the model's equations with the sample's device deltas against its servo (own row) | at most 0.6 mV | 0.497 mV | slow, sample 3 |
-| mid-scale step, the same (own row) | at most 3% | 0.99% | fast, sample 3 |
+| trim code, model against transistors | at most 1 step | 1 step | fast, sample 1; the other 11 agree |
+| residual, model against transistors | at most 1 mV | 1.250 mV, missed and listed | fast, sample 1; 0.108 mV at worst on the other 11 |
+| trim range from each sample's end codes, by servo (own row) | at least 30 mV | 44.0 mV | fast, sample 2 |
+| the same at ss_cold_bcs (own row) | at least 30 mV | 41.6 mV | sample 2 |
+| raw offset at the start code, the model's equations with the sample's device deltas against its servo (own row) | at most 0.6 mV | 0.257 mV | slow, sample 1 |
+| mid-scale step, the same (own row) | at most 3% | 0.28% | cold, sample 1 |
 
 | corner | codes (model and transistors) | residuals, model / transistors (mV) | latch shift (uV) |
 |---|---|---|---|
-| typ | 31, 30, 33 | +0.656 / +0.645, +0.097 / +0.097, +0.037 / +0.047 | -26.6, -48.4, +10.9 |
-| slow | 31, 30, 33 | +0.502 / +0.447, -0.245 / -0.251, +0.330 / +0.299 | -39.1, -82.8, +14.1 |
-| fast | 30, 30, 33 | -0.566 / -0.608, +0.315 / +0.295, -0.210 / -0.254 | -10.9, -35.9, +10.9 |
-| cold | 31, 30, 33 | +0.711 / +0.699, +0.141 / +0.149, +0.076 / +0.099 | +14.1, -48.4, -14.1 |
+| typ | 32, 31, 31 | -0.531 / -0.550, -0.545 / -0.650, -0.233 / -0.150 | +54.7, +142.2, -170.3 |
+| slow | 32, 31, 31 | -0.607 / -0.600, -0.680 / -0.700, -0.081 / -0.050 | +17.2, +98.4, -157.8 |
+| fast | 33 and 32, 31, 31 | +0.600 / -0.650, -0.658 / -0.550, -0.101 / -0.150 | -67.2, -39.1, +14.1 |
+| cold | 32, 31, 31 | -0.539 / -0.500, -0.570 / -0.650, -0.302 / -0.250 | -14.1, +104.7, -114.1 |
 
 All figures come from the CI sign-off with the three drawn blocks extracted.
-The transistors' residual comes from a staircase with 0.1 mV steps, so it is known to about 0.05 mV, and the model's residual falls within 0.054 mV of it on every sample.
-A model run took 46 to 60 CPU seconds of block runs beside its calibration's 55 to 79, and a model_range run 9 to 13.
+The transistors' residual comes from a staircase with 0.1 mV steps, so it is known to about 0.05 mV, and the model's residual falls within 0.108 mV of it on every sample but fast sample 1. That sample sits on a rounding boundary: the model puts its trip point at code 33 (round on) 48 uV below zero and keeps bit 0, the transistors drop it, and the residuals end a step apart. It stands as a listed miss (design note on a sample on a rounding boundary).
+A model run took 46 to 80 CPU seconds of block runs beside its calibration's 59 to 78, and a model_range run 10 to 20.
 The model_range bench reads the device deltas that ngspice drew for the sample (delvto, factuo, w and l of every device that the equations use, found in the netlist by their nets), and the equations predict the sample's trip point at the start code and its mid-scale step from them (see the design note on the model's equations against each sample).
-The planted fault model_no_sinks leaves the sinks' term out of the raw offset, and then all 12 samples miss by 1.2 to 2.4 mV.
+The planted fault model_no_sinks leaves the sinks' term out of the raw offset. On the present samples the sinks' terms are small (0.28 to 0.78 mV), so it is caught on one sample only (0.613 mV at cold, sample 1). The planted fault model_no_mirror_sizes leaves out the step's two largest new terms and is caught on fast sample 3 (3.62%).
 
 For the statistics the model draws each device's threshold, current factor, width and length from the kit's own mismatch coefficients, and takes the operating points, gain, time constant, noise and bit weights from block runs without mismatch at each corner (schematic, `make model`).
 The raw offset is the input pair's, plus the sinks' and loads' current errors over the pair's transconductance, plus the cascodes' errors through the output conductance on their source nodes, plus the latch's offset over the preamp gain, plus the DAC's own imbalance at the start code.
@@ -250,6 +250,10 @@ The common-mode feedback loop broken at the error amplifier's output with a Tian
 ![Start-up at both temperature ends](startup_typ.png)
 
 Output common mode after a 1 us supply ramp at typ process and supply, -40 C and 125 C (startup bench through `signoff sim`, drawn blocks extracted). It settles within 10 mV of vcm_ref at 1.44 us and 1.35 us.
+
+![Blanked spike, power-down and wake-up](modes_typ.png)
+
+The end of the function run at typ (`signoff sim signoff/palisade.toml function --corner typ`, drawn blocks extracted). After -4 mV the flag falls and four steps of hysteresis raise the trip point, a 20 mV spike under blank flips the raw decision twice and the flag stays low, enable falls and power follows two clocks later, and after enable rises the first decision at +2 mV comes on the first ungated clock, with ready 2.0 us after enable.
 
 ![Offset before and after trim](offset_histograms.png)
 

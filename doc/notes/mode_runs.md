@@ -35,3 +35,5 @@ The two mismatch samples are seeds that CI does not run. On sample 5 the first d
 ## Every sample drawn anew
 
 The power-down switches in the bias tree, the gating cell in the top and the buffer on enable in the harness sit ahead of most devices in the netlist, and ngspice draws each device's mismatch in netlist order. So every seed is a different die after this change, device for device. The calibration and model rows all hold on the new dice, but the model's mid-scale step (own row model_step, at most 3%) missed on fast seed 3 at 3.457% (the design review's case F1, a term missing from the step's equation), where the old die had given 0.987%. The order of the netlist was kept as the design wants it, and the step's equation was mended instead (design note on the model's equations against each sample).
+
+In the final CI run, with the drawn blocks extracted, the power-down current was 0.134 to 0.520 uA over the five corners (worst at slow), the wake-up 0.299 us at slow and cold, no false flag and one disturbed read after blank at slow and cold, and the hysteresis 3.64% (typ) and 0.34% (cold) from four mid-scale steps.
