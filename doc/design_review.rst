@@ -142,7 +142,7 @@ cell and the macro (P1 to P4). F1 and F5 are answered; F2 to F4, F6 and P1 to P4
        with a 25 ns largest step, which takes a clock from about 93 timepoints to 44. One calibration run went from
        229 to 33 CPU seconds, and its residual moved by 4.5 uV. The bench clock is now a PWL with every corner written
        out, because the looser tolerance let a timestep cross a clock edge whose PULSE breakpoint ngspice had dropped.
-     - the CPU time of a clean clone's `.ci/run`, in the README: 116.3 CPU minutes and 17.0 minutes of wall time on 8
+     - the CPU time of a clean clone's `.ci/run`, in the README: 109.6 CPU minutes and 15.8 minutes of wall time on 8
        cores in the final CI run, with the modes checked inside the function runs and two hysteresis runs of their own
    * - M2
      - high

@@ -104,21 +104,21 @@ The crossings of process, supply, temperature and passives that the specificatio
 
 ## CPU time
 
-The whole `.ci/run` on a clean clone with an empty HOME, build and tests included, took 116.3 CPU minutes (115.1 user and 1.2 system, from `time bash .ci/run`) and 17.0 minutes of wall time on 8 cores, against an aim of 130 CPU minutes and a ceiling of 180.
+The whole `.ci/run` on a clean clone with an empty HOME, build and tests included, took 109.6 CPU minutes (108.4 user and 1.1 system, from `time bash .ci/run`) and 15.8 minutes of wall time on 8 cores, against an aim of 130 CPU minutes and a ceiling of 180.
 The last landing took 102.6 CPU minutes and 15.4 minutes. The mode checks added 54 clocks to each of the 9 function runs and two hysteresis runs of their own, the logic block made the flow take about 3 minutes instead of 2, the model's latch search takes two more transients a run, and the new planted faults rerun their rows.
 The design note on the CPU time of the whole-circuit transients gives each earlier change with its figure before and after. In side-by-side runs the DAC's extraction made a whole-circuit run about 25% dearer than its schematic, and trim_ref's about 16%.
 
 | bench | runs | CPU seconds a run |
 |---|---|---|
-| cal | 32 | 62 to 79 |
-| model | 12 | 46 to 80 of block runs and 59 to 78 of calibration |
-| function | 9 | 59 to 83 |
-| drift | 2 | 47 to 76 for each of its three runs |
-| hysteresis | 2 | 70 to 74, and 3 to 5 of servo |
-| model_range | 15 | 10 to 20 |
-| current | 1 | 36 |
+| cal | 32 | 60 to 74 |
+| model | 12 | 43 to 76 of block runs and 60 to 75 of calibration |
+| function | 9 | 59 to 75 |
+| drift | 2 | 49 to 63 for each of its three runs |
+| hysteresis | 2 | 63 to 65 of transient, and 2 to 4 of servo |
+| model_range | 15 | 9 to 17 |
+| current | 1 | 33 |
 
-ngspice now and then collapses its timestep at a clock edge in this circuit, and the whole-circuit benches then repeat the run with the next integration setting and say so in their output. One of the 9 function runs needed that, at 1.35 us into its supply ramp. The CPU seconds of a run vary by 10 to 20% between CI runs of the same code on this machine.
+ngspice now and then collapses its timestep at a clock edge in this circuit, and the whole-circuit benches then repeat the run with the next integration setting and say so in their output. One of the 9 function runs needed that, at 1.35 us into its supply ramp. The CPU seconds of a run vary by 10 to 20% between CI runs of the same code on this machine: the run before the last, on the same code but a test helper, took 116.3 CPU minutes and 17.0 minutes, and every figure of the sign-off came out the same in both.
 
 ## Use
 
