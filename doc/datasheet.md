@@ -208,24 +208,24 @@ The step is drawn per sample from the replica pair, its drive and step resistor,
 
 | corner | before: mean | sigma | worst | after: mean | sigma | worst | within 1.5 mV | codes | trim range: mean | sigma | least | below 30 mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | +0.281 | 1.714 | +8.25 | -0.000 | 0.420 | -1.27 | 100% | 25 to 37 | 48.8 | 1.95 | 38.4 | 0 |
-| slow | +0.432 | 1.667 | +8.57 | +0.004 | 0.469 | -1.38 | 100% | 26 to 36 | 53.3 | 1.69 | 45.4 | 0 |
-| fast | +0.373 | 1.738 | +8.52 | -0.003 | 0.379 | -1.24 | 100% | 25 to 37 | 44.6 | 2.15 | 34.0 | 0 |
-| cold | +0.391 | 1.756 | +8.50 | +0.001 | 0.439 | -1.40 | 100% | 25 to 37 | 54.4 | 2.53 | 41.6 | 0 |
-| ss_cold_bcs | +0.327 | 1.688 | +8.39 | -0.000 | 0.361 | -1.21 | 100% | 25 to 38 | 42.1 | 2.01 | 33.0 | 0 |
+| typ | +0.306 | 1.714 | +8.27 | +0.000 | 0.420 | -1.29 | 100% | 25 to 37 | 48.8 | 1.95 | 38.4 | 0 |
+| slow | +0.401 | 1.667 | +8.54 | +0.004 | 0.469 | -1.40 | 100% | 26 to 36 | 53.3 | 1.69 | 45.4 | 0 |
+| fast | +0.419 | 1.738 | +8.56 | -0.003 | 0.379 | -1.20 | 100% | 25 to 37 | 44.6 | 2.15 | 34.0 | 0 |
+| cold | +0.323 | 1.756 | +8.43 | +0.001 | 0.439 | -1.40 | 100% | 26 to 37 | 54.4 | 2.53 | 41.6 | 0 |
+| ss_cold_bcs | +0.246 | 1.688 | +8.31 | -0.000 | 0.361 | -1.18 | 100% | 25 to 38 | 42.1 | 2.01 | 33.0 | 0 |
 
 "Before" is the trip point at the power-up code with round on, "after" the trip point once round has fallen.
-Every one of the 5,000,000 samples ends within 1.5 mV, with the worst at 1.40 mV (cold), where decision noise has flipped the last bit. None of a million a corner lies outside, which bounds the share outside at 3 in a million (95% confidence), the two-sided tail of a normal distribution beyond 4.6 sigma.
+Every one of the 5,000,000 samples ends within 1.5 mV, with the worst at 1.40 mV (slow and cold), where decision noise has flipped the last bit. None of a million a corner lies outside, which bounds the share outside at 3 in a million (95% confidence), the two-sided tail of a normal distribution beyond 4.6 sigma.
 The trim range is half the span of the trip point from code 0 to code 63, round off, and without mismatch it equals the trim bench's at every corner, because the fit servos the end codes as that bench does.
 Its mean lies 6.0 sigma above 30 mV at ss_cold_bcs and at least 6.8 sigma above it at the four sign-off corners, and the least of the million samples is 33.0 mV.
 The trim range's spread is 3.2 to 4.8% of its mean. It grew from 2.6 to 4.0% when the step's equations gained the terms that a comparison with samples beyond CI's showed missing (the bias tree's mirror diodes, each device's current against its width and length, the replica's and the pair's transfer slopes, the DAC's switches and the rppd step pieces; see the design note on the model's equations against each sample). The bias tree's two mirror paths (the replica's tail and the input pair's tail) are still the largest part, so larger mirrors there, in a block that is not drawn yet, are what would cut it.
 The statistics take each DAC bit as its schematic device, whose width is drawn once for all of its fingers, while each finger of the drawn DAC draws its own, so the statistics understate the DAC's width mismatch.
 A die with less range still trims, as long as its offset is inside that range. The raw offset has a sigma of 1.67 to 1.76 mV, so no sample was left outside.
-The statistics take about 28 CPU seconds after the block runs, which take about 20 CPU seconds a corner (`make -j5 model`, run on this code).
+The statistics take about 28 CPU seconds after the block runs, which take about 20 CPU seconds a corner (`make -j5 model`, run on the landed code).
 
 ## Crossings
 
-The sign-off corners pair slow transistors with slow passives. The crossings that the ranges allow (ss at -40 C with bcs passives, ff at 125 C and 1.08 V with wcs passives, sf and fs at 27 C, and ss at -40 C and 1.32 V with wcs passives) are in `doc/crossings.md`, from `make crossings` with the three drawn blocks extracted, the mode rows included. Every figure there meets its row but one. The power-down current at ff, 1.08 V, 125 C is 1.83 uA against 1 uA, from the bias tree's off NMOS mirrors with the supply across them (design note on power-down), and the case is listed in signoff/pending. The tightest of the others are the gain at ff, 1.08 V, 125 C and vcm 0.05 V (40.26 dB against 40 dB) and the output time constant at ss, 1.32 V, -40 C (62.5 ns against 65 ns).
+The sign-off corners pair slow transistors with slow passives. The crossings that the ranges allow (ss at -40 C with bcs passives, ff at 125 C and 1.08 V with wcs passives, sf and fs at 27 C, and ss at -40 C and 1.32 V with wcs passives) are in `doc/crossings.md`, from `make crossings` with the three drawn blocks extracted and the mode rows included, run before the latch clock's buffer was added. Every figure there meets its row but one. The power-down current at ff, 1.08 V, 125 C is 1.83 uA against 1 uA, from the bias tree's off NMOS mirrors with the supply across them (design note on power-down), and the case is listed in signoff/pending. The tightest of the others are the gain at ff, 1.08 V, 125 C and vcm 0.05 V (40.26 dB against 40 dB) and the output time constant at ss, 1.32 V, -40 C (62.5 ns against 65 ns).
 
 ## Plots
 
