@@ -11,10 +11,15 @@ OWN_CORNERS := $(shell sed -n '/^\[\[corner\]\]/{n;s/^name = "\(.*\)"/\1/p}' sig
 COSIM := build/palisade_ctrl_cosim.so
 
 # drawn blocks and the script that draws each
-DRAWN := preamp_core trim_dac trim_ref
+DRAWN := preamp_core trim_dac trim_ref strongarm sr_latch bias_tree cal_switch cmfb_amp
 script_preamp_core := palisade.layout
 script_trim_dac := palisade.layout_dac
 script_trim_ref := palisade.layout_ref
+script_strongarm := palisade.layout_strongarm
+script_sr_latch := palisade.layout_sr_latch
+script_bias_tree := palisade.layout_bias_tree
+script_cal_switch := palisade.layout_cal_switch
+script_cmfb_amp := palisade.layout_cmfb_amp
 LAYOUTS := $(DRAWN:%=build/%.gds)
 
 .PHONY: all setup tables bench cal model crossings plots test check-corner check-seed clean
@@ -62,7 +67,8 @@ bench: check-corner $(COSIM) $(LAYOUTS)
 	signoff sim signoff/trim_dac.toml dac_weights --corner $(CORNER)
 	signoff sim signoff/trim_ref.toml trim_ref --corner $(CORNER)
 
-cal: check-corner check-seed build/.setup $(COSIM)
+# the script takes the project's own corners as well, and refuses a common mode outside the specification's
+cal: check-seed build/.setup $(COSIM)
 	$(PYTHON) -m palisade.cal --corner $(CORNER) --seed $(SEED) --vcm $(VCM)
 
 # error model: block runs without mismatch at every corner and our own (about 20 CPU seconds each,
@@ -80,12 +86,14 @@ build/model/%/fit.json: build/.setup palisade/model.py benches/harness.spice $(w
 crossings: build/.setup $(COSIM) $(LAYOUTS)
 	$(PYTHON) -m palisade.crossings $(if $(JOBS),--jobs $(JOBS))
 
-# datasheet plots: calibration on the schematic, the bench plots and the modes on the extracted blocks, and the drawn blocks
+# datasheet plots: calibration on the schematic, the bench plots and the modes on the extracted cells, and the drawn cells
 PLOTS := build/plots
 plots: build/.setup $(COSIM) $(LAYOUTS) $(FITS)
 	$(PYTHON) -m palisade.layout --png doc/preamp_core.png
 	$(PYTHON) -m palisade.layout_dac --png doc/trim_dac.png
 	$(PYTHON) -m palisade.layout_ref --png doc/trim_ref.png
+	$(PYTHON) -m palisade.layout_bias_tree --png doc/bias_tree.png
+	$(PYTHON) -m palisade.plots cells build/strongarm.gds build/sr_latch.gds build/cal_switch.gds build/cmfb_amp.gds doc/cells.png
 	$(PYTHON) -m palisade.cal --corner typ --seed 1 --vcm 0.3 --out $(PLOTS)/cal
 	$(PYTHON) -m palisade.plots cal $(PLOTS)/cal/typ_seed1_vcm0.3 doc/cal_typ.png
 	signoff sim $(CONFIG) gain --corner typ --at vcm=0.3 --out $(PLOTS)/gain
@@ -111,9 +119,10 @@ $(LAYOUTS): build/%.gds: build/.setup
 sar:
 	$(PYTHON) tb/run_sar.py
 
-# stock ORFS flow of the mode logic (palisade_ctrl with sar_cal) with its slow and fast corners, into build/flow (about 2 minutes)
+# stock ORFS flow of the mode logic (palisade_ctrl with sar_cal) with its slow and fast corners, into build/flow (about 3 minutes);
+# it also writes the logic's power-down share that the function runs add
 flow:
-	$(PYTHON) flow/run_flow.py
+	$(PYTHON) flow/run_flow.py --write-share
 
 test: build/.setup $(COSIM) $(LAYOUTS)
 	$(PYTHON) -m pytest -q tests

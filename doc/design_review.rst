@@ -194,8 +194,10 @@ cell and the macro (P1 to P4). F1 and F5 are answered; F2 to F4, F6 and P1 to P4
      - medium
      - The trim_ref bench's replica is the old 41.6u, L=1u device and its step one 49.7u resistor, while the block's
        replica is 83.2u, L=2u, so unit_tracking reads 1.061 to 1.144 where the block's own device gives 1.073 to 1.154.
-     - Open: the bench takes its replica and step from the block. Listed in signoff/pending.
-     - unit_tracking (not rerun yet)
+     - The bench's replica is the block's xmplus line (83.2u, L=2u, four fingers) and its step the block's four
+       12.425u rppd pieces in series, and a test compares the bench's lines with the block's. unit_tracking now reads
+       1.056 (ss_cold_bcs) to 1.132, 1.111 at typ, on the extracted block.
+     - unit_tracking (`signoff run signoff/trim_ref.toml`); tests/test_benches.py
    * - F3
      - medium
      - trim_ref's copy cascode is in triode at cold (vds 0.092 V against a vdsat of 0.130 V) and at fs, 1.08 V, -40 C
@@ -207,9 +209,10 @@ cell and the macro (P1 to P4). F1 and F5 are answered; F2 to F4, F6 and P1 to P4
      - medium
      - The SAR's constraints put comp's earliest change 0.5 ns after the clock, but the comparator moves 0.22 ns after
        the edge at fast.
-     - Open: the SDC's earliest arrival on comp comes from the delay bench at fast, and the datasheet follows. Listed in
-       signoff/pending.
-     - sar_hold_slack (not rerun yet)
+     - The SDC holds comp's earliest change at 0.25 ns, under the 0.36 ns that the delay bench gives at fast with the
+       gated latch clock. The flow repairs hold against it (worst hold slack 0.100 ns), and the datasheet gives the
+       delay bench's figures.
+     - sar_hold_slack (`make flow`)
    * - F5
      - medium
      - dac_msb_half is caught by 0.03 mV (29.97 mV against 30 mV at ss_cold_bcs), so any gain in range leaves it
@@ -224,9 +227,9 @@ cell and the macro (P1 to P4). F1 and F5 are answered; F2 to F4, F6 and P1 to P4
    * - F6
      - low
      - `make cal VCM=0.9` ends in a traceback, and `make cal CORNER=ss_cold_bcs` is refused.
-     - Open: refuse a common mode outside 0.05 to 0.3 V before simulating, and take the project's own corners. Listed
-       in signoff/pending.
-     - tests of the command line (not written yet)
+     - The calibration command refuses a common mode outside 0.05 to 0.3 V with a plain message before it writes or
+       simulates anything, and `make cal` leaves the corner to the command, which knows the project's own corners.
+     - tests/test_cal_command.py
    * - P1
      - high
      - With the top listed as the one layout, the flat extraction renumbers devices and names inner nets by position,
@@ -252,9 +255,15 @@ cell and the macro (P1 to P4). F1 and F5 are answered; F2 to F4, F6 and P1 to P4
      - medium
      - The kit's clock-gating cell still draws about 0.12 uA with its gate low at 10 MHz, and the logic's flops go on
        taking the free clock in power-down, which Verilator does not count.
-     - Open: the logic's own clock is gated in power-down, leaving only the enable synchronizer on the free clock, and
-       the power-down figure adds the logic's share from the flow's power report. Listed in signoff/pending.
-     - the power-down row (the gating cell's current is in it; the logic's share is not yet)
+     - The logic runs on two gated clocks. The free clock reaches only the first gating cell, whose enable is enable
+       itself or any state that needs a clock, and which clocks the synchronizer; the second, behind it, clocks the rest
+       and opens only once enable has been synchronized, so a short pulse from the unsynchronized enable can reach only
+       the synchronizer. In power-down both stop, and only the first cell's clock input toggles. The flow's power
+       report at 10 MHz with every input still gives the logic 0.21 uA (typ), 0.47 uA (slow) and 0.28 uA (fast), most
+       of it leakage, and the function runs add the largest, 0.47 uA, to the analog figure, which holds the gating
+       cells of the latch clock.
+     - the power-down row at every corner; the logic's testbench checks that both gated clocks stop in power-down
+       (sar bench); the own row logic_power_down_share holds the committed share to the routed netlist's
 
 Changes since the review
 ------------------------

@@ -6,10 +6,10 @@ set_clock_uncertainty -setup 0.25 [get_clocks clk]
 set_clock_uncertainty -hold 0.1 [get_clocks clk]
 set_clock_transition 0.2 [get_clocks clk]
 
-# comp changes after each rising edge, at most 15 ns later (the specification's delay limit)
-# and at the earliest 0.5 ns later
+# comp changes after each rising edge, at most 15 ns later (the specification's delay limit).
+# The delay bench at the fast corner gives 0.36 ns at the earliest, and we hold 0.25 ns.
 set_input_delay -clock clk -max 15.0 [get_ports comp]
-set_input_delay -clock clk -min 0.5 [get_ports comp]
+set_input_delay -clock clk -min 0.25 [get_ports comp]
 
 # rst_n timed against clk, so that recovery and removal are checked
 set_input_delay -clock clk -max 20.0 [get_ports rst_n]

@@ -83,6 +83,10 @@ def run(setup, vcm, harness=None, start=START, name="cal", probes=(), levels=Non
     return code, trip, log, f"ngspice with {setting}, {cpu:.0f} CPU seconds"
 
 
+# the specification's input common-mode range
+VCM_RANGE = (0.05, 0.3)
+
+
 def sample_parser(description, out):
     """Command line of a run on one mismatch sample at one corner and input common mode."""
     parser = argparse.ArgumentParser(description=description)
@@ -97,11 +101,14 @@ def sample_setup(parser, args):
     """Run folder, header and netlist of that sample, and its input common mode."""
     if not re.fullmatch(r"\d+", str(args.seed)):
         parser.error(f"SEED must be a whole number, not {args.seed!r}")
+    vcm = closed_loop.condition("vcm", args.vcm)
+    if not VCM_RANGE[0] <= vcm <= VCM_RANGE[1]:
+        parser.error(f"input common mode {vcm:g} V is outside the specified {VCM_RANGE[0]:g} to {VCM_RANGE[1]:g} V")
     try:
         setup = closed_loop.Setup(args.corner, int(args.seed), args.out, f"{args.corner}_seed{args.seed}_vcm{args.vcm}")
     except ValueError as error:
         parser.error(str(error))
-    return setup, closed_loop.condition("vcm", args.vcm)
+    return setup, vcm
 
 
 def main():

@@ -129,7 +129,14 @@ def run_function(setup, residual):
     print(f"wrong_decisions = {len(wrong)}")
     print(f"false_flags = {len(flags)}")
     print(f"blank_recovery_clocks = {disturbed}")
-    print(f"power_down_ua = {-(measured(log, 'down_analog') + measured(log, 'down_logic')) * 1e6:.4f}")
+    analog_down = -(measured(log, 'down_analog') + measured(log, 'down_logic')) * 1e6
+    try:
+        logic_down = max(modes.logic_share().values())
+    except ValueError as error:
+        sys.exit(f"function: {error}")
+    print(f"analog_power_down_ua = {analog_down:.4f}")
+    print(f"logic_power_down_ua = {logic_down:.4f}")
+    print(f"power_down_ua = {analog_down + logic_down:.4f}")
     print(f"steered_bench_ua = {-measured(log, 'down_bench') * 1e6:.3f}")
     print(f"steered_ibias_mv = {measured(log, 'down_ibias') * 1e3:.2f}")
     print(f"wake_us = {wake * 1e6:.3f}")

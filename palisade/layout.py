@@ -23,27 +23,38 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+VIA4 = (66, 0)
+METAL5 = (67, 0)
+TOPVIA1 = (125, 0)
+TOPMETAL1 = (126, 0)
 PSD = (14, 0)
 NWELL = (31, 0)
 
 # kit devices, one variant each
 DEVICES = {
+    "tail": ("pmos", {"w": "8u", "l": "1u", "ng": 1}),
     "pair": ("pmos", {"w": "26u", "l": "0.5u", "ng": 4}),
     "sink": ("nmos", {"w": "20u", "l": "1u", "ng": 2}),
-    "ncas": ("nmos", {"w": "4.5u", "l": "0.13u", "ng": 1}),
+    "ncas": ("nmos", {"w": "3.5u", "l": "0.13u", "ng": 1}),
     "load": ("pmos", {"w": "4u", "l": "0.5u", "ng": 1}),
     "pcas": ("pmos", {"w": "2u", "l": "0.13u", "ng": 1}),
     "ntap": ("ntap1", {"w": "1u", "l": "1u"}),
     "ptap": ("ptap1", {}),
+    "bypass": ("cmim", {"w": "4.2u", "l": "4.2u"}),
+    "miller": ("cmim", {"w": "2.6u", "l": "2.6u"}),
 }
 
 # rows from top to bottom; a device is (source, drain, gate), None is a dummy tied to the row's tie net.
-# The first three rows are right-aligned left of the spines. The cascodes and loads sit in a column
-# under the resistor array, so that each output climbs on M3 to its first resistor piece; two dummies
-# between the cascodes keep the two climbs 4.2 um apart.
+# The first four rows stand left of the spines, right-aligned or, for the tail, centred on the pair's
+# axis. The cascodes and loads sit in a column under the resistor array, so that each output climbs on
+# M3 to its first resistor piece; two dummies between the cascodes keep the two climbs 4.2 um apart.
 A = ("tail", "fold_n", "in_p")
 B = ("tail", "fold_p", "in_n")
+T = ("vdd", "tail", "vb_tail")
 ROWS = [
+    dict(device="tail", tie="vdd", upper=["vdd", "tail"], lower=["vb_tail"], order=[T] * 8, centre=True),
     dict(device="pair", tie="vdd", upper=["fold_n", "tail", "fold_p"], lower=["in_p", "in_n"],
          order=[None, A, B, B, A, None]),
     dict(device="pair", tie="vdd", upper=["fold_p", "tail", "fold_n"], lower=["in_n", "in_p"],
@@ -58,7 +69,7 @@ ROWS = [
          order=[None, ("vdd", "load_p", "vb_pload"), ("vdd", "load_n", "vb_pload"),
                 ("vdd", "load_n", "vb_pload"), ("vdd", "load_p", "vb_pload"), None]),
 ]
-WELLS = [(0, 1), (4, 5)]
+WELLS = [(0, 2), (5, 6)]
 
 # summing resistors: segments left to right, each (first net, last net) of four pieces in series;
 # xrp1 runs right to left so that out_p and out_n enter side by side
@@ -69,12 +80,20 @@ SEGMENTS = [
 PIECES = 4
 PIECE_LENGTH = [73.25] * (PIECES * len(SEGMENTS))
 
-PORTS = ["vdd", "vss", "tail", "in_p", "in_n", "fold_p", "fold_n", "out_p", "out_n", "cm_sense",
+PORTS = ["vdd", "vss", "vb_tail", "in_p", "in_n", "fold_p", "fold_n", "out_p", "out_n", "cm_sense",
          "vb_pcas", "vb_pload", "vb_ncas", "vcmfb"]
+# nets labelled for the error model's roles, not ports
+INNER = ["tail"]
 RIGHT = ["fold_p", "vss", "fold_n"]
 STACKED = ["out_p", "out_n"]
-COLUMN = 3
-LEFT = ["load_p", "load_n", "in_p", "in_n", "tail", "vb_pcas", "vb_pload", "vb_ncas", "vcmfb", "vdd"]
+COLUMN = 4
+LEFT = ["load_p", "load_n", "in_p", "in_n", "tail", "vb_tail", "vb_pcas", "vb_pload", "vb_ncas", "vcmfb", "vdd"]
+
+# capacitor pairs from the top: (device, net on the top plates, side of the pair where that net lands)
+CAPACITORS = [("bypass", "cm_sense", 1), ("miller", "vcmfb", -1)]
+MIM_MARGIN = 0.6
+PAIR_GAP = 2.6
+ROW_GAP = 2.2
 
 GAP = 1.0
 TAP = 1.0
@@ -82,6 +101,8 @@ TRACK = 0.24
 TRACK_PITCH = 0.6
 SPINE = 0.3
 SPINE_PITCH = 0.8
+# how far a spine reaches past its last track, pad and spacing included
+SPINE_END = 0.8
 STRIP_PITCH = 1.4
 VIA = 0.19
 
@@ -123,7 +144,8 @@ def make_devices(path, devices, lengths=(), prefix="core"):
             return sorted((b.left / 1e3, b.bottom / 1e3, b.right / 1e3, b.top / 1e3)
                           for b in (polygon.bbox() for polygon in region.each()))
 
-        found[key] = dict(name=cell.name, activ=boxes(ACTIV), poly=boxes(POLY), metal=boxes(METAL1))
+        found[key] = dict(name=cell.name, activ=boxes(ACTIV), poly=boxes(POLY), metal=boxes(METAL1), plate=boxes(METAL5),
+                          top=boxes(TOPMETAL1))
     pieces = {}
     for length in sorted(set(lengths)):
         pieces[length] = static("rhigh", {"w": "0.5u", "l": f"{length}u"}, f"{prefix}_rhigh_{round(length * 1000)}").name
@@ -330,7 +352,7 @@ def draw_resistors(drawing, piece_cells, left, body_y):
 
 def clear_spine(x, low, high, taken):
     """The first x at or left of x where a spine from low to high keeps its pitch from every spine in taken."""
-    while any(abs(x - other) < SPINE_PITCH - 1e-6 and low <= other_high + 0.5 and other_low <= high + 0.5
+    while any(abs(x - other) < SPINE_PITCH - 1e-6 and low <= other_high + SPINE_END and other_low <= high + SPINE_END
               for other, other_low, other_high in taken):
         x -= SPINE_PITCH
     return x
@@ -399,21 +421,81 @@ def merge_tracks(drawing):
         drawing.tracks[net] = [[y, x0, x1] for y, (x0, x1) in spans.items()]
 
 
-def label(drawing, net, x, y, layer):
-    drawing.box((layer, 2), x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+def label(drawing, net, x, y, layer, pin=True):
+    if pin:
+        drawing.box((layer, 2), x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     drawing.cell.add(gdstk.Label(net, (x, y), layer=layer, texttype=25))
+
+
+def row_span(info, row, gap=GAP):
+    activ = info[row["device"]]["activ"][0]
+    count = len(row["order"])
+    return 2 * (TAP + GAP) + count * (activ[2] - activ[0]) + (count - 1) * gap
+
+
+def one_well(index):
+    """Whether rows index and index + 1 share a well."""
+    return any(first <= index < last for first, last in WELLS)
+
+
+def via_stack(drawing, x, y, layers):
+    """Vias at one point between the metals named, each metal with a pad round its vias."""
+    pads = {METAL1: 0.3, METAL2: 0.5, METAL3: 0.5, METAL4: 0.5, METAL5: 0.8, TOPMETAL1: 1.64}
+    cuts = {(METAL2, METAL3): (VIA2, VIA), (METAL3, METAL4): (VIA3, VIA), (METAL4, METAL5): (VIA4, VIA),
+            (METAL5, TOPMETAL1): (TOPVIA1, 0.42)}
+    for lower, upper in zip(layers, layers[1:]):
+        cut, size = cuts[(lower, upper)]
+        drawing.square(cut, x, y, size)
+    for layer in layers:
+        drawing.square(layer, x, y, pads[layer])
+
+
+def draw_capacitors(drawing, cells, info, drains, body_y):
+    """The bypass pair and under it the Miller pair, each side by side over the outputs' climbs. The
+    outputs reach their Metal5 bottom plates by vias straight up from the climbs, and each pair's top
+    plates are joined on TopMetal1 with a tab out to a TopVia1 beside the pair. Returns where each tab
+    lands on M4."""
+    middle_x = (drains["out_p"][0] + drains["out_n"][0]) / 2
+    lowest = min(y for _, y in drains.values())
+    mim_top = body_y - 1.0 - MIM_MARGIN
+    landed = {}
+    for key, net, side in CAPACITORS:
+        plate, top = info[key]["plate"][0], info[key]["top"][0]
+        mim = plate[2] - plate[0] - 2 * MIM_MARGIN
+        y = mim_top - mim / 2
+        if y < lowest:
+            raise ValueError(f"the {key} capacitors sit below the outputs' climbs")
+        origins = {"out_p": middle_x - PAIR_GAP / 2 - MIM_MARGIN - mim, "out_n": middle_x + PAIR_GAP / 2 + MIM_MARGIN}
+        for out, origin_x in origins.items():
+            drawing.place(cells[info[key]["name"]], origin_x, mim_top - mim)
+            via_stack(drawing, drains[out][0], y, [METAL3, METAL4, METAL5])
+
+        # top plates joined across the gap, and a tab out to a TopVia1 beside the pair
+        left, right = origins["out_p"] + top[0], origins["out_n"] + top[2]
+        drawing.box(TOPMETAL1, left, mim_top - mim + top[1], right, mim_top - mim + top[3])
+        outer = origins["out_p"] - MIM_MARGIN - 0.9 if side < 0 else origins["out_n"] + mim + MIM_MARGIN + 0.9
+        drawing.box(TOPMETAL1, min(outer, left), y - 0.82, max(outer, right), y + 0.82)
+        via_stack(drawing, outer, y, [METAL4, METAL5, TOPMETAL1])
+        landed[net] = (outer, y)
+        mim_top -= mim + ROW_GAP
+    return landed
 
 
 def build(out):
     info, piece_cells, cells = prepare(out, DEVICES, PIECE_LENGTH + [73.25])
     drawing = Drawing("preamp_core")
 
-    # input pair and sinks, right-aligned at x = 0
+    # tail, input pair and sinks, right-aligned at x = 0 or centred on the pair's axis
     top = 0.0
     placed_rows = []
+    axis = -row_span(info, ROWS[1]) / 2
     for index, row in enumerate(ROWS[:COLUMN]):
-        placed_rows.append(draw_row(drawing, cells, info, row, top, right=0.0, stacked=STACKED))
-        top = placed_rows[-1]["bottom"] - (0.6 if (index, index + 1) in WELLS else 2.0)
+        if row.get("centre"):
+            extent = draw_row(drawing, cells, info, row, top, left=round(axis - row_span(info, row) / 2, 2), stacked=STACKED)
+        else:
+            extent = draw_row(drawing, cells, info, row, top, right=0.0, stacked=STACKED)
+        placed_rows.append(extent)
+        top = extent["bottom"] - (0.6 if one_well(index) else 2.0)
 
     # cascodes and loads under the array, the cascode drains under the outputs' first pieces
     array_left = 1.0 + SPINE_PITCH * len(RIGHT) + 0.6
@@ -431,13 +513,32 @@ def build(out):
             placed_rows.append(draw_row(drawing, cells, info, row, top, left=column_left, gap=gap, stacked=STACKED))
         else:
             placed_rows.append(draw_row(drawing, cells, info, row, top, left=column_left, stacked=STACKED))
-        top = placed_rows[-1]["bottom"] - (0.6 if (index, index + 1) in WELLS else 0.8)
+        top = placed_rows[-1]["bottom"] - (0.6 if one_well(index) else 0.8)
 
     # wells
     for first, last in WELLS:
         rows = placed_rows[first:last + 1]
         drawing.box(NWELL, min(r["left"] for r in rows) - 0.5, rows[-1]["bottom"] - 0.2,
                     max(r["right"] for r in rows) + 0.5, rows[0]["top"] + 0.1)
+
+    # capacitors over the climbs, above each output's lowest drain; vcmfb joins its spine on an M2
+    # track left of the column, and cm_sense its track under the array by an M3 drop
+    drains = {net: min(drawing.stacks[net], key=lambda stack: stack[1]) for net in STACKED}
+    landed = draw_capacitors(drawing, cells, info, drains, body_y)
+    x, y = landed["vcmfb"]
+    joint = -0.5
+    drawing.box(METAL4, joint - 0.25, y - 0.15, x, y + 0.15)
+    via_stack(drawing, joint, y, [METAL3, METAL4])
+    drawing.via2(joint, y)
+    drawing.track("vcmfb", y, joint - 0.2, joint + 0.2)
+    x, y = landed["cm_sense"]
+    track_y, track_x0, _ = drawing.tracks["cm_sense"][0]
+    drop = track_x0 + 0.75
+    drawing.box(METAL4, x - 0.25, y - 0.15, drop + 0.15, y + 0.15)
+    drawing.square(VIA3, drop, y, VIA)
+    drawing.box(METAL3, drop - 0.15, y - 0.15, drop + 0.15, track_y + 0.25)
+    drawing.via2(drop, track_y)
+    drawing.track("cm_sense", track_y, drop - 0.2, drop + 0.2)
 
     merge_tracks(drawing)
     placed = spines(drawing)
@@ -453,13 +554,34 @@ def build(out):
         else:
             y, x0, x1 = drawing.tracks[net][0]
             label(drawing, net, (x0 + x1) / 2, y, 10)
+    for net in INNER:
+        ys = [t[0] for t in drawing.tracks[net]]
+        label(drawing, net, placed[net], (min(ys) + max(ys)) / 2, 30, pin=False)
 
     return write(drawing, out)
 
 
 COLOURS = {NWELL: ("NWell", "#bcbd22"), ACTIV: ("Activ", "#2a9d2a"), POLY: ("GatPoly", "#d62728"),
            (128, 0): ("PolyRes", "#8c564b"), METAL1: ("Metal1", "#1f77b4"), METAL2: ("Metal2", "#9467bd"),
-           METAL3: ("Metal3", "#ff7f0e")}
+           METAL3: ("Metal3", "#ff7f0e"), METAL4: ("Metal4", "#17becf"), (36, 0): ("MIM", "#e377c2"),
+           TOPMETAL1: ("TopMetal1", "#7f7f7f")}
+
+
+def draw_cell(axes, cell, title):
+    """The cell's layers, flattened, on one set of axes."""
+    from matplotlib.collections import PolyCollection
+
+    flat = cell.copy("flat").flatten()
+    (x0, y0), (x1, y1) = flat.bounding_box()
+    for layer, (name, colour) in COLOURS.items():
+        shapes = [p.points for p in flat.polygons if (p.layer, p.datatype) == layer]
+        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.45, label=name))
+    axes.set_xlim(x0, x1)
+    axes.set_ylim(y0, y1)
+    axes.set_aspect("equal")
+    axes.set_xlabel("um")
+    axes.set_title(f"{cell.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um ({title})", fontsize=9)
+    return x1 - x0, y1 - y0
 
 
 def picture(cell, png, script="palisade/layout.py"):
@@ -467,20 +589,11 @@ def picture(cell, png, script="palisade/layout.py"):
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
-    from matplotlib.collections import PolyCollection
 
-    flat = cell.copy("flat").flatten()
-    (x0, y0), (x1, y1) = flat.bounding_box()
+    (x0, y0), (x1, y1) = cell.bounding_box()
     figure, axes = plt.subplots(figsize=(6.4, 6.4 * (y1 - y0) / (x1 - x0) + 0.3))
-    for layer, (name, colour) in COLOURS.items():
-        shapes = [p.points for p in flat.polygons if (p.layer, p.datatype) == layer]
-        axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=0.45, label=name))
+    draw_cell(axes, cell, script)
     axes.legend(loc="lower right", fontsize=7)
-    axes.set_xlim(x0, x1)
-    axes.set_ylim(y0, y1)
-    axes.set_aspect("equal")
-    axes.set_xlabel("um")
-    axes.set_title(f"{cell.name}, {x1 - x0:.1f} x {y1 - y0:.1f} um ({script})", fontsize=9)
     figure.tight_layout()
     figure.savefig(png, dpi=110)
 

@@ -449,7 +449,7 @@ ROLES = {
     "cascode_n": ("preamp_core", "nmos", "vb_ncas", ("out_n", "fold_n")),
     "load_cascode_p": ("preamp_core", "pmos", "vb_pcas", ("out_p", "load_p")),
     "load_cascode_n": ("preamp_core", "pmos", "vb_pcas", ("out_n", "load_n")),
-    "tail": ("preamp_split", "pmos", "vb_tail", ("tail", "vdd")),
+    "tail": ("preamp_core", "pmos", "vb_tail", ("tail", "vdd")),
     "latch_p": ("strongarm", "nmos", "in_p", ("x_p", "tail")),
     "latch_n": ("strongarm", "nmos", "in_n", ("x_n", "tail")),
     "reference": ("trim_ref", "pmos", "ib_ref", ("ib_ref", "vdd")),
@@ -462,9 +462,10 @@ ROLES = {
     "difference": ("trim_ref", "nmos", "y", ("y", "vss")),
     "copy": ("trim_ref", "nmos", "y", ("out_low", "vss")),
     "unit_diode": ("trim_ref", "pmos", "vb_dac", ("vb_dac", "vdd")),
-    "mirror_diode": ("bias_tree", "nmos", "mirror_g", ("mirror_g", "vss")),
-    "reference_sink": ("bias_tree", "nmos", "mirror_g", ("ref_c", "vss")),
-    "tail_sink": ("bias_tree", "nmos", "mirror_g", ("tail_c", "vss")),
+    # each mirror device has a power-down footer of its own between its source and vss
+    "mirror_diode": ("bias_tree", "nmos", "mirror_g", (("mirror_g", "diode1_foot"), ("mirror_g", "diode2_foot"))),
+    "reference_sink": ("bias_tree", "nmos", "mirror_g", ("ref_c", "ref_foot")),
+    "tail_sink": ("bias_tree", "nmos", "mirror_g", ("tail_c", "tail_foot")),
     "tail_diode": ("bias_tree", "pmos", "vb_tail", ("vb_tail", "vdd")),
     **{f"unit{bit}": ("trim_dac", "pmos", "vb_dac", (f"source{bit}", "vdd")) for bit in range(BITS)},
     # a steering switch is known by its channel, whichever code line drives it; its term takes the
@@ -480,10 +481,9 @@ ROLES = {
 RESISTOR_ROLES = {"step_resistor": ("trim_ref", "rppd", ("g2", "g1"))}
 MOS = ("nmos", "pmos")
 
-# instance path of each cell in the bench harness; preamp_split is in spice/preamp.spice, not a leaf
+# instance path of each cell in the bench harness
 PLACES = {
     "preamp_core": "xdut.xpreamp.xsplit.xcore",
-    "preamp_split": "xdut.xpreamp.xsplit",
     "strongarm": "xdut.xlatch",
     "trim_ref": "xdut.xref",
     "trim_dac": "xdut.xdac",
@@ -543,19 +543,20 @@ def cell_devices(text, cell):
     return devices
 
 
-def find_roles(netlist, split=None):
-    """Devices of every role in a leaf netlist and in spice/preamp.spice (the preamp's tail)."""
-    split = (spice.ROOT / "spice/preamp.spice").read_text() if split is None else split
+def find_roles(netlist):
+    """Devices of every role in a netlist of the leaf cells."""
     cells = {}
     found = {}
     for role, (cell, kind, gate, channel) in ROLES.items():
         if cell not in cells:
-            cells[cell] = cell_devices(split if cell == "preamp_split" else netlist, cell)
+            cells[cell] = cell_devices(netlist, cell)
         gates = gate if isinstance(gate, tuple) else (gate,)
+        channels = channel if isinstance(channel[0], tuple) else (channel,)
         devices = [device for device in cells[cell] if device.kind == kind and device.gate in gates
-                   and sorted((device.drain, device.source)) == sorted(channel)]
+                   and any(sorted((device.drain, device.source)) == sorted(ends) for ends in channels)]
         if not devices:
-            raise ModelError(f"no {kind} in {cell} has its gate on {' or '.join(gates)} and its channel between {channel[0]} and {channel[1]}, "
+            between = " or ".join(f"{ends[0]} and {ends[1]}" for ends in channels)
+            raise ModelError(f"no {kind} in {cell} has its gate on {' or '.join(gates)} and its channel between {between}, "
                              f"so the model's {role} is missing")
         found[role] = devices
     for role, (cell, kind, ends) in RESISTOR_ROLES.items():

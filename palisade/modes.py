@@ -1,10 +1,35 @@
 """Blanking, power-down and wake-up figures of a whole-circuit run, from its decision and mode logs."""
 
+import re
+from pathlib import Path
+
 import numpy as np
 
 from . import offset
 
 PERIOD = 100e-9
+
+# The logic block's power-down current from the flow's power report, by Liberty corner. Verilator
+# draws no current, so the function runs add the largest of these to the analog figure.
+LOGIC_SHARE = Path(__file__).resolve().parent.parent / "flow" / "logic_power_down.toml"
+LIBERTY_CORNERS = ("typ", "slow", "fast")
+
+
+def logic_share(path=LOGIC_SHARE):
+    """The committed power-down share of the logic (uA), by Liberty corner."""
+    if not path.is_file():
+        raise ValueError(f"missing {path}")
+    values = {}
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = re.fullmatch(r"(\w+) = (\d+\.\d+)", line.strip())
+        if not match or match[1] not in LIBERTY_CORNERS:
+            raise ValueError(f"unparsed line in {path.name}: {line}")
+        values[match[1]] = float(match[2])
+    if set(values) != set(LIBERTY_CORNERS):
+        raise ValueError(f"{path.name} lacks {', '.join(sorted(set(LIBERTY_CORNERS) - set(values)))}")
+    return values
 
 
 def logic_samples(path, vdd, edges, vectors, column):

@@ -22,7 +22,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
-from . import cal, closed_loop, offset
+from . import cal, closed_loop, layout, offset
 
 ROW_SIZE = (9, 3.4)
 DPI = 100
@@ -331,10 +331,31 @@ def modes(folder, png):
     save(figure, png)
 
 
+def cells(paths, png):
+    """Small drawn cells side by side, each at the same scale."""
+    import gdstk
+
+    drawn = []
+    for path in paths:
+        if not Path(path).is_file():
+            raise PlotDataError(f"{path}: no such GDS file")
+        drawn.append(gdstk.read_gds(str(path)).top_level()[0])
+    widths = [cell.bounding_box()[1][0] - cell.bounding_box()[0][0] for cell in drawn]
+    heights = [cell.bounding_box()[1][1] - cell.bounding_box()[0][1] for cell in drawn]
+    scale = 7.5 / max(widths)
+    figure, axes = plt.subplots(1, len(drawn), figsize=(sum(widths) * scale + 0.8 * len(drawn), max(heights) * scale + 1.0),
+                                gridspec_kw={"width_ratios": widths}, squeeze=False)
+    for panel, cell in zip(axes[0], drawn):
+        layout.draw_cell(panel, cell, f"palisade/layout_{cell.name}.py")
+        panel.title.set_fontsize(7)
+    axes[0][-1].legend(loc="lower right", fontsize=6)
+    save(figure, png)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("kind", choices=["cal", "gain", "cmfb", "startup", "trip_code", "modes"])
-    parser.add_argument("folders", nargs="+", metavar="RUN_FOLDER")
+    parser.add_argument("kind", choices=["cal", "gain", "cmfb", "startup", "trip_code", "modes", "cells"])
+    parser.add_argument("folders", nargs="+", metavar="RUN_FOLDER", help="run folders, or GDS files for cells")
     parser.add_argument("png")
     args = parser.parse_args()
     single = args.kind in ("cal", "gain", "cmfb", "modes")
@@ -355,6 +376,8 @@ def main():
             startup(args.folders, args.png)
         elif args.kind == "modes":
             modes(args.folders[0], args.png)
+        elif args.kind == "cells":
+            cells(args.folders, args.png)
         else:
             trip_code(args.folders, args.png)
     except (PlotDataError, offset.LogError) as error:

@@ -4,6 +4,7 @@
 // is waiting. Power-down aborts a search and drops the code.
 // The frozen or loaded code sits in one base register (trim_code), and the applied code adds the
 // hysteresis keyed on the filtered and blanked flag, while the SAR alone reads the raw decision.
+// In power-down the free clock stops at a gate, and enable itself opens it again.
 
 module palisade_ctrl (
     input  logic       clk,
@@ -45,8 +46,31 @@ module palisade_ctrl (
     logic sar_cal_next, sar_round_next, sar_done_next;
     logic [5:0] sar_code_next;
 
-    sar_cal search (
+    // clocks
+    // The free clock reaches only the first gate, whose enable takes enable unsynchronized, so that a
+    // wake-up needs no running flop. A short pulse that this may cause reaches only the synchronizer,
+    // because the second gate is closed whenever enable alone holds the first one open. The second
+    // gate stays open for the edge that takes power low and opens for each change of recal and for
+    // trim_load, so a request made in power-down is held.
+    logic request, logic_open, sync_open, sync_clk, logic_clk;
+    assign request = recal != recal_last || trim_load;
+    assign logic_open = enable_meta || power || request;
+    assign sync_open = enable || logic_open;
+
+    clock_gate sync_gate (
         .clk(clk),
+        .enable(sync_open),
+        .gated_clk(sync_clk)
+    );
+
+    clock_gate logic_gate (
+        .clk(sync_clk),
+        .enable(logic_open),
+        .gated_clk(logic_clk)
+    );
+
+    sar_cal search (
+        .clk(logic_clk),
         .rst_n(rst_n),
         .run(searching),
         .comp(comp),
@@ -197,11 +221,20 @@ module palisade_ctrl (
         end
     end
 
-    // registers
-    always_ff @(posedge clk or negedge rst_n) begin
+    // enable synchronizer
+    always_ff @(posedge sync_clk or negedge rst_n) begin
         if (!rst_n) begin
             enable_meta <= 1'b0;
             power <= 1'b0;
+        end else begin
+            enable_meta <= enable;
+            power <= enable_meta;
+        end
+    end
+
+    // registers
+    always_ff @(posedge logic_clk or negedge rst_n) begin
+        if (!rst_n) begin
             // a recal held high through reset is not a rising edge
             recal_last <= 1'b1;
             recal_pending <= 1'b0;
@@ -218,8 +251,6 @@ module palisade_ctrl (
             round <= 1'b0;
             cal <= 1'b1;
         end else begin
-            enable_meta <= enable;
-            power <= enable_meta;
             recal_last <= recal;
             recal_pending <= recal_pending_next;
             searching <= searching_next;
@@ -236,5 +267,33 @@ module palisade_ctrl (
             cal <= cal_next;
         end
     end
+
+endmodule
+
+
+// Latch-based clock gate. Synthesis takes the kit's integrated gating cell.
+module clock_gate (
+    input  logic clk,
+    input  logic enable,
+    output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+    sg13g2_lgcp_1 cell (
+        .CLK(clk),
+        .GATE(enable),
+        .GCLK(gated_clk)
+    );
+`else
+    logic enable_latched;
+
+    always_latch begin
+        if (!clk) begin
+            enable_latched = enable;
+        end
+    end
+
+    assign gated_clk = clk && enable_latched;
+`endif
 
 endmodule

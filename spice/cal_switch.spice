@@ -13,9 +13,4 @@ xtie_p in_p cal inn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68
 * that both outputs see the same resistance, junctions and charge injection.
 xpass_n in_n cal_b inn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xtie_n in_n cal inn vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-
-* wire loads
-xcw1 in_p vss cparasitic c=2f
-xcw2 in_n vss cparasitic c=2f
-xcw3 cal_b vss cparasitic c=1f
 .ends cal_switch

@@ -1,15 +1,21 @@
 * cmfb_amp
 .subckt cmfb_amp vdd vss cm_sense vcm_ref ib_cmfb sleep vcmfb
 
-* input pair; gm/ID 23 at L=1u, 0.31 uA/um
-xmb sense_d cm_sense ib_cmfb vss sg13_lv_nmos w=8u l=1u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
-xma ref_d vcm_ref ib_cmfb vss sg13_lv_nmos w=8u l=1u ng=4 ad=1.36p as=2.04p pd=9.36u ps=14.04u
+* input pair, two 4u fingers a side drawn ABBA; gm/ID 23 at L=1u, 0.31 uA/um
+xmb1 sense_d cm_sense ib_cmfb vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmb2 sense_d cm_sense ib_cmfb vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xma1 ref_d vcm_ref ib_cmfb vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xma2 ref_d vcm_ref ib_cmfb vss sg13_lv_nmos w=4u l=1u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
-* diode loads, 12 fingers; gm/ID 20 at L=1u, 0.21 uA/um
-xpb sense_d sense_d vdd vdd sg13_lv_pmos w=12u l=1u ng=12 ad=2.04p as=2.38p pd=16.08u ps=18.76u
-xpa ref_d ref_d vdd vdd sg13_lv_pmos w=12u l=1u ng=12 ad=2.04p as=2.38p pd=16.08u ps=18.76u
+* diode loads, two devices of three 2u fingers a side drawn ABBA; gm/ID 20 at L=1u, 0.21 uA/um
+* With 6u fingers the 1u output devices ran about 16% above a twelfth, and the loop lost 6 deg of
+* phase margin at fast; 2u fingers hold the ratio closer.
+xpb1 sense_d sense_d vdd vdd sg13_lv_pmos w=6u l=1u ng=3 ad=1.06p as=1.06p pd=7.06u ps=7.06u
+xpb2 sense_d sense_d vdd vdd sg13_lv_pmos w=6u l=1u ng=3 ad=1.06p as=1.06p pd=7.06u ps=7.06u
+xpa1 ref_d ref_d vdd vdd sg13_lv_pmos w=6u l=1u ng=3 ad=1.06p as=1.06p pd=7.06u ps=7.06u
+xpa2 ref_d ref_d vdd vdd sg13_lv_pmos w=6u l=1u ng=3 ad=1.06p as=1.06p pd=7.06u ps=7.06u
 
-* output mirrors at one finger in twelve
+* output mirrors at a twelfth of the diodes' width
 * The 1/12 scale sets the loop crossover near 15 MHz with the 10.5 fF compensation capacitors.
 xpbo vcmfb sense_d vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xpao mirror_n ref_d vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
@@ -25,9 +31,4 @@ xno vcmfb mirror_n vss vss sg13_lv_nmos w=0.3u l=3u ng=1 ad=0.1p as=0.1p pd=1.28
 * Both output devices are off then and would leave vcmfb between two leakages. From vss a wake-up
 * starts the loop where a power-up does.
 xpark vcmfb sleep vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-
-* wiring
-xcw_out vcmfb vss cparasitic c=2f
-xcw_sense sense_d vss cparasitic c=1f
-xcw_ref ref_d vss cparasitic c=1f
 .ends cmfb_amp

@@ -1,5 +1,15 @@
 * preamp_core
-.subckt preamp_core vdd vss tail in_p in_n fold_p fold_n out_p out_n cm_sense vb_pcas vb_pload vb_ncas vcmfb
+.subckt preamp_core vdd vss vb_tail in_p in_n fold_p fold_n out_p out_n cm_sense vb_pcas vb_pload vb_ncas vcmfb
+
+* tail, 8 units in one row about the pair's axis; gm/ID 14 at L=1u, 0.63 uA/um
+xmt1 tail vb_tail vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmt2 tail vb_tail vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmt3 tail vb_tail vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmt4 tail vb_tail vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmt5 tail vb_tail vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmt6 tail vb_tail vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmt7 tail vb_tail vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
+xmt8 tail vb_tail vdd vdd sg13_lv_pmos w=8u l=1u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 
 * input pair, n-well at vdd; gm/ID 23 at L=0.5u, 0.19 uA/um
 * The well is tied to vdd, not to tail: the body effect lifts vsg by about 50 mV, which the pair
@@ -17,9 +27,11 @@ xmp2d fold_p in_n tail vdd sg13_lv_pmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=2
 xms_p fold_p vcmfb vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
 xms_n fold_n vcmfb vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
 
-* NMOS cascodes; gm/ID 20 at L=0.13u, 2.2 uA/um
-xmc_p out_p vb_ncas fold_p vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u
-xmc_n out_n vb_ncas fold_n vss sg13_lv_nmos w=4.5u l=0.13u ng=1 ad=1.53p as=1.53p pd=9.68u ps=9.68u
+* NMOS cascodes; gm/ID 18 at L=0.13u, 2.7 uA/um
+* At 3.5u rather than 4.5u their gate-source voltage holds the folded nodes 16 mV lower, which keeps
+* the input pair out of triode at ff, 1.08 V, 125 C with vcm 0.05 V.
+xmc_p out_p vb_ncas fold_p vss sg13_lv_nmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
+xmc_n out_n vb_ncas fold_n vss sg13_lv_nmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
 
 * PMOS loads; gm/ID 13 at L=0.5u, 1.25 uA/um
 xml_pa load_p vb_pload vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -40,4 +52,16 @@ xrn1 out_n sum_n1 vss rhigh w=0.5u l=293u
 xrn2 sum_n1 sum_n2 vss rhigh w=0.5u l=293u
 xrn3 sum_n2 sum_n3 vss rhigh w=0.5u l=293u
 xrn4 sum_n3 cm_sense vss rhigh w=0.5u l=293u
+
+* summing resistor bypass, 27 fF, top plate first
+* Both capacitor pairs load each output in full, because cm_sense and vcmfb are differential virtual
+* grounds. They are trimmed to keep the output time constant under 65 ns at ss, 1.32 V, -40 C;
+* smaller bypass capacitors make start-up at cold ring past 2 us. The outputs sit on the bottom plates,
+* which need no TopMetal1.
+xcs_p cm_sense out_p cap_cmim w=4.2u l=4.2u
+xcs_n cm_sense out_n cap_cmim w=4.2u l=4.2u
+
+* CMFB Miller compensation, 10.5 fF from the sink gates to each output
+xcc_p vcmfb out_p cap_cmim w=2.6u l=2.6u
+xcc_n vcmfb out_n cap_cmim w=2.6u l=2.6u
 .ends preamp_core

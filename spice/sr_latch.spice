@@ -28,9 +28,4 @@ xpqr q_b q vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1 as=0.381p ad=0.381p ps=2.92
 xnr q_b r_in reset_mid vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u
 xnqr reset_mid q vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1 as=0.252p ad=0.252p ps=2.16u pd=2.16u
 
-* wire loads
-xcw1 q vss cparasitic c=2f
-xcw2 q_b vss cparasitic c=2f
-xcw3 s_in vss cparasitic c=1f
-xcw4 r_in vss cparasitic c=1f
 .ends sr_latch

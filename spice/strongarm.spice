@@ -19,13 +19,4 @@ xrp out_p clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68
 xrn out_n clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrxp x_p clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xrxn x_n clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* wire loads
-xcw1 out_p vss cparasitic c=2f
-xcw2 out_n vss cparasitic c=2f
-xcw3 x_p vss cparasitic c=1f
-xcw4 x_n vss cparasitic c=1f
-xcw5 in_p vss cparasitic c=2f
-xcw6 in_n vss cparasitic c=2f
-xcw7 tail vss cparasitic c=1f
 .ends strongarm

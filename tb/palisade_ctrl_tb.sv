@@ -408,19 +408,26 @@ module palisade_ctrl_tb;
         expect_value($sformatf("%s, trim_code", when), int'(trim_code), expected_code(offset, step_mv));
     endtask
 
-    // Hold for a number of clocks with enable low, checking that nothing moves
+    // edges of the gated clocks, which both stop in power-down
+    int logic_edges = 0;
+    always @(posedge dut.logic_clk) logic_edges++;
+    always @(posedge dut.sync_clk) logic_edges++;
+
+    // Hold for a number of clocks with enable low, checking that nothing moves and that the gated
+    // clocks stop after the first edge, which may still take a request's end
     task automatic stay_off(int clocks, string when);
         logic [5:0] held_code, held_base;
         logic held_round, held_cal, held_done;
-        int starts;
+        int starts, edges_before;
         held_code = code;
         held_base = trim_code;
         held_round = round;
         held_cal = cal;
         held_done = done;
         starts = searches;
-        repeat (clocks) begin
+        for (int clock = 0; clock < clocks; clock++) begin
             tick();
+            if (clock == 0) edges_before = logic_edges;
             if (power || ready || flag || code !== held_code || round !== held_round || cal !== held_cal
                 || done !== held_done || trim_code !== held_base) begin
                 fail($sformatf("%s: outputs moved while off (power=%b ready=%b flag=%b code=%0d round=%b cal=%b done=%b trim_code=%0d)",
@@ -428,6 +435,7 @@ module palisade_ctrl_tb;
             end
         end
         expect_value($sformatf("%s, searches started while off", when), searches - starts, 0);
+        expect_value($sformatf("%s, gated clock edges after the first clock off", when), logic_edges - edges_before, 0);
     endtask
 
     // enable falling so that power falls on the given edge after reset release, then a wake-up

@@ -3,6 +3,8 @@ from pathlib import Path
 
 import pytest
 
+from palisade import modes
+
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "sar_flow"
 
@@ -150,3 +152,48 @@ def test_missing_rtl_file_fails(tmp_path):
     (tmp_path / "palisade_ctrl.sv").write_text((ROOT / "rtl" / "palisade_ctrl.sv").read_text())
     with pytest.raises(run_sar.BenchError):
         run_sar.sources(tmp_path)
+
+
+# power-down share
+
+POWER_REPORT = """Group                  Internal  Switching    Leakage      Total
+                          Power      Power      Power      Power (Watts)
+----------------------------------------------------------------
+Sequential             0.00e+00   0.00e+00   1.09e-07   1.09e-07  24.8%
+Clock                  1.28e-07   0.00e+00   4.23e-08   1.70e-07  38.5%
+----------------------------------------------------------------
+Total                  1.28e-07   0.00e+00   3.14e-07   4.42e-07 100.0%
+"""
+
+
+def test_power_total_read():
+    assert run_flow.parse_power(POWER_REPORT) == pytest.approx(4.42e-07)
+
+
+@pytest.mark.parametrize("edit", [lambda text: text.replace("Total  ", "Totals "),
+                                  lambda text: text.replace("4.42e-07", "n/a"),
+                                  lambda text: text + text.splitlines()[-1] + "\n",
+                                  lambda text: text.replace("Total", "Sum")])
+def test_garbled_power_report_fails(edit):
+    with pytest.raises(run_flow.ReportError):
+        run_flow.parse_power(edit(POWER_REPORT))
+
+
+def test_committed_share_read(tmp_path):
+    share = tmp_path / "share.toml"
+    share.write_text("# generated\ntyp = 0.2000\nslow = 0.4700\nfast = 0.2800\n")
+    assert modes.logic_share(share) == {"typ": 0.2, "slow": 0.47, "fast": 0.28}
+
+
+@pytest.mark.parametrize("text", ["typ = 0.2\nslow = 0.47\n", "typ = 0.2\nslow = 0.47\nfast = 0.28\nnokit = 1.0\n",
+                                  "typ = 0.2\nslow = 0.47\nfast = much\n"])
+def test_garbled_share_fails(tmp_path, text):
+    share = tmp_path / "share.toml"
+    share.write_text(text)
+    with pytest.raises(ValueError):
+        modes.logic_share(share)
+
+
+def test_missing_share_fails(tmp_path):
+    with pytest.raises(ValueError):
+        modes.logic_share(tmp_path / "none.toml")

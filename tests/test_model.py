@@ -246,7 +246,7 @@ def core_roles(netlist=CORE):
     model.ROLES = {role: saved[0][role] for role in CORE_ROLES}
     model.RESISTOR_ROLES = {}
     try:
-        return model.find_roles(netlist, split="")
+        return model.find_roles(netlist)
     finally:
         model.ROLES, model.RESISTOR_ROLES = saved
 

@@ -1,7 +1,11 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from palisade import plots
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 def run_folder(tmp_path, name, temp=27, extracted=True):
@@ -150,3 +154,16 @@ def test_modes_plots(tmp_path):
 def test_modes_plot_refuses_a_run_cut_short(tmp_path):
     with pytest.raises(plots.PlotDataError):
         plots.modes(modes_run(tmp_path, 12e-6), tmp_path / "modes.png")
+
+
+def test_cells_sheet(tmp_path):
+    gds = ROOT / "build" / "strongarm.gds"
+    assert gds.is_file(), f"{gds} is missing; make test draws it first"
+    png = tmp_path / "cells.png"
+    plots.cells([gds, gds], png)
+    assert png.stat().st_size > 1000
+
+
+def test_cells_sheet_needs_its_files(tmp_path):
+    with pytest.raises(plots.PlotDataError):
+        plots.cells([tmp_path / "none.gds"], tmp_path / "cells.png")

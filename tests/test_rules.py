@@ -190,3 +190,20 @@ def test_drawn_block(block):
     _, violations, summary = rules.check(layout, block)
     assert violations == [], "\n".join([str(violation) for violation in violations] + [summary])
 
+
+
+# every drawn cell, as make layout writes it
+
+def drawn_cells():
+    makefile = (ROOT / "Makefile").read_text()
+    line = next(line for line in makefile.splitlines() if line.startswith("DRAWN :="))
+    return line.split(":=", 1)[1].split()
+
+
+@pytest.mark.parametrize("cell", drawn_cells())
+def test_drawn_cell_meets_the_rules(cell):
+    gds = ROOT / "build" / f"{cell}.gds"
+    assert gds.is_file(), f"{gds} is missing; make test draws it first"
+    result = run_script(gds)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert result.stdout.startswith(f"rules: PASS, 0 violations in {cell}")

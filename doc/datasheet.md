@@ -74,7 +74,7 @@ Four clocks are 6 output time constants of the preamp at its slowest (65 ns), so
 
 All mode timing is in clocks of clk, counted from the edge that first samples the input.
 
-**Power-down.** With enable low the bias tree steers the bench current from ibias to vss (ibias then sits 5 to 11 mV above vss), pulls its mirror and NMOS cascode gates to vss and its PMOS gates to vdd, opens the vcm_ref divider, and the CMFB amplifier's output is held at vss. The preamp, the CMFB amplifier, trim_ref and the DAC then carry no current, and the kit's clock-gating cell (sg13g2_lgcp_1, buffered by a sg13g2_buf_4 because its own output edges the latch's clock too slowly) holds the latch clock low, so the StrongARM stays in its reset phase and the SR latch keeps its last decision. power follows enable two clocks later, and ready and flag fall with it. A search that is running is aborted and its code marked invalid (done low), so the next wake-up calibrates again.
+**Power-down.** With enable low the bias tree steers the bench current from ibias to vss (ibias then sits 5 to 11 mV above vss), pulls its mirror and NMOS cascode gates to vss and its PMOS gates to vdd, opens the vcm_ref divider, and the CMFB amplifier's output is held at vss. Every mirror device of the bias tree also has a footer switch of its own in its source, so that no off mirror has the supply across it. The preamp, the CMFB amplifier, trim_ref and the DAC then carry no current, and the kit's clock-gating cell (sg13g2_lgcp_1, buffered by a sg13g2_buf_4 because its own output edges the latch's clock too slowly) holds the latch clock low, so the StrongARM stays in its reset phase and the SR latch keeps its last decision. power follows enable two clocks later, and ready and flag fall with it. A search that is running is aborted and its code marked invalid (done low), so the next wake-up calibrates again. The logic then stops its own clocks: the free clock reaches only one gating cell, which enable itself opens again, and the rest of the logic sits behind a second gate that opens only once enable has passed the synchronizer. A recal or trim_load in power-down opens the second gate for the edges that take it.
 
 **Wake-up.** When power rises with a valid code, the logic waits 18 clocks for the bias tree and the common-mode feedback and then raises ready, 20 clocks (2.0 us) after enable rose. Without a valid code, or with a recal pending, it runs the whole calibration instead, whose 15-clock wait covers the same start-up. The first right decision came 0.30 us after enable rose in the runs below, on the first edge of the ungated latch clock, so the bias lines and the preamp's differential path are back within one clock. The output common mode takes longer (1.43 us at cold, the design note on power-down), and ready waits for it.
 
@@ -90,13 +90,13 @@ These rows ride on the end of the function runs, after the 32 decisions, and in 
 
 | row | condition | limit | worst | where |
 |---|---|---|---|---|
-| power-down current, the IP's own (analog supply, gating cell and kit buffers), clock running | every corner | at most 1 uA | 0.520 uA | slow |
+| power-down current, the IP's own (analog supply, gating cells, kit buffers and the logic's share), clock running | every corner | at most 1 uA | 0.520 uA | slow |
 | wake-up, enable rising to the first right decision at +-2 mV about zero | slow and cold | at most 2.0 us | 0.299 us | slow and cold |
 | flags after a blanked 20 mV, 200 ns spike, input 1 mV below zero, hysteresis of four steps | slow and cold | 0 | 0 | |
 | reads after blank falls that still carry the spike | slow and cold | at most 2 (the logic's K) | 1 | slow and cold |
 | hysteresis at the four-step setting against four mid-scale steps | typ and cold | within 30% | 3.64% | typ |
 
-The wake-up bound is the start-up row's 2.0 us, because a wake-up repeats the start-up of the bias tree and the common-mode feedback with the supply already up, and ready rises 2.0 us after enable. The function runs have no mismatch, so the calibrated code sits within about two codes of mid-scale and the DAC's own recovery, which brings its unit current within 1% at 1.08 us at cold, moves the trip point little there. The steered bench current (10.0 uA) is counted apart, and the logic's own share of the power-down current is not in the figure, because Verilator draws none. The hysteresis staircase runs from -5 to +5 mV and back in 0.25 mV steps, one a clock, so each trip point is known to about 0.15 mV, and the four mid-scale steps come from a servo of the same comparator at codes 32 and 31.
+The wake-up bound is the start-up row's 2.0 us, because a wake-up repeats the start-up of the bias tree and the common-mode feedback with the supply already up, and ready rises 2.0 us after enable. The function runs have no mismatch, so the calibrated code sits within about two codes of mid-scale and the DAC's own recovery, which brings its unit current within 1% at 1.08 us at cold, moves the trip point little there. The steered bench current (10.0 uA) is counted apart. Verilator draws no current, so the figure adds the logic's share from the flow's power report at 10 MHz with every input still (flow/logic_power_down.toml, written by `make flow`): 0.21 uA with the typical Liberty, 0.47 uA with the slow one and 0.28 uA with the fast one, most of it leakage, and the largest is added at every corner. The hysteresis staircase runs from -5 to +5 mV and back in 0.25 mV steps, one a clock, so each trip point is known to about 0.15 mV, and the four mid-scale steps come from a servo of the same comparator at codes 32 and 31.
 
 ## Performance
 

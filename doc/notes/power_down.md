@@ -14,7 +14,7 @@ A bench that keeps the comparator on drives enable from vdd through a kit buffer
 
 ## Switches
 
-Every switch is at L = 0.13 um. The ones that only hold gate charge are the narrowest finger (0.3 um), so their junctions add little to the bias lines and to vcmfb, and nothing is placed on the preamp outputs.
+Every switch but the divider's cut is at L = 0.13 um. The ones that only hold gate charge are the narrowest finger (0.3 um), so their junctions add little to the bias lines and to vcmfb, and nothing is placed on the preamp outputs.
 
 | device | cell | size | in power-down |
 |---|---|---|---|
@@ -23,7 +23,8 @@ Every switch is at L = 0.13 um. The ones that only hold gate charge are the narr
 | xpark_ncas | bias_tree | NMOS 0.3u | vb_ncas to vss |
 | xpark_tail, xpark_pload, xpark_pcas | bias_tree | PMOS 0.3u | vb_tail, vb_pload and vb_pcas to vdd |
 | xpark_ref | bias_tree | PMOS 0.3u | ib_ref (trim_ref's mirror gate) to vdd |
-| xcut_cm | bias_tree | PMOS 8u | opens the vcm_ref divider at its top |
+| xfoot_diode1, xfoot_diode2, xfoot_cmfb, xfoot_ref, xfoot_tail, xfoot_load, xfoot_pcas | bias_tree | NMOS 2u | open the source of every mirror device, diodes included |
+| xcut_cm | bias_tree | PMOS 4u, L = 0.5 um | opens the vcm_ref divider at its top |
 | xsleep_n, xsleep_p | bias_tree | NMOS 0.74u, PMOS 1.12u | sleep from enable |
 | xpark | cmfb_amp | NMOS 0.3u | vcmfb (the sinks' gate) to vss |
 | xpark_dac | palisade | PMOS 0.3u | vb_dac to vdd |
@@ -32,7 +33,7 @@ Every switch is at L = 0.13 um. The ones that only hold gate charge are the narr
 
 The bench current is steered, not cut. Pulling only mirror_g down would leave the 10 uA flowing through the diode cascodes, and a series switch would push ibias up until a junction conducts, with the NMOS cascode gates on it. With xsteer on, ibias sits 5.5 mV (fast) to 10.8 mV (slow) above vss, so every cascode whose gate is on ibias is off.
 
-The divider switch is 8 um wide because the divider carries only about 2 uA. It lowers vcm_ref by 0.26 mV at fast to 0.37 mV at slow against the bare divider. With it open, vcm_ref rests at vss through the lower resistor.
+The divider switch is 4 um wide and 0.5 um long. At 8u by 0.13u it lowered vcm_ref by only 0.37 mV, but leaked 80 nA at ff, 1.08 V, 125 C, against 4.5 nA now. It lowers vcm_ref by about 2 mV (597.7 mV against 599.7 mV at typ), which the common-mode loop follows. With it open, vcm_ref rests at vss through the lower resistor.
 
 vcmfb would otherwise sit between the leakages of the two output devices of the CMFB amplifier. Held at vss, a wake-up starts the loop from where a power-up starts it.
 
@@ -52,6 +53,7 @@ Most nodes are tied to a rail through a switch, a resistor or a diode-connected 
 | bias_tree | pcas_s, ncas_s | vdd through xrpcas, vss through xrncas |
 | bias_tree | sleep | the inverter |
 | bias_tree | ref_c, tail_c, load_c | leakage, between a sink and its cascode, no gate on them |
+| bias_tree | the seven footer nodes (diode1_foot .. pcas_foot) | leakage, between a mirror device and its open footer, no gate on them |
 | bias_tree, cmfb_amp | ib_cmfb | leakage, the sources of the CMFB pair over an off sink, no gate on it |
 | cmfb_amp | vcmfb | vss through xpark |
 | cmfb_amp | sense_d, ref_d | the PMOS diode loads to vdd |
@@ -132,3 +134,25 @@ An operating point of the analog top in power-down at that crossing (clock held 
 The cascodes do not help, because their gates sit on ibias, 9 mV above vss, and at L = 0.5 um they are four times stronger than the L = 2 um mirrors below them, so the node between rises only about 75 mV. Parking the PMOS gates lower does not help either, because a diode-connected PMOS then holds each drain about 0.13 V below vdd at these currents. What cuts the current is a negative gate-source voltage on the off mirrors: their sources on a common node that a footer switch to vss releases in power-down, so that the node rises until the footer's own leakage matches. The footer must carry the bias tree's 40 uA with a few millivolts of drop, because the vb_pcas sink has only about 0.1 V to spare at cold. This goes with the bias tree's drawing, where its mirrors are also to grow (which adds leakage in proportion to their width), and is not done yet.
 
 One attempt was run outside the repository: the same operating point with the sources of all seven 8u/2u mirror devices (the two diodes and the five outputs) on one node and an 8u/0.13u footer from it to vss, gated by enable. The node rose to 46 mV, the output branches fell from 143 to 42 nA each and xnpcas from 314 to 94 nA, and the static current fell from 1.43 to 0.79 uA. The two diodes then leak backwards, though, from the raised node into mirror_g, which xpark_mirror holds at vss (125 nA each), so the diodes need a footer of their own, matched to the outputs' in drop, or the 0.4 uA of switching leaves the total above 1 uA. A footer per branch makes the mirror ratios depend on the footers' matching as well, which the model would have to carry.
+
+## Footers on every mirror device
+
+The bias tree now puts the supply across no mirror device with its gate and source both at vss. Each of the seven 8u/2u mirror devices (the two diodes and the five outputs) has its own 2u/0.13u footer to vss, gated by enable. In power-down the footers open, each source rises until the footer's own leakage matches the device's, and the device's gate, parked at vss, then sits below its source. The footers are alike and carry alike currents (5 uA), so each mirror's source path is matched in every branch and the ratios do not move, and the diodes no longer leak backwards into mirror_g, because their sources float down with it.
+
+The attempts, each measured with the exploration deck above on schematics (clock running, 20 clocks averaged, analog supply and kit buffers):
+
+| bias tree | ff, 1.08 V, 125 C, wcs | cold start-up at -40 C | tail and reference branch at typ |
+|---|---|---|---|
+| as landed | 1.762 uA | 1.80 us | 5.022 and 5.019 uA |
+| one common footer (earlier attempt, operating point only) | 0.79 uA static, diodes leaking backwards | not run | not run |
+| no bias-tree leakage at all (its NMOS outputs and the divider cut removed, a floor only) | 0.763 uA | not run | not run |
+| drain switches between each cascode and its sink, two in series under vb_pcas, two 8u/0.13u divider cuts in series | 0.503 uA static (operating point) | not run | not run |
+| the same with a 4u/0.5u divider cut | not run | not run | 5.003 and 5.000 uA (-0.38%) |
+| the same with matching switches in the diode stack | 0.780 uA | 2.08 us (missed) | 5.021 and 5.017 uA |
+| footers on every mirror device (kept) | 0.792 uA | 1.85 us | 5.021 and 5.018 uA |
+
+The drain switches cut the bias tree's own leakage to about 17 nA, but their gates follow the supply ramp through enable and their sources sit 0.2 to 0.34 V above vss, so the sinks started only near the top of the ramp and the start-up at cold took 2.08 us (the same with the old divider cut, so the switches alone caused it). The footers have vss at their sources and conduct as soon as enable passes a threshold. They leave about 30 nA in the bias tree at the crossing, because a footer open at the bottom of a stack holds its node low.
+
+The same deck with the footers gives 0.123 uA at typ, 0.231 uA at slow and 0.150 uA at fast. At cold its operating point in power-down did not converge (timestep too small at ibias), because the footer nodes have only femtoamps of leakage at -40 C; with rshunt = 1e12 it gave 0.103 uA. The whole-circuit runs, which start enabled, converged at cold.
+
+The function bench at the crossing on the extracted bias tree and calibration switches (`signoff sim` on a private copy of the configuration with the corner ff_hot_wcs) now reads 0.844 uA of analog power-down current, against 1.83 uA before, and the bench adds a logic share of 0.469 uA, so the row reads 1.313 uA against 1 uA and stays listed. About 0.76 uA of the analog figure lies outside the bias tree: trim_ref's copy device through xpark_dac (104 nA), the preamp's folding sinks carrying the tail and pair leakage (117 nA), the latch clock's buf_4 (60 nA), the DAC's code inverters (42 nA), the switching of the gating cell and latch clock (about 0.15 uA) and the kit buffers on the inputs (0.147 uA). An analog figure of 0.6 uA therefore needs changes in those blocks as well.
