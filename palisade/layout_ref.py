@@ -11,19 +11,20 @@ DEVICES = {
     "mirror": ("pmos", {"w": "3.9u", "l": "4u", "ng": 1}),
     "replica": ("pmos", {"w": "20.8u", "l": "2u", "ng": 1}),
     "unit": ("pmos", {"w": "0.5u", "l": "4u", "ng": 1}),
-    "subtract": ("nmos", {"w": "8u", "l": "8u", "ng": 1}),
-    "copy": ("nmos", {"w": "9.9u", "l": "8u", "ng": 1}),
-    "cascode": ("nmos", {"w": "1u", "l": "1u", "ng": 1}),
+    "subtract": ("nmos", {"w": "7u", "l": "9u", "ng": 1}),
+    "copy": ("nmos", {"w": "9u", "l": "9u", "ng": 1}),
+    "cascode": ("nmos", {"w": "7.8u", "l": "1u", "ng": 1}),
     "step": ("rppd", {"w": "0.5u", "l": "12.425u", "b": 0}),
     "level": ("rhigh", {"w": "0.5u", "l": "17u", "b": 0}),
     "ntap": ("ntap1", {"w": "1u", "l": "1u"}),
     "ptap": ("ptap1", {}),
 }
 
-# reference mirror fingers of 1 uA: R the diode, T the replica's tail, D the step's drive
+# reference mirror fingers of 1 uA: R the diode, T the replica's tail, D the step's drive, B the cascode's bias
 R = ("vdd", "ib_ref", "ib_ref")
 T = ("vdd", "common", "ib_ref")
 D = ("vdd", "g2", "ib_ref")
+B = ("vdd", "cas_g", "ib_ref")
 # replica pair: P the plus side (gate g1, drain y), M the minus side
 P = ("common", "y", "g1")
 M = ("common", "x", "g2")
@@ -32,13 +33,16 @@ S = ("vss", "x", "x")
 C = ("vss", "y", "x")
 F = ("vss", "y", "y")
 O = ("vss", "out_low", "y")
+# cascode row: K the copy's cascode, G a finger of its bias diode
+K = ("out_low", "vb_dac", "cas_g")
+G = ("bias0", "cas_g", "cas_g")
 
 # rows from top to bottom; None is a dummy tied to the row's tie net
 ROWS = [
     dict(device="mirror", tie="vdd", upper=["vdd", "ib_ref", "common", "g2"], lower=["ib_ref"],
          order=[T, R, T, D, T, R, T]),
-    dict(device="mirror", tie="vdd", upper=["vdd", "ib_ref", "common"], lower=["ib_ref"],
-         order=[T, R, T, R, T, R, T]),
+    dict(device="mirror", tie="vdd", upper=["vdd", "ib_ref", "common", "cas_g"], lower=["ib_ref"],
+         order=[B, T, R, T, R, T, R, T, B]),
     dict(device="replica", tie="vdd", upper=["y", "common", "x"], lower=["g1", "g2"],
          order=[None, P, M, M, P, P, M, M, P, None]),
     "units",
@@ -47,8 +51,8 @@ ROWS = [
     dict(device="copy", tie="vss", upper=["vss", "out_low"], lower=["y"], order=[O], centre=True),
     dict(device="subtract", tie="vss", upper=["x", "vss", "y"], lower=["x", "y"],
          order=[None, F, C, S, None]),
-    dict(device="cascode", tie="vss", upper=["out_low", "vb_dac"], lower=["common"],
-         order=[("out_low", "vb_dac", "common")], centre=True),
+    dict(device="cascode", tie="vss", upper=["out_low", "vb_dac", "cas_g", "bias0"], lower=["cas_g"],
+         order=[G, K, G], centre=True),
 ]
 UNITS = 5
 WELL_ROWS = 4
@@ -58,12 +62,13 @@ MIDDLE_TIES = [4, 6]
 
 # resistor pieces left to right: (device, net at the bottom, joined to the next piece at the top or bottom)
 PIECES = [("step", "g2", "top"), ("step", None, "bottom"), ("step", None, "top"), ("step", "g1", "bottom"),
-          ("level", "g1", "top"), ("level", None, "bottom"), ("level", None, "top"), ("level", "vss", None)]
+          ("level", "g1", "top"), ("level", None, "bottom"), ("level", None, "top"), ("level", "vss", None),
+          ("step", "bias0", "top")] + [("step", None, "bottom" if k % 2 == 0 else "top") for k in range(18)] + [("step", "vss", None)]
 PIECE_PITCH = {"step": 1.4, "level": 1.4}
 KIND_GAP = 2.0
 
 PORTS = ["vdd", "vss", "ib_ref", "vb_dac"]
-NETS = ["vdd", "ib_ref", "common", "g2", "g1", "y", "x", "vb_dac", "out_low", "vss"]
+NETS = ["vdd", "ib_ref", "common", "cas_g", "g2", "g1", "y", "x", "vb_dac", "out_low", "bias0", "vss"]
 
 
 def draw_units(drawing, cells, info, top, left):

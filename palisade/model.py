@@ -210,9 +210,10 @@ cservo servo 0 1meg
 vshift inp_source servo dc {{vcm}} ac 1
 rinp inp_source inp 1k noisy=0
 
-* The servo's loop gain defeats Newton from a cold start at every operating point. Fixed gmin
-* steps reach it in about 580 iterations, where ngspice's dynamic stepping took about 1,400.
-.option gminsteps=5
+* The servo's loop gain defeats Newton from a cold start at every operating point, so ngspice's
+* dynamic gmin stepping reaches it. Five fixed steps were quicker, but failed at cold once the bias
+* tree's mirrors had their footers.
+.option gminsteps=1
 
 .control
 {chr(10).join(control)}
@@ -476,8 +477,7 @@ ROLES = {
     "half_bottom": ("trim_dac", "pmos", "vb_dac", ("sourceh", "stack")),
 }
 
-# Resistor roles take every piece of one kind in a cell. trim_ref's only rppd pieces are the step's,
-# in series from g2 to g1.
+# A resistor role takes the chain of pieces of one kind that runs from one net to the other
 RESISTOR_ROLES = {"step_resistor": ("trim_ref", "rppd", ("g2", "g1"))}
 MOS = ("nmos", "pmos")
 
@@ -560,12 +560,21 @@ def find_roles(netlist):
                              f"so the model's {role} is missing")
         found[role] = devices
     for role, (cell, kind, ends) in RESISTOR_ROLES.items():
-        devices = [device for device in cell_devices(netlist, cell) if device.kind == kind]
-        nets = {net for device in devices for net in (device.drain, device.source)}
-        if not devices or not set(ends) <= nets:
-            raise ModelError(f"no {kind} in {cell} reaches {ends[0]} and {ends[1]}, so the model's {role} is missing")
-        found[role] = devices
+        pieces = [device for device in cell_devices(netlist, cell) if device.kind == kind]
+        found[role] = resistor_chain(pieces, *ends, f"the model's {role} in {cell}")
     return found
+
+
+def resistor_chain(pieces, start, end, what):
+    """The pieces in series from net start to net end, each inner net joining exactly two pieces."""
+    chain, net = [], start
+    while net != end:
+        touching = [piece for piece in pieces if net in (piece.drain, piece.source) and piece not in chain]
+        if len(touching) != 1 or (net != start and sum(net in (piece.drain, piece.source) for piece in pieces) != 2):
+            raise ModelError(f"{what}: no single chain of pieces runs from {start} to {end} (at {net})")
+        chain.append(touching[0])
+        net = touching[0].source if touching[0].drain == net else touching[0].drain
+    return chain
 
 
 def role_devices(roles):

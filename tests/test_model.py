@@ -446,3 +446,26 @@ def test_kit_resistor_mismatch_is_read_and_garbage_fails():
     assert model.kit_resistor_mismatch(text) == {"rppd": {"rsh": 1.5, "w": 0.01, "l": 0.01, "mean": 1.0, "sigma": 1.0}}
     with pytest.raises(model.ModelError, match="rppd"):
         model.kit_resistor_mismatch(text.replace("+smm_w", "+other"))
+
+
+# resistor chains
+
+def piece(name, a, b):
+    return model.Device("trim_ref", name, "rppd", a, "", b, 0.5e-6, 12.425e-6)
+
+
+def test_step_chain_leaves_other_pieces_out():
+    pieces = [piece("xr3", "s2", "g1"), piece("xr1", "g2", "s1"), piece("xr2", "s1", "s2"),
+              piece("xb1", "bias0", "b1"), piece("xb2", "b1", "vss")]
+    chain = model.resistor_chain(pieces, "g2", "g1", "step")
+    assert [device.name for device in chain] == ["xr1", "xr2", "xr3"]
+
+
+@pytest.mark.parametrize("pieces", [
+    [piece("xr1", "g2", "s1"), piece("xr2", "s1", "g1"), piece("xr9", "s1", "vss")],
+    [piece("xr1", "g2", "s1")],
+    [piece("xr1", "g2", "s1"), piece("xr0", "g2", "s1"), piece("xr2", "s1", "g1")],
+])
+def test_branched_or_open_chain_fails(pieces):
+    with pytest.raises(model.ModelError):
+        model.resistor_chain(pieces, "g2", "g1", "step")

@@ -63,7 +63,8 @@ Most nodes are tied to a rail through a switch, a resistor or a diode-connected 
 | trim_ref | ib_ref, vb_dac | vdd through xpark_ref and xpark_dac |
 | trim_ref | g1, g2 and the resistor taps | vss through the step and level resistors |
 | trim_ref | x, y | the NMOS diodes to vss |
-| trim_ref | common | leakage; its one gate load (xncas) passes only the copy's leakage |
+| trim_ref | common | leakage, no gate on it |
+| trim_ref | cas_g and the bias string's taps | vss through the bias diode and the rppd string |
 | trim_ref | out_low | leakage, no gate on it |
 | trim_dac | code and round complements | the inverters, from the kit buffers |
 | trim_dac | source5 .. source0, sourceh | fold_p or fold_n through the steering switch that is on |

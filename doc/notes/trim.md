@@ -9,9 +9,9 @@ The trim DAC injects a differential current at the preamp's folded nodes, and it
 | ib_ref | in | 5 uA sunk by the bias tree, taken into a PMOS diode |
 | vb_dac | out | gate line of the DAC unit sources |
 
-The PMOS diode on ib_ref feeds the replica's 8 uA tail, 4 uA a side at balance, and the 1 uA drive into the rppd step. An rhigh resistor under the step puts the replica gates near 0.22 V, so the replica sees drain and source voltages close to the input pair's. Its spread only moves that level. The branch currents are subtracted in an NMOS mirror of 8 um by 8 um fingers, the difference goes into a two-finger NMOS diode, and a one-finger copy of it pulls the unit diode (five DAC units in parallel) on vb_dac. The sizes, the step over the corners and the statistics are in the note Trim step at the cold, low-rppd crossing, and the drawing in the note Trim reference layout.
+The PMOS diode on ib_ref feeds the replica's 8 uA tail, 4 uA a side at balance, and the 1 uA drive into the rppd step. An rhigh resistor under the step puts the replica gates near 0.22 V, so the replica sees drain and source voltages close to the input pair's. Its spread only moves that level. The branch currents are subtracted in an NMOS mirror of 7 um by 9 um fingers, the difference goes into a two-finger NMOS diode, and a one-finger copy of it pulls the unit diode (five DAC units in parallel) on vb_dac. The sizes, the step over the corners and the statistics are in the note Trim step at the cold, low-rppd crossing, and the drawing in the note Trim reference layout.
 
-The copy that pulls vb_dac has a cascode whose gate sits on the replica's source node. Without it the copy's drain followed vb_dac from 0.47 V to 0.82 V over the corners and the mirror ratio moved by 18% (see the note Trim unit current ratio over supply).
+The copy that pulls vb_dac has a cascode. Without it the copy's drain followed vb_dac from 0.47 V to 0.82 V over the corners and the mirror ratio moved by 18% (see the note Trim unit current ratio over supply). Its gate first sat on the replica's source node, which left it in triode at cold; it now comes from a diode over an rppd string, so the copy's drain stays near 0.25 V and both devices stay saturated (note on trim_ref's copy cascode).
 
 ## trim_dac
 

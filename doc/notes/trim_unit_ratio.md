@@ -5,3 +5,5 @@ The first trim_ref drove the unit diode on vb_dac straight from a one-finger NMO
 The fix is an NMOS cascode on the copy, with its gate on the replica pair's source node. That node is one PMOS gate-source voltage above the replica gates, so the cascode holds the copy's drain near 0.3 V at every corner. The ratio is now 0.49 to 0.51 at the four sign-off corners, and the step follows the rppd gate step.
 
 The cascode has only about 85 mV of drain-source voltage at the cold corner (vdd 1.08 V, vb_dac 0.47 V), which is still enough at -40 C in weak inversion.
+
+The gate on the replica's source node later proved too little: the cascode was in triode at cold and at fs, 1.08 V, -40 C. Its gate now has a bias of its own (note on trim_ref's copy cascode).
