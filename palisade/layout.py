@@ -427,6 +427,74 @@ def label(drawing, net, x, y, layer, pin=True):
     drawing.cell.add(gdstk.Label(net, (x, y), layer=layer, texttype=25))
 
 
+def draw_mixed_row(drawing, cells, info, items, tie, top, left, clearance=0.8):
+    """A row of devices of any size with their bottoms level. Every source and drain stripe climbs on M1 to
+    its net's M2 track above the row, and every gate drops to its track below; clearance is the gap from the
+    lowest upper track down to the tallest device. Returns the row's extent."""
+    nets = []
+    for _, (source, drain, _) in items:
+        nets += [net for net in (source, drain) if net not in nets]
+    upper_y = {net: top - 0.4 - TRACK_PITCH * k for k, net in enumerate(nets)}
+    tallest = max(info[key]["activ"][0][3] - info[key]["activ"][0][1] for key, _ in items)
+    y0 = min(upper_y.values()) - clearance - tallest
+    gates = []
+    for _, (_, _, gate) in items:
+        if gate not in gates:
+            gates.append(gate)
+    lower = gates + [tie]
+    lower_y = {net: y0 - 1.1 - TRACK_PITCH * k for k, net in enumerate(lower)}
+    tie_y = lower_y[tie]
+
+    x = left + TAP + GAP
+    for key, (source, drain, gate) in items:
+        device = info[key]
+        activ = device["activ"][0]
+        origin_x, origin_y = x - activ[0], y0 - activ[1]
+        drawing.place(cells[device["name"]], origin_x, origin_y)
+        poly = [(p[0] + origin_x, p[1], p[2] + origin_x, p[3]) for p in device["poly"]]
+        metal = [(m[0] + origin_x, m[1] + origin_y, m[2] + origin_x, m[3] + origin_y) for m in device["metal"]]
+        draw_gate(drawing, poly, metal, y0, gate, lower_y[gate], dummy=False)
+        for k, stripe in enumerate(metal):
+            net = source if k % 2 == 0 else drain
+            middle = (stripe[0] + stripe[2]) / 2
+            drawing.box(METAL1, middle - 0.08, stripe[1], middle + 0.08, upper_y[net] + 0.1)
+            drawing.via1(middle, upper_y[net])
+            drawing.track(net, upper_y[net], middle - 0.2, middle + 0.2)
+        x += activ[2] - activ[0] + GAP
+    right = x + TAP
+
+    tap = "ntap" if tie == "vdd" else "ptap"
+    metal = info[tap]["metal"][0]
+    for tap_x in (left, right - TAP):
+        drawing.place(cells[info[tap]["name"]], tap_x + TAP / 2 - (metal[0] + metal[2]) / 2, tie_y - (metal[1] + metal[3]) / 2)
+        drawing.via1(tap_x + TAP / 2, tie_y)
+        drawing.track(tie, tie_y, tap_x + TAP / 2 - 0.2, tap_x + TAP / 2 + 0.2)
+    return dict(left=left, right=right, top=top, bottom=tie_y - 0.8, y0=y0, height=tallest)
+
+
+def spine_middle(drawing, net):
+    ys = [track[0] for track in drawing.tracks[net]]
+    return round((min(ys) + max(ys)) / 2, 2)
+
+
+def label_spines(drawing, placed, nets):
+    """A port label on Metal3 halfway along each net's spine."""
+    for net in nets:
+        label(drawing, net, placed[net], spine_middle(drawing, net), 30)
+
+
+def left_spines(drawing, x):
+    """A spine for every net, each at the first x at or left of x that is clear of the ones before it."""
+    placed, taken = {}, []
+    for net in drawing.tracks:
+        ys = [track[0] for track in drawing.tracks[net]]
+        low, high = min(ys), max(ys)
+        placed[net] = clear_spine(x, low, high, taken)
+        taken.append((placed[net], low, high))
+    draw_spines(drawing, placed)
+    return placed
+
+
 def row_span(info, row, gap=GAP):
     activ = info[row["device"]]["activ"][0]
     count = len(row["order"])

@@ -5,8 +5,8 @@ Usage: python3 -m palisade.layout_bias_tree [--out build/bias_tree.gds] [--png d
 
 import gdstk
 
-from .layout import (METAL1, METAL3, NWELL, TAP, TRACK_PITCH, Drawing, clear_spine, command, draw_gate, draw_spines,
-                     label, merge_tracks, prepare, write)
+from .layout import (GAP, METAL1, METAL3, NWELL, TAP, TRACK_PITCH, Drawing, command, draw_mixed_row, label_spines,
+                     left_spines, merge_tracks, prepare, spine_middle, write)
 
 # kit devices, one variant each
 DEVICES = {
@@ -73,50 +73,6 @@ NAMED = ["mirror_g", "ref_c", "tail_c", "diode1_foot", "diode2_foot", "ref_foot"
 GAP = 1.0
 
 
-def draw_strip(drawing, cells, info, items, tie, top, left):
-    """A row of devices of any size with their bottoms level. Every source and drain stripe climbs on M1 to
-    its net's M2 track above the row, and every gate drops to its track below. Returns the row's extent."""
-    nets = []
-    for _, (source, drain, _) in items:
-        nets += [net for net in (source, drain) if net not in nets]
-    upper_y = {net: top - 0.4 - TRACK_PITCH * k for k, net in enumerate(nets)}
-    tallest = max(info[key]["activ"][0][3] - info[key]["activ"][0][1] for key, _ in items)
-    y0 = min(upper_y.values()) - 0.8 - tallest
-    gates = []
-    for _, (_, _, gate) in items:
-        if gate not in gates:
-            gates.append(gate)
-    lower = gates + [tie]
-    lower_y = {net: y0 - 1.1 - TRACK_PITCH * k for k, net in enumerate(lower)}
-    tie_y = lower_y[tie]
-
-    x = left + TAP + GAP
-    for key, (source, drain, gate) in items:
-        device = info[key]
-        activ = device["activ"][0]
-        origin_x, origin_y = x - activ[0], y0 - activ[1]
-        drawing.place(cells[device["name"]], origin_x, origin_y)
-        poly = [(p[0] + origin_x, p[1], p[2] + origin_x, p[3]) for p in device["poly"]]
-        metal = [(m[0] + origin_x, m[1] + origin_y, m[2] + origin_x, m[3] + origin_y) for m in device["metal"]]
-        draw_gate(drawing, poly, metal, y0, gate, lower_y[gate], dummy=False)
-        for k, stripe in enumerate(metal):
-            net = source if k % 2 == 0 else drain
-            middle = (stripe[0] + stripe[2]) / 2
-            drawing.box(METAL1, middle - 0.08, stripe[1], middle + 0.08, upper_y[net] + 0.1)
-            drawing.via1(middle, upper_y[net])
-            drawing.track(net, upper_y[net], middle - 0.2, middle + 0.2)
-        x += activ[2] - activ[0] + GAP
-    right = x + TAP
-
-    tap = "ntap" if tie == "vdd" else "ptap"
-    metal = info[tap]["metal"][0]
-    for tap_x in (left, right - TAP):
-        drawing.place(cells[info[tap]["name"]], tap_x + TAP / 2 - (metal[0] + metal[2]) / 2, tie_y - (metal[1] + metal[3]) / 2)
-        drawing.via1(tap_x + TAP / 2, tie_y)
-        drawing.track(tie, tie_y, tap_x + TAP / 2 - 0.2, tap_x + TAP / 2 + 0.2)
-    return dict(left=left, right=right, top=top, bottom=tie_y - 0.8, y0=y0, height=tallest)
-
-
 def draw_chains(drawing, cells, info, left, top):
     """Series rppd pieces side by side with their bottoms level, joined alternately at the top and the
     bottom on M1; chain ends and taps drop to M2 tracks. Returns the lowest height used."""
@@ -163,7 +119,7 @@ def build(out):
 
     top, extents = 0.0, []
     for items, tie in ROWS:
-        extent = draw_strip(drawing, cells, info, items, tie, top, 0.0)
+        extent = draw_mixed_row(drawing, cells, info, items, tie, top, 0.0)
         extents.append(extent)
         top = extent["bottom"] - (2.0 if tie == "vdd" else 0.6)
 
@@ -174,21 +130,10 @@ def build(out):
     draw_chains(drawing, cells, info, TAP, top - 0.6)
     merge_tracks(drawing)
 
-    placed, taken = {}, []
-    for net in drawing.tracks:
-        ys = [track[0] for track in drawing.tracks[net]]
-        low, high = min(ys), max(ys)
-        x = clear_spine(-0.8, low, high, taken)
-        taken.append((x, low, high))
-        placed[net] = x
-    draw_spines(drawing, placed)
-    for net in PORTS + NAMED:
-        ys = [track[0] for track in drawing.tracks[net]]
-        y = round((min(ys) + max(ys)) / 2, 2)
-        if net in PORTS:
-            label(drawing, net, placed[net], y, 30)
-        else:
-            name_net(drawing, net, placed[net], y)
+    placed = left_spines(drawing, -0.8)
+    label_spines(drawing, placed, PORTS)
+    for net in NAMED:
+        name_net(drawing, net, placed[net], spine_middle(drawing, net))
 
     return write(drawing, out)
 

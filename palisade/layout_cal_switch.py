@@ -3,8 +3,7 @@
 Usage: python3 -m palisade.layout_cal_switch [--out build/cal_switch.gds] [--png doc/cal_switch.png]
 """
 
-from .layout import NWELL, Drawing, clear_spine, command, draw_spines, label, merge_tracks, prepare, write
-from .layout_bias_tree import draw_strip
+from .layout import NWELL, Drawing, command, draw_mixed_row, label_spines, left_spines, merge_tracks, prepare, write
 
 # kit devices, one variant each
 DEVICES = {
@@ -34,7 +33,7 @@ def build(out):
         widths.append(sum(info[key]["activ"][0][2] - info[key]["activ"][0][0] + 1.0 for key, _ in items) + 3.0)
     top, extents = 0.0, []
     for (items, tie), width in zip(ROWS, widths):
-        extent = draw_strip(drawing, cells, info, items, tie, top, round((max(widths) - width) / 2, 2))
+        extent = draw_mixed_row(drawing, cells, info, items, tie, top, round((max(widths) - width) / 2, 2))
         extents.append(extent)
         top = extent["bottom"] - (2.0 if tie == "vdd" else 0.6)
 
@@ -42,17 +41,7 @@ def build(out):
     drawing.box(NWELL, pmos["left"] - 0.5, pmos["bottom"] - 0.2, pmos["right"] + 0.5, pmos["y0"] + pmos["height"] + 0.6)
     merge_tracks(drawing)
 
-    placed, taken = {}, []
-    for net in drawing.tracks:
-        ys = [track[0] for track in drawing.tracks[net]]
-        low, high = min(ys), max(ys)
-        x = clear_spine(-0.8, low, high, taken)
-        taken.append((x, low, high))
-        placed[net] = x
-    draw_spines(drawing, placed)
-    for net in PORTS:
-        ys = [track[0] for track in drawing.tracks[net]]
-        label(drawing, net, placed[net], round((min(ys) + max(ys)) / 2, 2), 30)
+    label_spines(drawing, left_spines(drawing, -0.8), PORTS)
 
     return write(drawing, out)
 

@@ -3,8 +3,8 @@
 Usage: python3 -m palisade.layout_cmfb_amp [--out build/cmfb_amp.gds] [--png doc/cmfb_amp.png]
 """
 
-from .layout import (GAP, METAL1, NWELL, SPINE_PITCH, TAP, TRACK_PITCH, Drawing, command, draw_gate, draw_row, draw_spines,
-                     label, merge_tracks, prepare, write)
+from .layout import (NWELL, SPINE_PITCH, Drawing, command, draw_mixed_row, draw_row, draw_spines, label_spines,
+                     merge_tracks, prepare, write)
 
 # kit devices, one variant each
 DEVICES = {
@@ -38,49 +38,6 @@ LEFT = ["sense_d", "vcmfb", "sleep", "ib_cmfb", "cm_sense", "vcm_ref", "vdd", "v
 RIGHT = ["mirror_n", "ref_d"]
 
 
-def draw_short_row(drawing, cells, info, entries, tie, top, left):
-    """Devices too short for tracks over them, side by side with their active areas level: each source and
-    drain stripe climbs on M1 to its net's track above the row, and each gate drops to its track below.
-    Returns the row's extent."""
-    upper, lower = [], []
-    for _, (source, drain, gate) in entries:
-        upper += [net for net in (source, drain) if net not in upper]
-        lower += [gate] if gate not in lower else []
-    lower.append(tie)
-    upper_y = {net: top - 0.4 - TRACK_PITCH * k for k, net in enumerate(upper)}
-    tallest = max(info[key]["activ"][0][3] - info[key]["activ"][0][1] for key, _ in entries)
-    y0 = min(upper_y.values()) - 0.6 - tallest
-    lower_y = {net: y0 - 1.1 - TRACK_PITCH * k for k, net in enumerate(lower)}
-
-    x = left + TAP + GAP
-    for key, (source, drain, gate) in entries:
-        device = info[key]
-        activ = device["activ"][0]
-        origin = x - activ[0]
-        drawing.place(cells[device["name"]], origin, y0 - activ[1])
-        poly = [(p[0] + origin, p[1], p[2] + origin, p[3]) for p in device["poly"]]
-        metal = [(m[0] + origin, m[1] + y0 - activ[1], m[2] + origin, m[3] + y0 - activ[1]) for m in device["metal"]]
-        draw_gate(drawing, poly, metal, y0, gate, lower_y[gate], dummy=False)
-        for k, stripe in enumerate(metal):
-            net = source if k % 2 == 0 else drain
-            middle = (stripe[0] + stripe[2]) / 2
-            drawing.box(METAL1, middle - 0.08, stripe[1], middle + 0.08, upper_y[net] + 0.1)
-            drawing.via1(middle, upper_y[net])
-            drawing.track(net, upper_y[net], middle - 0.2, middle + 0.2)
-        x += activ[2] - activ[0] + GAP
-
-    # taps at both ends, on the tie track
-    right = x + TAP
-    tap = "ntap" if tie == "vdd" else "ptap"
-    metal = info[tap]["metal"][0]
-    for tap_x in (left, right - TAP):
-        middle = tap_x + TAP / 2
-        drawing.place(cells[info[tap]["name"]], middle - (metal[0] + metal[2]) / 2, lower_y[tie] - (metal[1] + metal[3]) / 2)
-        drawing.via1(middle, lower_y[tie])
-        drawing.track(tie, lower_y[tie], middle - 0.2, middle + 0.2)
-    return dict(left=left, right=right, top=top, bottom=lower_y[tie] - 0.8)
-
-
 def spines(drawing, left):
     """An M3 spine per net left of the rows, or right of the net's own tracks, clear of the others, with
     every track drawn out to it."""
@@ -110,7 +67,7 @@ def build(out):
     placed_rows = []
     for index, row in enumerate(ROWS):
         if "short" in row:
-            extent = draw_short_row(drawing, cells, info, row["short"], row["tie"], top, 0.0)
+            extent = draw_mixed_row(drawing, cells, info, row["short"], row["tie"], top, 0.0, clearance=0.6)
         else:
             extent = draw_row(drawing, cells, info, row, top, left=0.0)
         placed_rows.append(extent)
@@ -121,9 +78,7 @@ def build(out):
 
     merge_tracks(drawing)
     placed = spines(drawing, 0.0)
-    for net in PORTS:
-        ys = [track[0] for track in drawing.tracks[net]]
-        label(drawing, net, placed[net], round((min(ys) + max(ys)) / 2, 2), 30)
+    label_spines(drawing, placed, PORTS)
 
     return write(drawing, out)
 

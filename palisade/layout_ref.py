@@ -3,8 +3,8 @@
 Usage: python3 -m palisade.layout_ref [--out build/trim_ref.gds] [--png doc/trim_ref.png]
 """
 
-from .layout import (METAL1, NWELL, TAP, TRACK_PITCH, Drawing, clear_spine, command, draw_gate, draw_row, draw_spines, label,
-                     merge_tracks, prepare, write)
+from .layout import (METAL1, NWELL, TAP, TRACK_PITCH, Drawing, clear_spine, command, draw_gate, draw_row, draw_spines,
+                     label_spines, merge_tracks, prepare, write)
 
 # kit devices, one variant each
 DEVICES = {
@@ -211,9 +211,7 @@ def build(out):
     draw_resistors(drawing, cells, info, 1.0, top - 0.6)
     merge_tracks(drawing)
     placed = spines(drawing, 0.0)
-    for net in PORTS:
-        ys = [track[0] for track in drawing.tracks[net]]
-        label(drawing, net, placed[net], round((min(ys) + max(ys)) / 2, 2), 30)
+    label_spines(drawing, placed, PORTS)
 
     return write(drawing, out)
 

@@ -17,130 +17,130 @@ Start-up and noise run at each crossing's own temperature, and the rows that nam
 
 | crossing | bench | condition | row | figure | limit | netlist |
 |---|---|---|---|---|---|---|
-| ss_cold_bcs | function | - | function | 0 | at most 0 | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_bcs | function | - | power_down_current | 0.1337 uA | at most 1 uA | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_bcs | function | - | wake_up | 0.299 us | at most 2 us | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_bcs | function | - | blanked_spike | 0 | at most 0 | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_bcs | function | - | blank_recovery | 1 clocks | at most 2 clocks | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_bcs | hysteresis | - | hysteresis | 1.955 % | at most 30 % | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_bcs | trim | vcm=0.05 | trim_range_minus | 40.91 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_bcs | trim | vcm=0.3 | trim_range_minus | 41.5 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_bcs | trim | vcm=0.05 | trim_range_plus | 41.71 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_bcs | trim | vcm=0.3 | trim_range_plus | 42.57 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_bcs | delay | vcm=0.05 | delay | 0.8966 ns | at most 15 ns | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_bcs | delay | vcm=0.3 | delay | 0.894 ns | at most 15 ns | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_bcs | gain | vcm=0.05 | preamp_gain | 46.37 dB | at least 40 dB | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_bcs | gain | vcm=0.3 | preamp_gain | 46.68 dB | at least 40 dB | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_bcs | gain | vcm=0.05 | preamp_time_constant | 49.08 ns | at most 65 ns | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_bcs | gain | vcm=0.3 | preamp_time_constant | 51.09 ns | at most 65 ns | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_bcs | cmfb | vcm=0.05 | cmfb_phase_margin | 68.04 deg | at least 55 deg | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_bcs | cmfb | vcm=0.3 | cmfb_phase_margin | 68.02 deg | at least 55 deg | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_bcs | startup | - | bias_startup | 1.396 us | at most 2 us | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_bcs | noise | - | input_noise | 40.81 uV | at most 400 uV | extracted preamp_core, trim_dac, trim_ref |
-| ff_hot_wcs | function | - | function | 0 | at most 0 | extracted preamp_core, trim_dac, trim_ref |
-| ff_hot_wcs | function | - | power_down_current | 1.831 uA | at most 1 uA | extracted preamp_core, trim_dac, trim_ref |
-| ff_hot_wcs | function | - | wake_up | 0.299 us | at most 2 us | extracted preamp_core, trim_dac, trim_ref |
-| ff_hot_wcs | function | - | blanked_spike | 0 | at most 0 | extracted preamp_core, trim_dac, trim_ref |
-| ff_hot_wcs | function | - | blank_recovery | 1 clocks | at most 2 clocks | extracted preamp_core, trim_dac, trim_ref |
-| ff_hot_wcs | hysteresis | - | hysteresis | 3.531 % | at most 30 % | extracted preamp_core, trim_dac, trim_ref |
-| ff_hot_wcs | trim | vcm=0.05 | trim_range_minus | 57.68 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
-| ff_hot_wcs | trim | vcm=0.3 | trim_range_minus | 56.88 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
-| ff_hot_wcs | trim | vcm=0.05 | trim_range_plus | 58.11 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
-| ff_hot_wcs | trim | vcm=0.3 | trim_range_plus | 58.08 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
-| ff_hot_wcs | delay | vcm=0.05 | delay | 0.6493 ns | at most 15 ns | extracted preamp_core, trim_dac, trim_ref |
-| ff_hot_wcs | delay | vcm=0.3 | delay | 0.6314 ns | at most 15 ns | extracted preamp_core, trim_dac, trim_ref |
-| ff_hot_wcs | gain | vcm=0.05 | preamp_gain | 40.26 dB | at least 40 dB | extracted preamp_core, trim_dac, trim_ref |
-| ff_hot_wcs | gain | vcm=0.3 | preamp_gain | 42.4 dB | at least 40 dB | extracted preamp_core, trim_dac, trim_ref |
-| ff_hot_wcs | gain | vcm=0.05 | preamp_time_constant | 41.51 ns | at most 65 ns | extracted preamp_core, trim_dac, trim_ref |
-| ff_hot_wcs | gain | vcm=0.3 | preamp_time_constant | 51.92 ns | at most 65 ns | extracted preamp_core, trim_dac, trim_ref |
-| ff_hot_wcs | cmfb | vcm=0.05 | cmfb_phase_margin | 75.39 deg | at least 55 deg | extracted preamp_core, trim_dac, trim_ref |
-| ff_hot_wcs | cmfb | vcm=0.3 | cmfb_phase_margin | 75.47 deg | at least 55 deg | extracted preamp_core, trim_dac, trim_ref |
-| ff_hot_wcs | startup | - | bias_startup | 1.449 us | at most 2 us | extracted preamp_core, trim_dac, trim_ref |
-| ff_hot_wcs | noise | - | input_noise | 59.12 uV | at most 400 uV | extracted preamp_core, trim_dac, trim_ref |
-| sf | function | - | function | 0 | at most 0 | extracted preamp_core, trim_dac, trim_ref |
-| sf | function | - | power_down_current | 0.1763 uA | at most 1 uA | extracted preamp_core, trim_dac, trim_ref |
-| sf | function | - | wake_up | 0.399 us | at most 2 us | extracted preamp_core, trim_dac, trim_ref |
-| sf | function | - | blanked_spike | 0 | at most 0 | extracted preamp_core, trim_dac, trim_ref |
-| sf | function | - | blank_recovery | 1 clocks | at most 2 clocks | extracted preamp_core, trim_dac, trim_ref |
-| sf | hysteresis | - | hysteresis | 1.839 % | at most 30 % | extracted preamp_core, trim_dac, trim_ref |
-| sf | trim | vcm=0.05 | trim_range_minus | 47.25 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
-| sf | trim | vcm=0.3 | trim_range_minus | 47.18 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
-| sf | trim | vcm=0.05 | trim_range_plus | 48.05 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
-| sf | trim | vcm=0.3 | trim_range_plus | 48.16 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
-| sf | delay | vcm=0.05 | delay | 0.6003 ns | at most 15 ns | extracted preamp_core, trim_dac, trim_ref |
-| sf | delay | vcm=0.3 | delay | 0.5949 ns | at most 15 ns | extracted preamp_core, trim_dac, trim_ref |
-| sf | gain | vcm=0.05 | preamp_gain | 44.86 dB | at least 40 dB | extracted preamp_core, trim_dac, trim_ref |
-| sf | gain | vcm=0.3 | preamp_gain | 45.42 dB | at least 40 dB | extracted preamp_core, trim_dac, trim_ref |
-| sf | gain | vcm=0.05 | preamp_time_constant | 51.91 ns | at most 65 ns | extracted preamp_core, trim_dac, trim_ref |
-| sf | gain | vcm=0.3 | preamp_time_constant | 54.89 ns | at most 65 ns | extracted preamp_core, trim_dac, trim_ref |
-| sf | cmfb | vcm=0.05 | cmfb_phase_margin | 69.21 deg | at least 55 deg | extracted preamp_core, trim_dac, trim_ref |
-| sf | cmfb | vcm=0.3 | cmfb_phase_margin | 69.21 deg | at least 55 deg | extracted preamp_core, trim_dac, trim_ref |
-| sf | startup | - | bias_startup | 1.434 us | at most 2 us | extracted preamp_core, trim_dac, trim_ref |
-| sf | noise | - | input_noise | 47.6 uV | at most 400 uV | extracted preamp_core, trim_dac, trim_ref |
-| fs | function | - | function | 0 | at most 0 | extracted preamp_core, trim_dac, trim_ref |
-| fs | function | - | power_down_current | 0.2032 uA | at most 1 uA | extracted preamp_core, trim_dac, trim_ref |
-| fs | function | - | wake_up | 0.299 us | at most 2 us | extracted preamp_core, trim_dac, trim_ref |
-| fs | function | - | blanked_spike | 0 | at most 0 | extracted preamp_core, trim_dac, trim_ref |
-| fs | function | - | blank_recovery | 1 clocks | at most 2 clocks | extracted preamp_core, trim_dac, trim_ref |
-| fs | hysteresis | - | hysteresis | 3.439 % | at most 30 % | extracted preamp_core, trim_dac, trim_ref |
-| fs | trim | vcm=0.05 | trim_range_minus | 48.93 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
-| fs | trim | vcm=0.3 | trim_range_minus | 49.07 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
-| fs | trim | vcm=0.05 | trim_range_plus | 49.81 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
-| fs | trim | vcm=0.3 | trim_range_plus | 50.16 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
-| fs | delay | vcm=0.05 | delay | 0.5728 ns | at most 15 ns | extracted preamp_core, trim_dac, trim_ref |
-| fs | delay | vcm=0.3 | delay | 0.5692 ns | at most 15 ns | extracted preamp_core, trim_dac, trim_ref |
-| fs | gain | vcm=0.05 | preamp_gain | 44.79 dB | at least 40 dB | extracted preamp_core, trim_dac, trim_ref |
-| fs | gain | vcm=0.3 | preamp_gain | 45.24 dB | at least 40 dB | extracted preamp_core, trim_dac, trim_ref |
-| fs | gain | vcm=0.05 | preamp_time_constant | 51.59 ns | at most 65 ns | extracted preamp_core, trim_dac, trim_ref |
-| fs | gain | vcm=0.3 | preamp_time_constant | 54.1 ns | at most 65 ns | extracted preamp_core, trim_dac, trim_ref |
-| fs | cmfb | vcm=0.05 | cmfb_phase_margin | 68.59 deg | at least 55 deg | extracted preamp_core, trim_dac, trim_ref |
-| fs | cmfb | vcm=0.3 | cmfb_phase_margin | 68.59 deg | at least 55 deg | extracted preamp_core, trim_dac, trim_ref |
-| fs | startup | - | bias_startup | 1.439 us | at most 2 us | extracted preamp_core, trim_dac, trim_ref |
-| fs | noise | - | input_noise | 48.02 uV | at most 400 uV | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_wcs_high | function | - | function | 0 | at most 0 | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_wcs_high | function | - | power_down_current | 0.2102 uA | at most 1 uA | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_wcs_high | function | - | wake_up | 0.299 us | at most 2 us | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_wcs_high | function | - | blanked_spike | 0 | at most 0 | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_wcs_high | function | - | blank_recovery | 1 clocks | at most 2 clocks | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_wcs_high | hysteresis | - | hysteresis | 1.008 % | at most 30 % | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_wcs_high | trim | vcm=0.05 | trim_range_minus | 54.33 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_wcs_high | trim | vcm=0.3 | trim_range_minus | 54.59 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_wcs_high | trim | vcm=0.05 | trim_range_plus | 55.5 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_wcs_high | trim | vcm=0.3 | trim_range_plus | 56.06 mV | at least 30 mV | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_wcs_high | delay | vcm=0.05 | delay | 0.532 ns | at most 15 ns | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_wcs_high | delay | vcm=0.3 | delay | 0.5282 ns | at most 15 ns | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_wcs_high | gain | vcm=0.05 | preamp_gain | 47.67 dB | at least 40 dB | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_wcs_high | gain | vcm=0.3 | preamp_gain | 48.12 dB | at least 40 dB | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_wcs_high | gain | vcm=0.05 | preamp_time_constant | 59.7 ns | at most 65 ns | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_wcs_high | gain | vcm=0.3 | preamp_time_constant | 62.51 ns | at most 65 ns | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_wcs_high | cmfb | vcm=0.05 | cmfb_phase_margin | 62.9 deg | at least 55 deg | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_wcs_high | cmfb | vcm=0.3 | cmfb_phase_margin | 62.9 deg | at least 55 deg | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_wcs_high | startup | - | bias_startup | 1.512 us | at most 2 us | extracted preamp_core, trim_dac, trim_ref |
-| ss_cold_wcs_high | noise | - | input_noise | 39.36 uV | at most 400 uV | extracted preamp_core, trim_dac, trim_ref |
+| ss_cold_bcs | function | - | function | 0 | at most 0 | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | function | - | power_down_current | 0.6056 uA | at most 1 uA | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | function | - | wake_up | 0.299 us | at most 2 us | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | function | - | blanked_spike | 0 | at most 0 | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | function | - | blank_recovery | 1 clocks | at most 2 clocks | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | hysteresis | - | hysteresis | 0.365 % | at most 30 % | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | trim | vcm=0.05 | trim_range_minus | 42.03 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | trim | vcm=0.3 | trim_range_minus | 42.68 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | trim | vcm=0.05 | trim_range_plus | 42.88 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | trim | vcm=0.3 | trim_range_plus | 43.81 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | delay | vcm=0.05 | delay | 1.031 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | delay | vcm=0.3 | delay | 1.023 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | gain | vcm=0.05 | preamp_gain | 46.3 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | gain | vcm=0.3 | preamp_gain | 46.58 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | gain | vcm=0.05 | preamp_time_constant | 49.33 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | gain | vcm=0.3 | preamp_time_constant | 51.21 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | cmfb | vcm=0.05 | cmfb_phase_margin | 65.03 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | cmfb | vcm=0.3 | cmfb_phase_margin | 65.01 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | startup | - | bias_startup | 1.291 us | at most 2 us | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | noise | - | input_noise | 41.02 uV | at most 400 uV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | function | - | function | 0 | at most 0 | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | function | - | power_down_current | 1.287 uA | at most 1 uA | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | function | - | wake_up | 0.299 us | at most 2 us | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | function | - | blanked_spike | 0 | at most 0 | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | function | - | blank_recovery | 1 clocks | at most 2 clocks | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | hysteresis | - | hysteresis | 2.354 % | at most 30 % | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | trim | vcm=0.05 | trim_range_minus | 58.15 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | trim | vcm=0.3 | trim_range_minus | 57.64 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | trim | vcm=0.05 | trim_range_plus | 58.79 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | trim | vcm=0.3 | trim_range_plus | 58.88 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | delay | vcm=0.05 | delay | 0.7115 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | delay | vcm=0.3 | delay | 0.699 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | gain | vcm=0.05 | preamp_gain | 40.53 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | gain | vcm=0.3 | preamp_gain | 42.07 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | gain | vcm=0.05 | preamp_time_constant | 42.9 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | gain | vcm=0.3 | preamp_time_constant | 50.35 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | cmfb | vcm=0.05 | cmfb_phase_margin | 71.6 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | cmfb | vcm=0.3 | cmfb_phase_margin | 71.65 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | startup | - | bias_startup | 1.458 us | at most 2 us | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | noise | - | input_noise | 59.92 uV | at most 400 uV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | function | - | function | 0 | at most 0 | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| sf | function | - | power_down_current | 0.6485 uA | at most 1 uA | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| sf | function | - | wake_up | 0.299 us | at most 2 us | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| sf | function | - | blanked_spike | 0 | at most 0 | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| sf | function | - | blank_recovery | 1 clocks | at most 2 clocks | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| sf | hysteresis | - | hysteresis | 0.17 % | at most 30 % | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| sf | trim | vcm=0.05 | trim_range_minus | 48.77 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | trim | vcm=0.3 | trim_range_minus | 48.75 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | trim | vcm=0.05 | trim_range_plus | 49.62 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | trim | vcm=0.3 | trim_range_plus | 49.79 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | delay | vcm=0.05 | delay | 0.6733 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| sf | delay | vcm=0.3 | delay | 0.6679 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| sf | gain | vcm=0.05 | preamp_gain | 44.73 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | gain | vcm=0.3 | preamp_gain | 45.23 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | gain | vcm=0.05 | preamp_time_constant | 51.63 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | gain | vcm=0.3 | preamp_time_constant | 54.28 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | cmfb | vcm=0.05 | cmfb_phase_margin | 65.29 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | cmfb | vcm=0.3 | cmfb_phase_margin | 65.29 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | startup | - | bias_startup | 1.456 us | at most 2 us | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | noise | - | input_noise | 48.01 uV | at most 400 uV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | function | - | function | 0 | at most 0 | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| fs | function | - | power_down_current | 0.6615 uA | at most 1 uA | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| fs | function | - | wake_up | 0.299 us | at most 2 us | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| fs | function | - | blanked_spike | 0 | at most 0 | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| fs | function | - | blank_recovery | 1 clocks | at most 2 clocks | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| fs | hysteresis | - | hysteresis | 3.647 % | at most 30 % | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| fs | trim | vcm=0.05 | trim_range_minus | 48.78 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | trim | vcm=0.3 | trim_range_minus | 48.96 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | trim | vcm=0.05 | trim_range_plus | 49.68 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | trim | vcm=0.3 | trim_range_plus | 50.05 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | delay | vcm=0.05 | delay | 0.6417 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| fs | delay | vcm=0.3 | delay | 0.6382 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| fs | gain | vcm=0.05 | preamp_gain | 44.68 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | gain | vcm=0.3 | preamp_gain | 45.09 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | gain | vcm=0.05 | preamp_time_constant | 51.44 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | gain | vcm=0.3 | preamp_time_constant | 53.72 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | cmfb | vcm=0.05 | cmfb_phase_margin | 65.46 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | cmfb | vcm=0.3 | cmfb_phase_margin | 65.46 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | startup | - | bias_startup | 1.447 us | at most 2 us | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | noise | - | input_noise | 48.26 uV | at most 400 uV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | function | - | function | 0 | at most 0 | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | function | - | power_down_current | 0.6835 uA | at most 1 uA | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | function | - | wake_up | 0.299 us | at most 2 us | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | function | - | blanked_spike | 0 | at most 0 | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | function | - | blank_recovery | 1 clocks | at most 2 clocks | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | hysteresis | - | hysteresis | 0.594 % | at most 30 % | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | trim | vcm=0.05 | trim_range_minus | 54 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | trim | vcm=0.3 | trim_range_minus | 54.29 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | trim | vcm=0.05 | trim_range_plus | 55.18 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | trim | vcm=0.3 | trim_range_plus | 55.75 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | delay | vcm=0.05 | delay | 0.5957 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | delay | vcm=0.3 | delay | 0.5921 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | gain | vcm=0.05 | preamp_gain | 47.7 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | gain | vcm=0.3 | preamp_gain | 48.11 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | gain | vcm=0.05 | preamp_time_constant | 60.42 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | gain | vcm=0.3 | preamp_time_constant | 63.06 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | cmfb | vcm=0.05 | cmfb_phase_margin | 59.54 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | cmfb | vcm=0.3 | cmfb_phase_margin | 59.53 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | startup | - | bias_startup | 1.757 us | at most 2 us | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | noise | - | input_noise | 39.43 uV | at most 400 uV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
 
 ## Misses
 
 | crossing | bench | condition | row | figure or signoff's line |
 |---|---|---|---|---|
-| - | function | - | power_down_current | 1.8314 uA (at most 1) at ff_hot_wcs; 5 values from 0.1337 to 1.8314, 1 outside |
+| - | function | - | power_down_current | 1.2874 uA (at most 1) at ff_hot_wcs; 5 values from 0.6056 to 1.2874, 1 outside |
 
 ## Signoff's row summaries
 
 Each bench's run ended with these lines, the worst of each row over the crossings.
 
 ```
-row function, met on the schematic: 0 (at most 0) at ss_cold_bcs; 5 values from 0 to 0
-row power_down_current, missed on the schematic: 1.8314 uA (at most 1) at ff_hot_wcs; 5 values from 0.1337 to 1.8314, 1 outside
-row wake_up, met on the schematic: 0.399 us (at most 2) at sf; 5 values from 0.299 to 0.399
-row blanked_spike, met on the schematic: 0 (at most 0) at ss_cold_bcs; 5 values from 0 to 0
-row blank_recovery, met on the schematic: 1 clocks (at most 2) at ss_cold_bcs; 5 values from 1 to 1
-row hysteresis, met on the schematic: 3.531 % (at most 30) at ff_hot_wcs; 5 values from 1.008 to 3.531
-row trim_range_minus, met on the schematic: 40.90584 mV (at least 30) at ss_cold_bcs vcm=0.05; 10 values from 40.906 to 57.677
-row trim_range_plus, met on the schematic: 41.7139 mV (at least 30) at ss_cold_bcs vcm=0.05; 10 values from 41.714 to 58.111
-row delay, met on the schematic: 0.896595 ns (at most 15) at ss_cold_bcs vcm=0.05; 10 values from 0.52817 to 0.8966
-row preamp_gain, met on the schematic: 40.25669 dB (at least 40) at ff_hot_wcs vcm=0.05; 10 values from 40.257 to 48.117
-row preamp_time_constant, met on the schematic: 62.50643 ns (at most 65) at ss_cold_wcs_high vcm=0.3; 10 values from 41.509 to 62.506
-row cmfb_phase_margin, met on the schematic: 62.8973 deg (at least 55) at ss_cold_wcs_high vcm=0.3; 10 values from 62.897 to 75.468
-row bias_startup, met on the schematic: 1.511891 us (at most 2) at ss_cold_wcs_high; 5 values from 1.3963 to 1.5119
-row input_noise, met on the schematic: 59.1231 uV (at most 400) at ff_hot_wcs; 5 values from 39.365 to 59.123
+row function, met: 0 (at most 0) at ss_cold_bcs; 5 values from 0 to 0
+row power_down_current, missed: 1.2874 uA (at most 1) at ff_hot_wcs; 5 values from 0.6056 to 1.2874, 1 outside
+row wake_up, met: 0.299 us (at most 2) at ss_cold_bcs; 5 values from 0.299 to 0.299
+row blanked_spike, met: 0 (at most 0) at ss_cold_bcs; 5 values from 0 to 0
+row blank_recovery, met: 1 clocks (at most 2) at ss_cold_bcs; 5 values from 1 to 1
+row hysteresis, met: 3.647 % (at most 30) at fs; 5 values from 0.17 to 3.647
+row trim_range_minus, met on the schematic: 42.02859 mV (at least 30) at ss_cold_bcs vcm=0.05; 10 values from 42.029 to 58.15
+row trim_range_plus, met on the schematic: 42.87757 mV (at least 30) at ss_cold_bcs vcm=0.05; 10 values from 42.878 to 58.884
+row delay, met on the schematic: 1.03116 ns (at most 15) at ss_cold_bcs vcm=0.05; 10 values from 0.59211 to 1.0312
+row preamp_gain, met on the schematic: 40.53119 dB (at least 40) at ff_hot_wcs vcm=0.05; 10 values from 40.531 to 48.111
+row preamp_time_constant, met on the schematic: 63.05986 ns (at most 65) at ss_cold_wcs_high vcm=0.3; 10 values from 42.898 to 63.06
+row cmfb_phase_margin, met on the schematic: 59.5272 deg (at least 55) at ss_cold_wcs_high vcm=0.3; 10 values from 59.527 to 71.649
+row bias_startup, met on the schematic: 1.756636 us (at most 2) at ss_cold_wcs_high; 5 values from 1.2915 to 1.7566
+row input_noise, met on the schematic: 59.92331 uV (at most 400) at ff_hot_wcs; 5 values from 39.425 to 59.923
 ```

@@ -1,6 +1,6 @@
 # Bias tree layout
 
-`python3 -m palisade.layout_bias_tree` writes `build/bias_tree.gds` (43.3 x 135.7 um, 5872 um2) from the kit's PCells in about a second. It uses the core script's primitives (prepare, draw_gate, merge_tracks, clear_spine, draw_spines, label, write and the command line) and adds one of its own, `draw_strip`, a row of devices of any size with their bottoms level. Every source and drain stripe climbs on Metal1 to its net's Metal2 track above the row, and every gate drops to a track below, so small switches and 8 um fingers can share a row. The calibration switches use the same row.
+`python3 -m palisade.layout_bias_tree` writes `build/bias_tree.gds` (43.3 x 135.7 um, 5872 um2) from the kit's PCells in about a second. It uses the core script's primitives (prepare, draw_gate, merge_tracks, clear_spine, draw_spines, label, write and the command line) and the row of mixed devices (`draw_mixed_row`), a row of devices of any size with their bottoms level. Every source and drain stripe climbs on Metal1 to its net's Metal2 track above the row, and every gate drops to a track below, so small switches and 8 um fingers can share a row. The calibration switches use the same row.
 
 
 ## Floorplan

@@ -1,6 +1,6 @@
 # Calibration switch layout
 
-`python3 -m palisade.layout_cal_switch` writes `build/cal_switch.gds` (13.6 x 20.7 um, 280 um2) from the kit's PCells. It uses the core script's primitives and the row of mixed devices that `palisade/layout_bias_tree.py` adds (`draw_strip`), where every source and drain stripe climbs on Metal1 to its net's Metal2 track above the row and every gate drops to a track below.
+`python3 -m palisade.layout_cal_switch` writes `build/cal_switch.gds` (13.6 x 20.7 um, 280 um2) from the kit's PCells. It uses the core script's primitives and the row of mixed devices (`draw_mixed_row`), where every source and drain stripe climbs on Metal1 to its net's Metal2 track above the row and every gate drops to a track below.
 
 
 ## Floorplan

@@ -13,7 +13,7 @@ There are four rows, the two PMOS rows in one n-well. S is the sense side (gate 
 | NMOS mirror and park switch | xpark 0.3u/0.13u, xno and xnm 0.3u/3u | |
 | input pair | two 4u/1u fingers a side (xmb1, xmb2, xma1, xma2) | dummy S R R S dummy |
 
-The input pair and the diodes are interleaved, so both sides share one centroid and a gradient along the rows cancels. The pair has a dummy at each end, because its offset moves the output common mode and no trim removes it. The output mirrors and the NMOS mirror are single devices. They are too short for tracks over them, so each source and drain stripe climbs on Metal1 to its net's track above the row, and each gate drops to its track below. The script draws these two rows itself (draw_short_row), as layout.py's draw_row needs devices tall enough for their tracks.
+The input pair and the diodes are interleaved, so both sides share one centroid and a gradient along the rows cancels. The pair has a dummy at each end, because its offset moves the output common mode and no trim removes it. The output mirrors and the NMOS mirror are single devices. They are too short for tracks over them, so each source and drain stripe climbs on Metal1 to its net's track above the row, and each gate drops to its track below. These two rows use the core script's row of mixed devices (draw_mixed_row), as its draw_row needs devices tall enough for their tracks.
 
 Every net has one vertical Metal3 spine. The sense side's nets, the ports and the supplies have theirs left of the rows, while ref_d and mirror_n go right, so the two sides' drain nodes do not run side by side. mirror_n's spine stands right beside its two short rows rather than beyond the widest row.
 
