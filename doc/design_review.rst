@@ -6,7 +6,8 @@ A second reading of the plan and the specification added two cases (C1 and C2).
 The table keeps each fault that held, with its fix and the run that covers it.
 The first cut (D1 to D3) and the built specification (E1 to E3) were read again in the same way, and so was the plan
 beyond the specification (M1 to M5, the modes now built), the design with the trim path drawn (F1 to F6) and the plan for drawing every
-cell and the macro (P1 to P4). F1 and F5 are answered; F2 to F4, F6 and P1 to P4 are open and listed in signoff/pending.
+cell and the macro (P1 to P4). F1 to F6, P2 and P4 are answered. P1 is answered as far as the drawn cells go, and it
+stays open with P3 for the macro and the behavioural view, both listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -202,9 +203,13 @@ cell and the macro (P1 to P4). F1 and F5 are answered; F2 to F4, F6 and P1 to P4
      - medium
      - trim_ref's copy cascode is in triode at cold (vds 0.092 V against a vdsat of 0.130 V) and at fs, 1.08 V, -40 C
        with wcs passives.
-     - Open: hold it in saturation with 50 mV to spare, or take it out and show the copy ratio without it. Listed in
-       signoff/pending.
-     - trim_ref's own row at every corner; its design note (not done yet)
+     - Taking the cascode out moves unit_tracking from 1.06 to 1.14 to 1.09 to 1.32 over the corners, so it stays.
+       Its gate now comes from a diode of its own size on two 1 uA fingers of the reference mirror, over a 124 kOhm
+       rppd string, so the NMOS threshold cancels and the copy's drain sits at 0.21 to 0.29 V. Over 40 crossings of
+       process, supply, temperature and passives the worst spare is 55 mV for the copy and 75 mV for the cascode,
+       against 32 and -65 mV before.
+     - unit_tracking on the extracted block at every corner (1.064 to 1.136); the design note on trim_ref's copy
+       cascode, with the crossings' operating points
    * - F4
      - medium
      - The SAR's constraints put comp's earliest change 0.5 ns after the clock, but the comparator moves 0.22 ns after
@@ -234,16 +239,19 @@ cell and the macro (P1 to P4). F1 and F5 are answered; F2 to F4, F6 and P1 to P4
      - high
      - With the top listed as the one layout, the flat extraction renumbers devices and names inner nets by position,
        so model_range no longer finds its device roles.
-     - Open: model_range keeps the leaf extractions or finds its roles by labels that the macro's script places; the
-       tail role moves with the tail. Listed in signoff/pending.
-     - model_range rows on the macro (not built yet)
+     - The tail role moved with the tail into the drawn core, and every drawn cell labels the inner nets that a role
+       names (x_p, x_n and tail in the latch, the mirror nets and footers in the bias tree), so model_range finds every
+       role in the leaf extractions. The macro, with its flat extraction, is not built yet and stays listed in
+       signoff/pending.
+     - model_range at every corner on every cell extracted; the macro's rows (not built yet)
    * - P2
      - medium
      - A separate tail and capacitor cell would add about 5.9 fF of output routing a side, which takes the time constant
        at ss, 1.32 V, -40 C past 65 ns in wiring that no netlist holds.
-     - Open: the tail and the cmim capacitors are drawn inside the core, whose time-constant row then runs with the
-       drawn latch as its load. Listed in signoff/pending.
-     - core_time_constant_crossing (not built yet)
+     - The tail's eight units sit in one row on the core's axis and the four cmim capacitors over the cascode column,
+       each output reaching its bottom plates by a via stack straight up from its climb. The core's rows run with the
+       drawn StrongARM as the load: 62.36 ns against 65 ns at ss, 1.32 V, -40 C.
+     - core_time_constant_crossing (`signoff run signoff/preamp_core.toml`)
    * - P3
      - medium
      - A behavioural view checked on the +-3 mV function pattern passes with any trip point within about 2.1 mV of the

@@ -59,11 +59,17 @@ def condition(name, default):
     return float(os.environ.get(f"SIGNOFF_{name.upper()}", default))
 
 
+# KLU factors the extracted cells' coupling capacitances with far less fill-in than ngspice's own
+# sparse solver. It took a function run from 97 to 57 CPU seconds with the same timepoints, iterations
+# and measured figures (design note on the CPU time of the whole-circuit transients).
+SOLVER = "klu"
+
+
 def simulate(setup, body, name):
-    """Run title, includes, integration setting and body; on a timestep collapse try the next setting."""
+    """Run title, includes, solver, integration setting and body; on a timestep collapse try the next setting."""
     for setting in SETTINGS:
         deck = setup.folder / f"{name}.sp"
-        deck.write_text(f"* palisade {name}\n{setup.includes()}.option {setting}\n{body}")
+        deck.write_text(f"* palisade {name}\n{setup.includes()}.option {SOLVER}\n.option {setting}\n{body}")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, capture_output=True, text=True)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)
