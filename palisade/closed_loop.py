@@ -61,15 +61,18 @@ def condition(name, default):
 
 # KLU factors the extracted cells' coupling capacitances with far less fill-in than ngspice's own
 # sparse solver. It took a function run from 97 to 57 CPU seconds with the same timepoints, iterations
-# and measured figures (design note on the CPU time of the whole-circuit transients).
-SOLVER = "klu"
+# and measured figures (design note on the CPU time of the whole-circuit transients). ngspice has no
+# noise analysis under KLU, so a deck with one keeps the default solver.
+SOLVER = ".option klu\n"
+NOISE_ANALYSIS = re.compile(r"(?im)^\s*noise\s")
 
 
 def simulate(setup, body, name):
     """Run title, includes, solver, integration setting and body; on a timestep collapse try the next setting."""
     for setting in SETTINGS:
         deck = setup.folder / f"{name}.sp"
-        deck.write_text(f"* palisade {name}\n{setup.includes()}.option {SOLVER}\n.option {setting}\n{body}")
+        solver = "" if NOISE_ANALYSIS.search(body) else SOLVER
+        deck.write_text(f"* palisade {name}\n{setup.includes()}{solver}.option {setting}\n{body}")
         before = resource.getrusage(resource.RUSAGE_CHILDREN)
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, capture_output=True, text=True)
         after = resource.getrusage(resource.RUSAGE_CHILDREN)

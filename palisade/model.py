@@ -339,7 +339,8 @@ def describe(model):
 def run_bench(args, parser):
     setup, vcm = cal.sample_setup(parser, args)
     try:
-        servo, shift, cpu = block_runs(setup, vcm, ends=False)
+        # the search below runs with decision noise off, so the servo skips its noise analysis
+        servo, shift, cpu = block_runs(setup, vcm, ends=False, noise=False)
     except ModelError as error:
         fail(str(error))
     predicted = comparator(servo, shift)

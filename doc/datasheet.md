@@ -86,7 +86,7 @@ All mode timing is in clocks of clk, counted from the edge that first samples th
 
 **Filter and blanking.** The flag changes after 1, 2, 4 or 8 decisions in a row that differ from it. While blank is high, and for 2 clocks after it falls, the decisions are discarded and the flag, the filter's count and the hysteresis hold. One clock covers the read latency (the decision read on the first edge after blank was made inside it) and one the preamp's recovery from the spike. Hysteresis follows the flag and never the raw decision, so a blanked spike cannot move the trip point, and the SAR reads the raw decision, never the flag.
 
-These rows ride on the end of the function runs, after the 32 decisions, and in the hysteresis runs. The figures are the CI sign-off's, drawn blocks extracted and every other block from its schematic:
+These rows ride on the end of the function runs, after the 32 decisions, and in the hysteresis runs. The figures are the CI sign-off's, with every cell extracted:
 
 | row | condition | limit | worst | where |
 |---|---|---|---|---|
@@ -100,7 +100,7 @@ The wake-up bound is the start-up row's 2.0 us, because a wake-up repeats the st
 
 ## Performance
 
-Worst figures over the sign-off corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.08 V, 125 C; fast: ff, 1.32 V, -40 C; cold: ss, 1.08 V, -40 C, the last three with the passives at their worst case), our own corner ss_cold_bcs (ss, 1.08 V, -40 C with bcs passives, where the trim step is smallest) for the rows that name no corners, and both input common modes, from the CI sign-off. The preamp core, the trim DAC and the trim reference are simulated from their Magic extractions and every other block from its schematic.
+Worst figures over the sign-off corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.08 V, 125 C; fast: ff, 1.32 V, -40 C; cold: ss, 1.08 V, -40 C, the last three with the passives at their worst case), our own corner ss_cold_bcs (ss, 1.08 V, -40 C with bcs passives, where the trim step is smallest) for the rows that name no corners, and both input common modes, from the CI sign-off. Every cell is simulated from its Magic extraction, and the kit's standard cells (clock gating, buffers and the flip-flop load) from their netlists.
 
 | parameter | condition | limit | worst | unit | bench |
 |---|---|---|---|---|---|
@@ -127,7 +127,7 @@ The SAR logic itself is not in that figure, because it runs in Verilator.
 
 ## Trim path
 
-The unit current of the trim DAC comes from trim_ref, in which a replica of the input pair sees a 25 mV step (1 uA in an rppd resistor) across its gates. Long-channel NMOS mirrors subtract the replica's branch currents and copy part of the difference into a five-unit PMOS diode that biases the DAC's units. One step is two units over the input pair's transconductance, so it follows that transconductance and the rppd sheet resistance, and nothing else to first order.
+The unit current of the trim DAC comes from trim_ref, in which a replica of the input pair sees a 25 mV step (1 uA in an rppd resistor) across its gates. Long-channel NMOS mirrors subtract the replica's branch currents and copy part of the difference into a five-unit PMOS diode that biases the DAC's units. The copy has a cascode, biased from a diode of its own size over an rppd string, which holds the copy's drain near 0.25 V and keeps both devices saturated with at least 55 mV to spare over 40 crossings of process, supply, temperature and passives (design note on trim_ref's copy cascode). One step is two units over the input pair's transconductance, so it follows that transconductance and the rppd sheet resistance, and nothing else to first order.
 
 The trim bench (DC trip point at each code, round off, vcm 0.3 V, no mismatch) gives this step over the corners and the crossings, with the drawn trim_ref and DAC extracted at the sign-off corners and from the schematic at the crossings, whose trim_ref holds the same resistor pieces as the layout:
 
@@ -148,12 +148,31 @@ Both blocks are drawn. The DAC's 65 unit fingers (0.5 um by 4 um) form one commo
 | check or row | trim_dac | trim_ref |
 |---|---|---|
 | DRC, the kit's KLayout deck | 0 errors | 0 errors |
-| LVS, Magic and netgen | 36 devices and 12 ports match | 23 devices and 4 ports match |
-| area | 104.1 x 85.5 um | 57.9 x 112.6 um |
-| extracted wiring | 586 fF | 330 fF |
-| own row, extracted block | worst bit weight 0.0027 LSB from binary (at most 0.1) at cold, rounding source 0.0042 LSB from half a unit (at most 0.05) at slow | 8 units' current over the replica's gm times its step, 1.06 to 1.14 over the five corners (1.03 to 1.18) |
+| LVS, Magic and netgen | 36 devices and 12 ports match | 45 devices and 4 ports match |
+| area | 104.1 x 85.5 um | 62.9 x 117.1 um |
+| extracted wiring | 586 fF | 399 fF |
+| own row, extracted block | worst bit weight 0.0027 LSB from binary (at most 0.1) at cold, rounding source 0.0042 LSB from half a unit (at most 0.05) at slow | 8 units' current over the replica's gm times its step, 1.064 to 1.136 over the five corners (1.03 to 1.18) |
 
-Magic extracts every finger as its own transistor, so the DAC comes out as 93 transistors against 36 in its schematic, and trim_ref as 41 against 15.
+Magic extracts every finger as its own transistor, so the DAC comes out as 93 transistors against 36 in its schematic, and trim_ref as 45 transistors and 28 resistor pieces.
+
+## Layout
+
+Every cell of the analog top is drawn from the kit's PCells, each by a short script of its own on the primitives of the core's script (`make layout` writes them all into build/). Each cell has a configuration of its own that runs the kit's DRC, Magic's extraction and netgen's LVS and then one or two rows of our own on the extracted cell alone, and every whole-circuit row simulates all eight extractions. The wiring loads between the cells in the top level are still estimates, until the cells are placed as one macro.
+
+| cell | area (um) | extracted devices | wiring | matching | own row, extracted cell | limit | worst |
+|---|---|---|---|---|---|---|---|
+| preamp_core | 86.2 x 96.4 | 82 transistors, dummies included, 34 rhigh pieces, 4 cmim | 452 fF | input pair ABBA over BAAB with dummies, sinks and loads ABAB, summing segments ABBA, the tail's eight units in one row on the pair's axis, the capacitors in pairs over the cascode column | gain with the drawn StrongARM as load; time constant at ss, 1.32 V, -40 C | at least 40 dB; at most 65 ns | 41.43 dB (slow, vcm 0.05 V); 62.36 ns |
+| trim_dac | 104.1 x 85.5 | 93 transistors | 586 fF | one common-centroid unit array, every bit centred on the bit 0 unit | bit weights; rounding source | within 0.1 LSB; within 0.05 LSB | 0.0027 LSB (cold); 0.0042 LSB (slow) |
+| trim_ref | 62.9 x 117.1 | 45 transistors, 24 rppd and 4 rhigh pieces | 399 fF | reference mirror fingers interleaved, replica pair ABBAABBA, NMOS mirrors common-centroid | 8 units' current over the replica's gm times its step | 1.03 to 1.18 | 1.064 (cold) to 1.136 |
+| bias_tree | 43.3 x 135.7 | 34 transistors, 20 rppd pieces | 449 fF | tail and reference sinks between the two diodes (D T R D), each with its cascode above and its power-down footer below | tail, load and reference branches against 5 uA | within 2% | 0.67% (fast) |
+| cmfb_amp | 27.9 x 28.2 | 23 transistors (2 dummies) | 46 fF | input pair and diode loads ABBA, pair with end dummies | DC gain; unity-gain frequency | at least 30 dB; at least 1 MHz | 34.5 dB; 2.25 MHz (slow) |
+| strongarm | 12.0 x 18.2 | 11 transistors | 15 fF | input and both cross-coupled pairs mirrored about the axis, clock devices on it | regeneration at 1 mV into the SR latch's buffers | at most 5 ns | 1.37 ns (cold) |
+| sr_latch | 18.5 x 7.9 | 16 transistors | 13 fF | the two halves mirrored | delay into the flip-flop's D pin | at most 5 ns | 0.74 ns (cold) |
+| cal_switch | 13.6 x 20.7 | 6 transistors | 19 fF | both sides alike, stripe for stripe | on resistance at vcm 0.3 V; leakage open at 125 C | at most 2 kOhm; at most 100 nA | 1.25 kOhm (slow); 2.98 nA (fast) |
+
+The latch rows share out the specification's 15 ns delay a third each between the gated clock's buffer, the StrongARM and the SR latch. The bias tree's row holds the cascoded branches, because the preamp's output time constant runs as the inverse of its tail and load currents with 5% to spare and the trim step follows the reference branch. The on resistance is in series with the input's 1 kOhm source, and at 2 kOhm the input still settles within the first tenth of a clock. 100 nA of leakage through that source moves the threshold by 0.1 mV. The CMFB amplifier must move its output over 0.3 V within the 10 mV start-up band, and settle in the 1 us that start-up leaves after the supply ramp. A planted layout fault (one cross-coupled gate of the StrongARM wired to the wrong side) fails LVS.
+
+Magic extracts every finger as its own transistor and each one costs time in every whole-circuit run, so each cell has as few fingers as its matching allows. The design notes on each cell's layout give its drawing, and the figures above are from the CI sign-off.
 
 ## Logic
 
@@ -195,7 +214,7 @@ On three shared mismatch samples at each corner the model bench runs the block r
 | fast | 33 and 32, 31, 31 | +0.600 / -0.650, -0.658 / -0.550, -0.101 / -0.150 | -67.2, -39.1, +14.1 |
 | cold | 32, 31, 31 | -0.539 / -0.500, -0.570 / -0.650, -0.302 / -0.250 | -14.1, +104.7, -114.1 |
 
-All figures come from the CI sign-off with the three drawn blocks extracted.
+All figures come from the CI sign-off with every cell extracted.
 The transistors' residual comes from a staircase with 0.1 mV steps, so it is known to about 0.05 mV, and the model's residual falls within 0.108 mV of it on every sample but fast sample 1. That sample sits on a rounding boundary: the model puts its trip point at code 33 (round on) 48 uV below zero and keeps bit 0, the transistors drop it, and the residuals end a step apart. It stands as a listed miss (design note on a sample on a rounding boundary).
 A model run took 46 to 80 CPU seconds of block runs beside its calibration's 59 to 78, and a model_range run 10 to 20.
 The model_range bench reads the device deltas that ngspice drew for the sample (delvto, factuo, w and l of every device that the equations use, found in the netlist by their nets), and the equations predict the sample's trip point at the start code and its mid-scale step from them (see the design note on the model's equations against each sample).
@@ -225,7 +244,7 @@ The statistics take about 28 CPU seconds after the block runs, which take about 
 
 ## Crossings
 
-The sign-off corners pair slow transistors with slow passives. The crossings that the ranges allow (ss at -40 C with bcs passives, ff at 125 C and 1.08 V with wcs passives, sf and fs at 27 C, and ss at -40 C and 1.32 V with wcs passives) are in `doc/crossings.md`, from `make crossings` with the three drawn blocks extracted and the mode rows included, run before the latch clock's buffer was added. Every figure there meets its row but one. The power-down current at ff, 1.08 V, 125 C is 1.83 uA against 1 uA, from the bias tree's off NMOS mirrors with the supply across them (design note on power-down), and the case is listed in signoff/pending. The tightest of the others are the gain at ff, 1.08 V, 125 C and vcm 0.05 V (40.26 dB against 40 dB) and the output time constant at ss, 1.32 V, -40 C (62.5 ns against 65 ns).
+The sign-off corners pair slow transistors with slow passives. The crossings that the ranges allow (ss at -40 C with bcs passives, ff at 125 C and 1.08 V with wcs passives, sf and fs at 27 C, and ss at -40 C and 1.32 V with wcs passives) are in `doc/crossings.md`, from `make crossings` with every cell extracted and the mode rows included. Every figure there meets its row but one. The power-down current at ff, 1.08 V, 125 C is 1.29 uA against 1 uA: 0.82 uA of the analog top, where the bias tree's footers took its own share from about 1 uA to 0.03 uA, and the logic's 0.47 uA from the slow Liberty, the only 125 C Liberty the kit has (design note on power-down). The case is listed in signoff/pending. The tightest of the others are the gain at ff, 1.08 V, 125 C and vcm 0.05 V (40.53 dB against 40 dB, 40.25 dB before the NMOS cascodes were narrowed) and the output time constant at ss, 1.32 V, -40 C and vcm 0.3 V (63.06 ns against 65 ns).
 
 ## Plots
 

@@ -157,3 +157,11 @@ The drain switches cut the bias tree's own leakage to about 17 nA, but their gat
 The same deck with the footers gives 0.123 uA at typ, 0.231 uA at slow and 0.150 uA at fast. At cold its operating point in power-down did not converge (timestep too small at ibias), because the footer nodes have only femtoamps of leakage at -40 C; with rshunt = 1e12 it gave 0.103 uA. The whole-circuit runs, which start enabled, converged at cold.
 
 The function bench at the crossing on the extracted bias tree and calibration switches (`signoff sim` on a private copy of the configuration with the corner ff_hot_wcs) now reads 0.844 uA of analog power-down current, against 1.83 uA before, and the bench adds a logic share of 0.469 uA, so the row reads 1.313 uA against 1 uA and stays listed. About 0.76 uA of the analog figure lies outside the bias tree: trim_ref's copy device through xpark_dac (104 nA), the preamp's folding sinks carrying the tail and pair leakage (117 nA), the latch clock's buf_4 (60 nA), the DAC's code inverters (42 nA), the switching of the gating cell and latch clock (about 0.15 uA) and the kit buffers on the inputs (0.147 uA). An analog figure of 0.6 uA therefore needs changes in those blocks as well.
+
+## The logic's share
+
+Verilator draws no current, so the function runs take the logic block's power-down current from the routed block instead. The free clock reaches only the first of two gating cells in the logic (rtl/palisade_ctrl.sv), whose enable is enable itself or any state that still needs a clock, and the rest of the logic sits behind the second. With enable low and the inputs still, only that first cell's clock input toggles, and everything else leaks. `make flow` runs OpenSTA's report_power on the routed netlist with its parasitics, every input held and the first gate's output held still, once with each of the kit's typical, slow and fast Liberty files, and writes the currents to flow/logic_power_down.toml: 0.21, 0.47 and 0.28 uA. Most of it is leakage of the 350 cells, about 0.12 uA at slow is the gating cell's own clock inverters. The function runs add the largest (0.47 uA) at every corner, and the sar_flow bench holds the committed file to a fresh flow run (own row logic_power_down_share).
+
+A first version had a single gate behind the synchronizer. The same report then gave 8.2 uW at slow (7.6 uA), because the clock tree synthesis put five sg13g2_buf_8 on the free clock to balance the synchronizer's flops against the gated ones, and each flop alone took 0.42 uW. So the synchronizer itself sits behind a gate now, and enable opens that gate without waiting for a clock.
+
+With every cell extracted, the function run at slow gives 0.375 uA for the analog top and kit buffers, so the row reads 0.846 uA against 1 uA there (`signoff sim signoff/palisade.toml function --corner slow`).
