@@ -143,8 +143,10 @@ stays open with P3 for the macro and the behavioural view, both listed in signof
        with a 25 ns largest step, which takes a clock from about 93 timepoints to 44. One calibration run went from
        229 to 33 CPU seconds, and its residual moved by 4.5 uV. The bench clock is now a PWL with every corner written
        out, because the looser tolerance let a timestep cross a clock edge whose PULSE breakpoint ngspice had dropped.
-     - the CPU time of a clean clone's `.ci/run`, in the README: 109.6 CPU minutes and 15.8 minutes of wall time on 8
-       cores in the final CI run, with the modes checked inside the function runs and two hysteresis runs of their own
+     - the CPU time of a clean clone's `.ci/run`, in the README: 155.4 CPU minutes and 23.6 minutes of wall time on 8
+       cores in the final CI run with every cell extracted, over the 130-minute aim and under the 180-minute ceiling.
+       Extraction made every whole-circuit transient about half again as dear (213 CPU minutes in the first run), and
+       ngspice's KLU solver took most of that back (design note on the CPU time of the whole-circuit transients)
    * - M2
      - high
      - Reset released with enable low: the latch clock is gated, the SAR reads a stale decision for every bit and ends
@@ -196,8 +198,8 @@ stays open with P3 for the macro and the behavioural view, both listed in signof
      - The trim_ref bench's replica is the old 41.6u, L=1u device and its step one 49.7u resistor, while the block's
        replica is 83.2u, L=2u, so unit_tracking reads 1.061 to 1.144 where the block's own device gives 1.073 to 1.154.
      - The bench's replica is the block's xmplus line (83.2u, L=2u, four fingers) and its step the block's four
-       12.425u rppd pieces in series, and a test compares the bench's lines with the block's. unit_tracking now reads
-       1.056 (ss_cold_bcs) to 1.132, 1.111 at typ, on the extracted block.
+       12.425u rppd pieces in series, and a test compares the bench's lines with the block's. unit_tracking then read
+       1.056 (ss_cold_bcs) to 1.132, 1.111 at typ, on the extracted block, and 1.064 to 1.136 after F3's fix.
      - unit_tracking (`signoff run signoff/trim_ref.toml`); tests/test_benches.py
    * - F3
      - medium

@@ -65,20 +65,28 @@ def condition(name, default):
 # noise analysis under KLU, so a deck with one keeps the default solver.
 SOLVER = ".option klu\n"
 NOISE_ANALYSIS = re.compile(r"(?im)^\s*noise\s")
+OPERATING_POINT_FAILED = re.compile(r"(?i)transient op failed|operating point could not be simulated")
 
 
 def simulate(setup, body, name):
-    """Run title, includes, solver, integration setting and body; on a timestep collapse try the next setting."""
+    """Run title, includes, solver, integration setting and body; on a timestep collapse try the next setting.
+    A deck whose operating point fails under KLU is run again with the default solver, which converged
+    there (the model's latch deck at ss_cold_bcs)."""
+    solvers = [""] if NOISE_ANALYSIS.search(body) else [SOLVER, ""]
     for setting in SETTINGS:
-        deck = setup.folder / f"{name}.sp"
-        solver = "" if NOISE_ANALYSIS.search(body) else SOLVER
-        deck.write_text(f"* palisade {name}\n{setup.includes()}{solver}.option {setting}\n{body}")
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, capture_output=True, text=True)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        log = result.stdout + result.stderr
-        (setup.folder / f"{name}.log").write_text(log)
-        cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+        for solver in solvers:
+            deck = setup.folder / f"{name}.sp"
+            deck.write_text(f"* palisade {name}\n{setup.includes()}{solver}.option {setting}\n{body}")
+            before = resource.getrusage(resource.RUSAGE_CHILDREN)
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=setup.folder, capture_output=True, text=True)
+            after = resource.getrusage(resource.RUSAGE_CHILDREN)
+            log = result.stdout + result.stderr
+            (setup.folder / f"{name}.log").write_text(log)
+            cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+            if solver and OPERATING_POINT_FAILED.search(log):
+                print(f"{name}: the operating point failed under KLU, so the run is repeated with the default solver")
+                continue
+            break
         collapse = re.search(r"Timestep too small; time = ([-+0-9.eE]+)", log)
         broken = re.search(r"(?im)^\s*(error|fatal)\b.*$|^.*(failed to load|cannot open).*$", log)
         if broken and not collapse:

@@ -50,7 +50,7 @@ The mode logic (`rtl/palisade_ctrl.sv`, with `rtl/sar_cal.sv` inside) drives ena
 
 ## Operation
 
-The comparator decides on each rising edge and its output settles 1.11 ns later at slow and 0.36 to 0.41 ns later at fast (delay bench, drawn blocks extracted, with the clock-gating cell and its buffer in the clock path), so the logic, sampling comp on a rising edge, reads the decision of the edge before.
+The comparator decides on each rising edge and its output settles 1.14 ns later at slow and 0.37 to 0.42 ns later at fast (delay bench, every cell extracted, with the clock-gating cell and its buffer in the clock path), so the logic, sampling comp on a rising edge, reads the decision of the edge before. The logic's timing constraints take comp's earliest change as 0.25 ns after the edge, under the fastest of these.
 
 After reset with enable high, power rises on the second clock edge, through the two flip-flops that synchronize enable, and the search starts at once:
 
@@ -90,11 +90,11 @@ These rows ride on the end of the function runs, after the 32 decisions, and in 
 
 | row | condition | limit | worst | where |
 |---|---|---|---|---|
-| power-down current, the IP's own (analog supply, gating cells, kit buffers and the logic's share), clock running | every corner | at most 1 uA | 0.520 uA | slow |
+| power-down current, the IP's own (analog supply, gating cells, kit buffers and the logic's share), clock running | every corner | at most 1 uA | 0.836 uA | slow |
 | wake-up, enable rising to the first right decision at +-2 mV about zero | slow and cold | at most 2.0 us | 0.299 us | slow and cold |
 | flags after a blanked 20 mV, 200 ns spike, input 1 mV below zero, hysteresis of four steps | slow and cold | 0 | 0 | |
 | reads after blank falls that still carry the spike | slow and cold | at most 2 (the logic's K) | 1 | slow and cold |
-| hysteresis at the four-step setting against four mid-scale steps | typ and cold | within 30% | 3.64% | typ |
+| hysteresis at the four-step setting against four mid-scale steps | typ and cold | within 30% | 0.47% | typ |
 
 The wake-up bound is the start-up row's 2.0 us, because a wake-up repeats the start-up of the bias tree and the common-mode feedback with the supply already up, and ready rises 2.0 us after enable. The function runs have no mismatch, so the calibrated code sits within about two codes of mid-scale and the DAC's own recovery, which brings its unit current within 1% at 1.08 us at cold, moves the trip point little there. The steered bench current (10.0 uA) is counted apart. Verilator draws no current, so the figure adds the logic's share from the flow's power report at 10 MHz with every input still (flow/logic_power_down.toml, written by `make flow`): 0.21 uA with the typical Liberty, 0.47 uA with the slow one and 0.28 uA with the fast one, most of it leakage, and the largest is added at every corner. The hysteresis staircase runs from -5 to +5 mV and back in 0.25 mV steps, one a clock, so each trip point is known to about 0.15 mV, and the four mid-scale steps come from a servo of the same comparator at codes 32 and 31.
 
@@ -105,19 +105,19 @@ Worst figures over the sign-off corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.08 V,
 | parameter | condition | limit | worst | unit | bench |
 |---|---|---|---|---|---|
 | wrong decisions after calibration | 32 decisions at +-3 mV, every corner, and shifted by 1.2 mV at slow and cold | 0 | 0 | | function |
-| residual offset after calibration | 4 mismatch samples a corner, both vcm | at most 1.5 | 0.750 | mV | cal |
-| residual drift, code frozen, 27 C to -40 C and 125 C | typ, 2 mismatch samples | at most 2 (stretch) | 0.100 | mV | drift |
-| trim range, negative side | no mismatch | at least 30 | 40.9 | mV | trim |
-| trim range, positive side | no mismatch | at least 30 | 41.7 | mV | trim |
-| clock-to-output delay | 2 mV overdrive, slow, flip-flop load | at most 15 | 1.11 | ns | delay |
-| preamp DC gain | latch load | at least 40 | 41.8 | dB | gain |
-| preamp output time constant | latch load | at most 65 | 56.3 | ns | gain |
-| CMFB phase margin | | at least 55 | 61.9 | deg | cmfb |
-| start-up, supply ramp to common mode within 10 mV of vcm_ref | -40 C and 125 C | at most 2.0 | 1.79 | us | startup |
-| input-referred noise | 125 C, 1 Hz to 100 MHz | at most 400 (stretch 250) | 64.4 | uV rms | noise |
-| supply current | typ, 10 MHz, output toggling | at most 200 | 136.8 | uA | current |
+| residual offset after calibration | 4 mismatch samples a corner, both vcm | at most 1.5 | 0.850 | mV | cal |
+| residual drift, code frozen, 27 C to -40 C and 125 C | typ, 2 mismatch samples | at most 2 (stretch) | 0.200 | mV | drift |
+| trim range, negative side | no mismatch | at least 30 | 42.0 | mV | trim |
+| trim range, positive side | no mismatch | at least 30 | 42.9 | mV | trim |
+| clock-to-output delay | 2 mV overdrive, slow, flip-flop load | at most 15 | 1.14 | ns | delay |
+| preamp DC gain | latch load | at least 40 | 41.4 | dB | gain |
+| preamp output time constant | latch load | at most 65 | 56.9 | ns | gain |
+| CMFB phase margin | | at least 55 | 57.8 | deg | cmfb |
+| start-up, supply ramp to common mode within 10 mV of vcm_ref | -40 C and 125 C | at most 2.0 | 1.87 | us | startup |
+| input-referred noise | 125 C, 1 Hz to 100 MHz | at most 400 (stretch 250) | 68.1 | uV rms | noise |
+| supply current | typ, 10 MHz, output toggling | at most 200 | 139.2 | uA | current |
 
-The core sign-off adds the preamp's gain with the extracted core at each corner (41.8 dB at worst, slow and vcm 0.05 V) and its output time constant at ss, 1.32 V, -40 C, the worst crossing for it (61.8 ns against 65 ns). The start-up bench refuses any run whose output common mode ends more than 10 mV from vcm_ref, and every corner ended within 0.24 mV of it in single-bench runs (see the design note on the static common-mode error of the CMFB loop).
+The core sign-off adds the preamp's gain with the extracted core and StrongARM at each corner (41.4 dB at worst, slow and vcm 0.05 V) and its output time constant at ss, 1.32 V, -40 C, the worst crossing for it (62.4 ns against 65 ns). The start-up bench refuses any run whose output common mode ends more than 10 mV from vcm_ref, and every corner ended within 0.24 mV of it in single-bench runs (see the design note on the static common-mode error of the CMFB loop).
 
 At typ the preamp takes 59 uA, the bias tree 23 uA, the CMFB amplifier 5 uA, trim_ref 15.7 uA and trim_dac about 21.5 uA (block runs of the schematic).
 The noise figure is an estimate from `.noise` of the preamp, integrated from 1 Hz to 100 MHz and divided by the DC gain, because ngspice has no periodic noise analysis and its devices are silent in a transient.
@@ -181,13 +181,14 @@ Magic extracts every finger as its own transistor and each one costs time in eve
 | failed checks of the logic's testbench | 0 (limit 0) | Verilator, `sar` bench |
 | outputs unknown after reset | 0 (limit 0) | Icarus, `sar` bench |
 | routing and DRC violations | 0 (limit 0) | stock OpenROAD flow, `sar_flow` bench |
-| worst setup slack, slow and fast, 5% derate | 77.2 ns (limit 0) | routed block with extracted parasitics |
-| worst hold slack, slow and fast, 5% derate | 0.095 ns (limit 0) | routed block with extracted parasitics |
+| worst setup slack, slow and fast, 5% derate | 76.9 ns (limit 0) | routed block with extracted parasitics |
+| worst hold slack, slow and fast, 5% derate, comp's earliest change 0.25 ns after the edge | 0.100 ns (limit 0) | routed block with extracted parasitics |
+| power-down share against the committed one | 0 uA (limit 0.005) | OpenSTA report_power on the routed block |
 
 The testbench (`tb/palisade_ctrl_tb.sv`) wraps the logic in a comparator model with a known offset and the one-clock read latency, which decides only while power is high and gives random decisions for its first 10 clocks after power rises. It sweeps offsets from -50 to +50 mV at steps of 1.07, 1.2 and 1.34 mV, puts offsets 1 uV either side of every rounding boundary, checks the final code, the residual and the exact edges of power, round, cal, done and ready, and resets the logic in each phase.
-For the modes it takes enable low in the wait, in each of the six bits, on the round and done edges and inside a recalibration, releases reset with enable low, powers down after done and wakes up with the code kept, runs a recal with hysteresis on, blanks runs of opposite decisions with 0, 1 or 2 of them after blank falls, holds every filter length against runs one shorter and one equal, loads codes 0, 63 and 29 at every hysteresis setting, reads a code back with hysteresis on and loads it again, and sends recal and trim_load while enable is low in every order. On every edge it checks that the flag is low while ready is low, that ready implies done and power, and that the applied code follows the hysteresis table.
+For the modes it takes enable low in the wait, in each of the six bits, on the round and done edges and inside a recalibration, releases reset with enable low, powers down after done and wakes up with the code kept, runs a recal with hysteresis on, blanks runs of opposite decisions with 0, 1 or 2 of them after blank falls, holds every filter length against runs one shorter and one equal, loads codes 0, 63 and 29 at every hysteresis setting, reads a code back with hysteresis on and loads it again, and sends recal and trim_load while enable is low in every order. On every edge it checks that the flag is low while ready is low, that ready implies done and power, and that the applied code follows the hysteresis table. While enable is low it also checks that both gated clocks stop after the first edge.
 The planted faults sar_keeps_bit (the SAR keeps every trial bit) and hyst_raw_decision (the hysteresis keyed on the raw decision) each fail it.
-The flow takes the whole logic block (350 cells, 53 of them flip-flops). The flow's KLayout check reports the kit's global and windowed density rules on a block this small. These are met by fill over the whole chip, so the flow script prints them by name and leaves them out of the violation count.
+The flow takes the whole logic block (443 cells, 53 of them flip-flops and two of them clock-gating cells). The flow's KLayout check reports the kit's global and windowed density rules on a block this small. These are met by fill over the whole chip, so the flow script prints them by name and leaves them out of the violation count.
 
 ## Error model
 

@@ -160,7 +160,7 @@ The function bench at the crossing on the extracted bias tree and calibration sw
 
 ## The logic's share
 
-Verilator draws no current, so the function runs take the logic block's power-down current from the routed block instead. The free clock reaches only the first of two gating cells in the logic (rtl/palisade_ctrl.sv), whose enable is enable itself or any state that still needs a clock, and the rest of the logic sits behind the second. With enable low and the inputs still, only that first cell's clock input toggles, and everything else leaks. `make flow` runs OpenSTA's report_power on the routed netlist with its parasitics, every input held and the first gate's output held still, once with each of the kit's typical, slow and fast Liberty files, and writes the currents to flow/logic_power_down.toml: 0.21, 0.47 and 0.28 uA. Most of it is leakage of the 350 cells, about 0.12 uA at slow is the gating cell's own clock inverters. The function runs add the largest (0.47 uA) at every corner, and the sar_flow bench holds the committed file to a fresh flow run (own row logic_power_down_share).
+Verilator draws no current, so the function runs take the logic block's power-down current from the routed block instead. The free clock reaches only the first of two gating cells in the logic (rtl/palisade_ctrl.sv), whose enable is enable itself or any state that still needs a clock, and the rest of the logic sits behind the second. With enable low and the inputs still, only that first cell's clock input toggles, and everything else leaks. `make flow` runs OpenSTA's report_power on the routed netlist with its parasitics, every input held and the first gate's output held still, once with each of the kit's typical, slow and fast Liberty files, and writes the currents to flow/logic_power_down.toml: 0.21, 0.47 and 0.28 uA. Most of it is leakage of the 443 cells, and about 0.12 uA at slow is the first gating cell's own clock inverters. The function runs add the largest (0.47 uA) at every corner, and the sar_flow bench holds the committed file to a fresh flow run (own row logic_power_down_share).
 
 A first version had a single gate behind the synchronizer. The same report then gave 8.2 uW at slow (7.6 uA), because the clock tree synthesis put five sg13g2_buf_8 on the free clock to balance the synchronizer's flops against the gated ones, and each flop alone took 0.42 uW. So the synchronizer itself sits behind a gate now, and enable opens that gate without waiting for a clock.
 

@@ -9,3 +9,5 @@ Three changes brought a calibration run (16.4 us) to 113 to 121 CPU seconds. The
 With every cell drawn, the first clean-clone CI took 213 CPU minutes against 110 before, over the 180-minute ceiling. A function run at typ went from about 67 to 98 CPU seconds. Its timepoints (7,143) and Newton iterations (31,547) were the same as with the old trim_ref, within ten, but the matrix grew from 1,838 to 1,991 equations, and the extracted cells bring many coupling capacitances between nets (156 in trim_ref alone after the copy cascode's bias string was added, against 59 before). So the cost is in the linear solve, not in the devices or the timestep.
 
 ngspice's KLU solver (`.option klu`) factors that matrix with far less fill-in. On the same function deck it took 56.6 CPU seconds against 97.4, with the same timepoints and iterations to within 30 and the calibration, power-down and ibias figures the same to all seven printed digits (`rusage all` on copies of one run folder, `build/lead/cost`, not committed). Every whole-circuit deck now asks for it, except the model fit's servo deck with its noise analysis, which ngspice does not run under KLU. The model bench, whose search runs with decision noise off, now skips that noise analysis. The model's servo at ss_cold_bcs, sample 3, whose operating point had failed under dynamic gmin stepping with the default solver, converged with KLU in 12.5 s.
+
+KLU's pivoting also changes which operating points converge. With it the model servo at ss_cold_bcs, sample 3, converged where the default solver had failed, but the model's latch deck at ss_cold_bcs (`make model`) failed where the default solver converges. So a run whose operating point fails under KLU is repeated once with the default solver, and its output says so.
