@@ -143,8 +143,9 @@ stays open with P3 for the macro and the behavioural view, both listed in signof
        with a 25 ns largest step, which takes a clock from about 93 timepoints to 44. One calibration run went from
        229 to 33 CPU seconds, and its residual moved by 4.5 uV. The bench clock is now a PWL with every corner written
        out, because the looser tolerance let a timestep cross a clock edge whose PULSE breakpoint ngspice had dropped.
-     - the CPU time of a clean clone's `.ci/run`, in the README: 155.4 CPU minutes and 23.6 minutes of wall time on 8
-       cores in the final CI run with every cell extracted, over the 130-minute aim and under the 180-minute ceiling.
+     - the CPU time of a clean clone's `.ci/run`, in the README: 176.9 CPU minutes and 25.9 minutes of wall time on 8
+       cores in the final CI run with every cell extracted (155.4 in the run before, on nearly the same code), over the
+       130-minute aim and under the 180-minute ceiling.
        Extraction made every whole-circuit transient about half again as dear (213 CPU minutes in the first run), and
        ngspice's KLU solver took most of that back (design note on the CPU time of the whole-circuit transients)
    * - M2

@@ -107,20 +107,20 @@ The crossings of process, supply, temperature and passives that the specificatio
 
 ## CPU time
 
-The whole `.ci/run` on a clean clone with an empty HOME, build and tests included, took 155.4 CPU minutes (153.0 user and 2.4 system, from `time bash .ci/run`) and 23.6 minutes of wall time on 8 cores. That is over the aim of 130 CPU minutes and under the ceiling of 180, and the overrun is recorded here plainly.
-The last landing took 109.6 CPU minutes and 15.8 minutes. Every cell extracted made each whole-circuit transient about half again as dear, and the first clean-clone run with every cell drawn took 213 CPU minutes. The cost was in the linear solve of the larger matrix with its coupling capacitances, not in timepoints or iterations, and ngspice's KLU solver took a function run from 97 to 57 CPU seconds with the same figures (design note on the CPU time of the whole-circuit transients). The rest of the growth is five more configurations with their DRC, LVS and own benches, the model's servo by dynamic gmin stepping (design note on the model servo's operating point), and two more planted faults.
+The whole `.ci/run` on a clean clone with an empty HOME, build and tests included, took 176.9 CPU minutes (174.2 user and 2.7 system, from `time bash .ci/run`) and 25.9 minutes of wall time on 8 cores. That is over the aim of 130 CPU minutes and just under the ceiling of 180, and the overrun is recorded here plainly. The run before it, on the same code but the fallback from KLU to the default solver (which no run of the last one needed), took 155.4 CPU minutes and 23.6 minutes, with every figure the same; the runs of this circuit vary by 10 to 20% in CPU time between CI runs on this machine.
+The last landing took 109.6 CPU minutes and 15.8 minutes. Every cell extracted made each whole-circuit transient about half again as dear, and the first clean-clone run with every cell drawn took 213 CPU minutes. The cost was in the linear solve of the larger matrix with its coupling capacitances, not in timepoints or iterations, and ngspice's KLU solver took a function run from 97 to 57 CPU seconds with the same figures (design note on the CPU time of the whole-circuit transients). The rest of the growth is five more configurations with their DRC, LVS and own benches, the model's servo by dynamic gmin stepping (design note on the model servo's operating point), and two more planted faults. The model bench still runs its own calibration of each sample, which the cal bench also runs for the same samples at vcm 0.3 V; sharing those runs is the next saving to take.
 
 | bench | runs | CPU seconds a run |
 |---|---|---|
-| cal | 32 | 64 to 80 |
-| model | 12 | 63 to 86 of block runs and 64 to 78 of calibration |
-| function | 9 | 64 to 74 |
-| drift | 2 | 48 to 65 for each of its three runs |
-| hysteresis | 2 | 66 of transient, and 5 of servo |
-| model_range | 15 | 17 to 27 |
-| current | 1 | 33 |
+| cal | 32 | 66 to 101 |
+| model | 12 | 71 to 97 of block runs and 70 to 93 of calibration |
+| function | 9 | 78 to 94 |
+| drift | 2 | 53 to 82 for each of its three runs |
+| hysteresis | 2 | 72 to 74 of transient, and 6 to 7 of servo |
+| model_range | 15 | 18 to 30 |
+| current | 1 | 38 |
 
-ngspice now and then collapses its timestep at a clock edge in this circuit, and the whole-circuit benches then repeat the run with the next integration setting and say so in their output. Seven of the 53 calibration and function runs needed that. The CPU seconds of a run vary by 10 to 20% between CI runs of the same code on this machine.
+ngspice now and then collapses its timestep at a clock edge in this circuit, and the whole-circuit benches then repeat the run with the next integration setting and say so in their output. Seven whole-circuit runs needed that in the last CI run.
 
 ## Use
 

@@ -228,20 +228,20 @@ The step is drawn per sample from the replica pair, its drive and step resistor,
 
 | corner | before: mean | sigma | worst | after: mean | sigma | worst | within 1.5 mV | codes | trim range: mean | sigma | least | below 30 mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | +0.306 | 1.714 | +8.27 | +0.000 | 0.420 | -1.29 | 100% | 25 to 37 | 48.8 | 1.95 | 38.4 | 0 |
-| slow | +0.401 | 1.667 | +8.54 | +0.004 | 0.469 | -1.40 | 100% | 26 to 36 | 53.3 | 1.69 | 45.4 | 0 |
-| fast | +0.419 | 1.738 | +8.56 | -0.003 | 0.379 | -1.20 | 100% | 25 to 37 | 44.6 | 2.15 | 34.0 | 0 |
-| cold | +0.323 | 1.756 | +8.43 | +0.001 | 0.439 | -1.40 | 100% | 26 to 37 | 54.4 | 2.53 | 41.6 | 0 |
-| ss_cold_bcs | +0.246 | 1.688 | +8.31 | -0.000 | 0.361 | -1.18 | 100% | 25 to 38 | 42.1 | 2.01 | 33.0 | 0 |
+| typ | +0.423 | 1.737 | +8.43 | +0.000 | 0.426 | -1.34 | 100% | 25 to 37 | 49.5 | 1.96 | 39.0 | 0 |
+| slow | +0.550 | 1.714 | +8.89 | +0.003 | 0.482 | -1.42 | 100% | 26 to 36 | 55.1 | 1.73 | 47.0 | 0 |
+| fast | +0.308 | 1.754 | +8.41 | -0.003 | 0.380 | -1.31 | 100% | 25 to 38 | 44.7 | 2.14 | 34.1 | 0 |
+| cold | +0.410 | 1.774 | +8.64 | +0.001 | 0.442 | -1.46 | 100% | 25 to 37 | 55.0 | 2.54 | 42.0 | 0 |
+| ss_cold_bcs | +0.350 | 1.712 | +8.56 | -0.000 | 0.369 | -1.27 | 100% | 25 to 38 | 43.3 | 2.05 | 34.1 | 0 |
 
 "Before" is the trip point at the power-up code with round on, "after" the trip point once round has fallen.
-Every one of the 5,000,000 samples ends within 1.5 mV, with the worst at 1.40 mV (slow and cold), where decision noise has flipped the last bit. None of a million a corner lies outside, which bounds the share outside at 3 in a million (95% confidence), the two-sided tail of a normal distribution beyond 4.6 sigma.
+Every one of the 5,000,000 samples ends within 1.5 mV, with the worst at 1.46 mV (cold), where decision noise has flipped the last bit. None of a million a corner lies outside, which bounds the share outside at 3 in a million (95% confidence), the two-sided tail of a normal distribution beyond 4.6 sigma.
 The trim range is half the span of the trip point from code 0 to code 63, round off, and without mismatch it equals the trim bench's at every corner, because the fit servos the end codes as that bench does.
-Its mean lies 6.0 sigma above 30 mV at ss_cold_bcs and at least 6.8 sigma above it at the four sign-off corners, and the least of the million samples is 33.0 mV.
-The trim range's spread is 3.2 to 4.8% of its mean. It grew from 2.6 to 4.0% when the step's equations gained the terms that a comparison with samples beyond CI's showed missing (the bias tree's mirror diodes, each device's current against its width and length, the replica's and the pair's transfer slopes, the DAC's switches and the rppd step pieces; see the design note on the model's equations against each sample). The bias tree's two mirror paths (the replica's tail and the input pair's tail) are still the largest part, so larger mirrors there, in a block that is not drawn yet, are what would cut it.
+Its mean lies 6.5 sigma above 30 mV at ss_cold_bcs and at least 6.9 sigma above it at the four sign-off corners, and the least of the million samples is 34.1 mV.
+The trim range's spread is 3.1 to 4.8% of its mean. It grew from 2.6 to 4.0% when the step's equations gained the terms that a comparison with samples beyond CI's showed missing (the bias tree's mirror diodes, each device's current against its width and length, the replica's and the pair's transfer slopes, the DAC's switches and the rppd step pieces; see the design note on the model's equations against each sample). The bias tree's two mirror paths (the replica's tail and the input pair's tail) are still the largest part, so larger mirrors there are what would cut it (the next issue).
 The statistics take each DAC bit as its schematic device, whose width is drawn once for all of its fingers, while each finger of the drawn DAC draws its own, so the statistics understate the DAC's width mismatch.
-A die with less range still trims, as long as its offset is inside that range. The raw offset has a sigma of 1.67 to 1.76 mV, so no sample was left outside.
-The statistics take about 28 CPU seconds after the block runs, which take about 20 CPU seconds a corner (`make -j5 model`, run on the landed code).
+A die with less range still trims, as long as its offset is inside that range. The raw offset has a sigma of 1.71 to 1.77 mV, so no sample was left outside.
+The statistics take about 31 CPU seconds after the block runs, which take 50 to 60 CPU seconds a corner (`make -j5 model`, run on the landed code with every cell drawn; the ss_cold_bcs latch deck converged only with the default solver).
 
 ## Crossings
 
@@ -249,7 +249,7 @@ The sign-off corners pair slow transistors with slow passives. The crossings tha
 
 ## Plots
 
-`make plots` writes every plot below (palisade/plots.py, palisade/model.py and the layout scripts) and reruns the simulations that they need.
+`make plots` writes every plot below (palisade/plots.py, palisade/model.py and the layout scripts) and reruns the simulations that they need. The layouts and the offset histograms are this landing's. The plots of simulations (calibration, trip point against code, gain, CMFB loop, start-up and modes) were made on earlier landings, before every cell was drawn (at most the preamp core, the trim DAC and the trim reference extracted), and each caption gives that run's figures; they are to be redrawn.
 
 ![Calibration search and staircase](cal_typ.png)
 
@@ -281,7 +281,7 @@ Offset of 1,000,000 model samples a corner before trim and after calibration (`m
 
 ![Drawn preamp core](preamp_core.png)
 
-The drawn preamp core, 86.2 by 97.4 um. The input pair is in two rows, ABBA over BAAB, with dummies at both ends, and the eight summing segments stand to the right as 32 pieces of 73.25 um, interleaved the same way.
+The drawn preamp core, 86.2 by 96.4 um (palisade/layout.py). The tail's eight units form the top row on the pair's axis, the input pair is in two rows, ABBA over BAAB, with dummies at both ends, the four cmim capacitors sit over the cascode column, and the eight summing segments stand to the right as 32 pieces of 73.25 um, interleaved the same way.
 
 ![Drawn trim DAC](trim_dac.png)
 
@@ -289,4 +289,12 @@ The drawn trim DAC, 104.1 by 85.5 um (palisade/layout_dac.py). The unit array is
 
 ![Drawn trim reference](trim_ref.png)
 
-The drawn trim reference, 57.9 by 112.6 um (palisade/layout_ref.py). The reference mirror and the replica pair share the n-well at the top, and the NMOS mirror rows and the rppd and rhigh pieces follow below.
+The drawn trim reference, 62.9 by 117.1 um (palisade/layout_ref.py). The reference mirror and the replica pair share the n-well at the top, and the NMOS mirror rows, the cascode's bias diode and the rppd and rhigh pieces (step, level and the cascode's bias string) follow below.
+
+![Drawn bias tree](bias_tree.png)
+
+The drawn bias tree, 43.3 by 135.7 um (palisade/layout_bias_tree.py). The mirror row holds the tail and reference sinks between the two diodes, each with its cascode above and its power-down footer below, and the vcm_ref divider and the cascode replicas' resistors stand as rppd chains.
+
+![Drawn small cells](cells.png)
+
+The StrongARM, the SR latch, the calibration switches and the CMFB amplifier at one scale (`python3 -m palisade.plots cells`, from each cell's script). Each is drawn mirror-symmetric about its axis, and the CMFB amplifier's pair and diode loads are interleaved ABBA.
