@@ -29,7 +29,7 @@ epcas pcas_drain 0 vb_pcas 0 1
 xrpcas_copy vdd pcas_source vss rppd w=0.5u l=97u
 xpcas pcas_drain vb_pcas pcas_source vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 encas ncas_drain 0 vb_ncas 0 1
-xncas ncas_drain vb_ncas ncas_source vss sg13_lv_nmos w=2.25u l=0.13u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u
+xncas ncas_drain vb_ncas ncas_source vss sg13_lv_nmos w=2.6u l=0.18u ng=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u
 xrncas_copy ncas_source vss vss rppd w=0.5u l=82u
 
 .control

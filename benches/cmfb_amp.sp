@@ -13,8 +13,8 @@ xamp vdd vss cm_sense vcm_ref ib_cmfb sleep vcmfb cmfb_amp
 
 * folding sinks as drawn in preamp_core
 vfold fold 0 0.25
-xsink_p fold vcmfb vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
-xsink_n fold vcmfb vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
+xsink_p fold vcmfb vss vss sg13_lv_nmos w=30u l=1u ng=2 ad=5.1p as=10.2p pd=30.68u ps=61.36u
+xsink_n fold vcmfb vss vss sg13_lv_nmos w=30u l=1u ng=2 ad=5.1p as=10.2p pd=30.68u ps=61.36u
 
 * servo on the sinks' current, and the input step on top of it
 bservo servo_in 0 v = 1e4 * (80u + i(vfold))

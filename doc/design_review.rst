@@ -274,7 +274,12 @@ stays open with P3 for the macro and the behavioural view, both listed in signof
        of it leakage, and the function runs add the largest, 0.47 uA, to the analog figure, which holds the gating
        cells of the latch clock.
      - the power-down row at every corner; the logic's testbench checks that both gated clocks stop in power-down
-       (sar bench); the own row logic_power_down_share holds the committed share to the routed netlist's
+       (sar bench); the own row logic_power_down_share holds the committed share to the routed netlist's power report
+   * - G1
+     - medium
+     - Gain 39.53 dB at ff, 1.08 V, 125 C with bcs passives, the folded nodes on the sinks' knee.
+     - Sinks 30u/1u, NMOS cascodes 0.18 um long, Miller capacitors 10.8 fF.
+     - preamp_gain_crossing at our own corner ff_hot_bcs
 
 Changes since the review
 ------------------------
@@ -284,7 +289,7 @@ The first cut departs from the reviewed plan in three places.
 - The input pair is twice as wide (4 x 26 um by 0.5 um a side) and its n-well is tied to vdd rather than to the tail.
   The body effect gives the pair the headroom that it lacked at vcm 0.05 V and 125 C, and the tail keeps 0.28 V at
   cold with vcm 0.3 V. The trim replica pair follows both changes, so its gate area still equals the pair's.
-- The common-mode feedback integrates on the sink gates, with 10.5 fF from the sink gates to each output, because a
+- The common-mode feedback integrates on the sink gates, with about 11 fF from the sink gates to each output, because a
   proportional loop could not absorb the trim DAC's 16 uA without 0.2 V of common-mode error.
 - The gain window between 40 dB and a 65 ns output time constant is narrow over temperature (see the design note on
   the preamp gain window).

@@ -26,6 +26,8 @@ CORNERS = [
      "about": "slow transistors, cold, fast passives"},
     {"name": "ff_hot_wcs", "process": "ff", "vdd": 1.08, "temp": 125, "res": "wcs", "cap": "wcs", "hbt": "wcs",
      "about": "fast transistors, hot, low supply, slow passives"},
+    {"name": "ff_hot_bcs", "process": "ff", "vdd": 1.08, "temp": 125, "res": "bcs", "cap": "bcs", "hbt": "bcs",
+     "about": "fast transistors, hot, low supply, fast passives (the lowest preamp gain)"},
     {"name": "sf", "process": "sf", "vdd": 1.2, "temp": 27, "about": "slow NMOS, fast PMOS, typical passives"},
     {"name": "fs", "process": "fs", "vdd": 1.2, "temp": 27, "about": "fast NMOS, slow PMOS, typical passives"},
     {"name": "ss_cold_wcs_high", "process": "ss", "vdd": 1.32, "temp": -40, "res": "wcs", "cap": "wcs", "hbt": "wcs",

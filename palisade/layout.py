@@ -36,14 +36,14 @@ NWELL = (31, 0)
 DEVICES = {
     "tail": ("pmos", {"w": "8u", "l": "1u", "ng": 1}),
     "pair": ("pmos", {"w": "26u", "l": "0.5u", "ng": 4}),
-    "sink": ("nmos", {"w": "20u", "l": "1u", "ng": 2}),
-    "ncas": ("nmos", {"w": "3.5u", "l": "0.13u", "ng": 1}),
+    "sink": ("nmos", {"w": "30u", "l": "1u", "ng": 2}),
+    "ncas": ("nmos", {"w": "4u", "l": "0.18u", "ng": 1}),
     "load": ("pmos", {"w": "4u", "l": "0.5u", "ng": 1}),
     "pcas": ("pmos", {"w": "2u", "l": "0.13u", "ng": 1}),
     "ntap": ("ntap1", {"w": "1u", "l": "1u"}),
     "ptap": ("ptap1", {}),
     "bypass": ("cmim", {"w": "4.2u", "l": "4.2u"}),
-    "miller": ("cmim", {"w": "2.6u", "l": "2.6u"}),
+    "miller": ("cmim", {"w": "2.64u", "l": "2.64u"}),
 }
 
 # rows from top to bottom; a device is (source, drain, gate), None is a dummy tied to the row's tie net.

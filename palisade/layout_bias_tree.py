@@ -14,7 +14,7 @@ DEVICES = {
     "cascode": ("nmos", {"w": "8u", "l": "0.5u", "ng": 1}),
     "foot": ("nmos", {"w": "2u", "l": "0.13u", "ng": 1}),
     "switch": ("nmos", {"w": "1u", "l": "0.13u", "ng": 1}),
-    "ncas": ("nmos", {"w": "2.25u", "l": "0.13u", "ng": 1}),
+    "ncas": ("nmos", {"w": "2.6u", "l": "0.18u", "ng": 1}),
     "inv_n": ("nmos", {"w": "0.74u", "l": "0.13u", "ng": 1}),
     "park_n": ("nmos", {"w": "0.3u", "l": "0.13u", "ng": 1}),
     "tail": ("pmos", {"w": "8u", "l": "1u", "ng": 1}),

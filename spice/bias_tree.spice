@@ -41,9 +41,9 @@ xppcas vb_pcas vb_pcas pcas_s vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.3
 xnpcas vb_pcas mirror_g pcas_foot vss sg13_lv_nmos w=8u l=2u ng=1 ad=2.72p as=2.72p pd=16.68u ps=16.68u
 xfoot_pcas pcas_foot enable vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 
-* NMOS cascode bias: a half-size cascode replica 0.21 V above vss
+* NMOS cascode bias: a cascode replica of the same length 0.21 V above vss
 xpncas vb_ncas vb_pload vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
-xnncas vb_ncas vb_ncas ncas_s vss sg13_lv_nmos w=2.25u l=0.13u ng=1 ad=0.765p as=0.765p pd=5.18u ps=5.18u
+xnncas vb_ncas vb_ncas ncas_s vss sg13_lv_nmos w=2.6u l=0.18u ng=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u
 xrncas1 ncas_s ncas_r vss rppd w=0.5u l=41u b=0
 xrncas2 ncas_r vss vss rppd w=0.5u l=41u b=0
 

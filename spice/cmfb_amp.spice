@@ -16,7 +16,7 @@ xpa1 ref_d ref_d vdd vdd sg13_lv_pmos w=6u l=1u ng=3 ad=1.06p as=1.06p pd=7.06u 
 xpa2 ref_d ref_d vdd vdd sg13_lv_pmos w=6u l=1u ng=3 ad=1.06p as=1.06p pd=7.06u ps=7.06u
 
 * output mirrors at a twelfth of the diodes' width
-* The 1/12 scale sets the loop crossover near 15 MHz with the 10.5 fF compensation capacitors.
+* The 1/12 scale sets the loop crossover near 15 MHz with the 10.8 fF compensation capacitors.
 xpbo vcmfb sense_d vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xpao mirror_n ref_d vdd vdd sg13_lv_pmos w=1u l=1u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 

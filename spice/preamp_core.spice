@@ -23,15 +23,17 @@ xmp2b fold_p in_n tail vdd sg13_lv_pmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=2
 xmp2c fold_p in_n tail vdd sg13_lv_pmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=41.04u
 xmp2d fold_p in_n tail vdd sg13_lv_pmos w=26u l=0.5u ng=4 ad=4.42p as=6.63p pd=27.36u ps=41.04u
 
-* folding sinks; gm/ID 16 at L=1u, 1.5 uA/um
-xms_p fold_p vcmfb vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
-xms_n fold_n vcmfb vss vss sg13_lv_nmos w=20u l=1u ng=2 ad=3.4p as=6.8p pd=20.68u ps=41.36u
+* folding sinks; gm/ID 16 at L=1u, 1.4 uA/um
+* 30u rather than 20u, because at ff, 1.08 V, 125 C with bcs passives the folded nodes sit near
+* 0.2 V, on a 20u sink's knee, where its output conductance is half again its saturated value.
+xms_p fold_p vcmfb vss vss sg13_lv_nmos w=30u l=1u ng=2 ad=5.1p as=10.2p pd=30.68u ps=61.36u
+xms_n fold_n vcmfb vss vss sg13_lv_nmos w=30u l=1u ng=2 ad=5.1p as=10.2p pd=30.68u ps=61.36u
 
-* NMOS cascodes; gm/ID 18 at L=0.13u, 2.7 uA/um
-* At 3.5u rather than 4.5u their gate-source voltage holds the folded nodes 16 mV lower, which keeps
-* the input pair out of triode at ff, 1.08 V, 125 C with vcm 0.05 V.
-xmc_p out_p vb_ncas fold_p vss sg13_lv_nmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
-xmc_n out_n vb_ncas fold_n vss sg13_lv_nmos w=3.5u l=0.13u ng=1 ad=1.19p as=1.19p pd=7.68u ps=7.68u
+* NMOS cascodes; gm/ID 19 at L=0.18u, 2.4 uA/um
+* The extra length raises their intrinsic gain, which sets the gain at 125 C; the bias tree's replica
+* has the same length, so the folded nodes stay put.
+xmc_p out_p vb_ncas fold_p vss sg13_lv_nmos w=4u l=0.18u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
+xmc_n out_n vb_ncas fold_n vss sg13_lv_nmos w=4u l=0.18u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
 
 * PMOS loads; gm/ID 13 at L=0.5u, 1.25 uA/um
 xml_pa load_p vb_pload vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u
@@ -61,7 +63,7 @@ xrn4 sum_n3 cm_sense vss rhigh w=0.5u l=293u
 xcs_p cm_sense out_p cap_cmim w=4.2u l=4.2u
 xcs_n cm_sense out_n cap_cmim w=4.2u l=4.2u
 
-* CMFB Miller compensation, 10.5 fF from the sink gates to each output
-xcc_p vcmfb out_p cap_cmim w=2.6u l=2.6u
-xcc_n vcmfb out_n cap_cmim w=2.6u l=2.6u
+* CMFB Miller compensation, 10.8 fF from the sink gates to each output
+xcc_p vcmfb out_p cap_cmim w=2.64u l=2.64u
+xcc_n vcmfb out_n cap_cmim w=2.64u l=2.64u
 .ends preamp_core

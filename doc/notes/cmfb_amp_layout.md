@@ -54,14 +54,14 @@ The first floorplan put the input pair between the output mirrors and the NMOS m
 | area | 27.9 x 28.2 um, 786 um2 |
 | our own LU.b and wide-metal check | no violation |
 
-The block's own rows run `benches/cmfb_amp.sp` on the extracted amplifier. Its tail takes 5 uA from ib_cmfb, and vcmfb drives the two folding sinks as drawn in the core (20u/1u), with their drains held at 0.25 V. A servo that is open above 1 uHz sets cm_sense so that the sinks carry 80 uA together, their operating current. The rows run at slow, where both figures are lowest.
+The block's own rows run `benches/cmfb_amp.sp` on the extracted amplifier. Its tail takes 5 uA from ib_cmfb, and vcmfb drives the two folding sinks as drawn in the core (30u/1u), with their drains held at 0.25 V. A servo that is open above 1 uHz sets cm_sense so that the sinks carry 80 uA together, their operating current. The rows run at slow, where both figures are lowest. The table is from `signoff sim signoff/cmfb_amp.toml cmfb_amp` at the four corners.
 
 | corner | DC gain (dB) | unity-gain frequency into the sink gates (MHz) | input offset at that point (mV) |
 |---|---|---|---|
-| typ | 36.0 | 3.07 | -0.02 |
-| slow | 34.5 | 2.25 | -0.20 |
-| fast | 37.1 | 3.97 | +0.12 |
-| cold | 37.1 | 3.68 | -0.20 |
+| typ | 35.7 | 2.23 | -0.61 |
+| slow | 33.8 | 1.64 | -1.10 |
+| fast | 36.8 | 2.89 | -0.31 |
+| cold | 36.9 | 2.67 | -0.65 |
 
 The gain must be at least 30 dB. The sink gates work anywhere from about 0.2 to 0.5 V over the corners and crossings, and 30 dB keeps that 0.3 V of travel under 10 mV at cm_sense, the band of the start-up row. The unity-gain frequency must be at least 1 MHz. After the 1 us supply ramp the start-up row leaves 1 us, and four time constants (0.5 V down to 10 mV) of at most 0.16 us need 1 MHz.
 

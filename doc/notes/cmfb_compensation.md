@@ -14,6 +14,6 @@ The error amplifier now integrates on the sink gates, and a capacitor from vcmfb
 
 The first error amplifier was a five-transistor OTA whose vcm_ref input had three of its four fingers dumped into vdd, to get a quarter-scale output current. The dumped fingers saw 0.9 V drain-source voltage against 0.16 V on the one that reached the output, and at L = 0.5 um that put a systematic offset of 19 mV into the output common mode (0.581 V against 0.600 V). The symmetrical OTA now used gives both input devices the same drain voltage through two diodes, and the error is 3 mV.
 
-When the sinks grew to 20 um / 1 um for headroom (see the note Preamp gain window over temperature), their gate capacitance pulled the split-off pole down to about 75 MHz. With the output mirrors at a quarter scale and 7.5 fF capacitors the loop crossed over at 37 MHz to 69 MHz and the phase margin fell to 23 degrees to 40 degrees. The output mirrors are now one finger in twelve and the capacitors 12 fF. The crossover is 8.7 MHz to 18.8 MHz and the phase margin 66 degrees to 81 degrees at the four corners. When the core was drawn, the capacitors went down to 10.5 fF and the summing capacitors to 27 fF to hold the output time constant (see the note Output time constant at ss, 1.32 V, -40 C). With the extracted core the crossover is then 10 MHz to 21.6 MHz and the phase margin 66 degrees to 81 degrees (`signoff sim` of the cmfb deck at the four corners).
+When the sinks grew to 20 um / 1 um for headroom (see the note Preamp gain window over temperature), their gate capacitance pulled the split-off pole down to about 75 MHz. With the output mirrors at a quarter scale and 7.5 fF capacitors the loop crossed over at 37 MHz to 69 MHz and the phase margin fell to 23 degrees to 40 degrees. The output mirrors are now one finger in twelve and the capacitors 12 fF. The crossover is 8.7 MHz to 18.8 MHz and the phase margin 66 degrees to 81 degrees at the four corners. When the core was drawn, the capacitors went down to 10.5 fF and the summing capacitors to 27 fF to hold the output time constant (see the note Output time constant at ss, 1.32 V, -40 C). With the extracted core the crossover is then 10 MHz to 21.6 MHz and the phase margin 66 degrees to 81 degrees (`signoff sim` of the cmfb deck at the four corners). The capacitors are 10.8 fF since the sinks grew to 30u/1u (design note on the preamp gain at ff, 1.08 V, 125 C with bcs passives).
 
 A common-mode current step of 0.5 uA into both outputs at typ and fast gave a bump of about 10 mV that decayed within 20 ns, with a slow undershoot of 0.6 mV from the summing network. There was no ringing, as the loop-gain figures predict.

@@ -7,7 +7,7 @@ The preamp is a PMOS-input folded cascode. The input pair carries 20 uA a side f
 | cell | contents |
 |---|---|
 | preamp_core | input pair, sinks, NMOS and PMOS cascodes, PMOS loads, summing resistors |
-| preamp | preamp_core, PMOS tail (8 units), two 27 fF summing capacitors, two 10.5 fF CMFB compensation capacitors, cmfb_amp |
+| preamp | preamp_core, PMOS tail (8 units), two 27 fF summing capacitors, two 10.8 fF CMFB compensation capacitors, cmfb_amp |
 | preamp_split | the body of preamp with the CMFB loop open between vcmfb_amp and vcmfb, used by the loop-gain testbench |
 | cmfb_amp | NMOS pair on ib_cmfb, PMOS diode loads, output mirrors scaled 1 to 12 |
 | bias_tree | cascoded NMOS diode stack on ibias, 5 uA sinks, PMOS diodes for vb_tail and vb_pload, cascode replicas for vb_pcas and vb_ncas, rppd divider for vcm_ref |

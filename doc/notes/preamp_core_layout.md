@@ -64,16 +64,16 @@ On out_p, 1.70 fF now goes to vss, 0.50 fF to cm_sense and 0.57 fF to vcmfb (the
 
 The gain row holds the preamp with the extracted core and the CMFB amplifier, bias and trim cells and the latch from their schematics (`benches/core_gain.sp`), at the four sign-off corners and at ss, 1.32 V, -40 C, where a second row holds the output time constant that the same deck prints. In the run above the gain was 41.43 dB at its lowest (slow, vcm 0.05 V) and the time constant 62.21 ns at that crossing (vcm 0.3 V), against 61.84 ns before the move. With the tail and capacitors in the core the row already carries their wiring, which the parent level never had.
 
-The NMOS cascodes are now 3.5u rather than 4.5u. At ff, 1.08 V, 125 C with wcs passives and vcm 0.05 V the gain had been 40.25 dB. An operating point there showed the input pair at the edge of triode (vds 0.165 V against a vdsat of 0.151 V), with 10.9 uS of output conductance on each folded node beside the sink's 23.5 uS. The narrower cascode needs 16 mV more gate-source voltage, which lowers the folded nodes by as much and leaves the pair 30 mV above its vdsat (2.1 uS a device instead of 2.7 uS). The sinks still keep 38 mV above theirs.
+The NMOS cascodes were then narrowed from 4.5u to 3.5u. At ff, 1.08 V, 125 C with wcs passives and vcm 0.05 V the gain had been 40.25 dB. An operating point there showed the input pair at the edge of triode (vds 0.165 V against a vdsat of 0.151 V), with 10.9 uS of output conductance on each folded node beside the sink's 23.5 uS. The narrower cascode needs 16 mV more gate-source voltage, which lowers the folded nodes by as much and leaves the pair 30 mV above its vdsat (2.1 uS a device instead of 2.7 uS). The sinks still keep 38 mV above theirs.
 
 | NMOS cascode | gain at ff, 1.08 V, 125 C, wcs, vcm 0.05 V (dB) | gain at slow, vcm 0.05 V (dB) | time constant at ss, 1.32 V, -40 C, vcm 0.3 V (ns) |
 |---|---|---|---|
 | 4.5u (before) | 40.26 | 41.98 | 59.29 |
 | 4.0u | 40.45 | 41.69 | 59.34 |
 | 3.8u | 40.51 | 41.60 | 59.40 |
-| 3.5u (now) | 40.57 | 41.44 | 59.54 |
+| 3.5u (kept then) | 40.57 | 41.44 | 59.54 |
 | 3.0u | 40.56 | 41.01 | 59.97 |
 | 2.5u | 40.32 | 40.24 | 60.70 |
 | 4.5u at 0.18 um length | 38.18 | 42.11 | 62.56 |
 
-These are `signoff sim` runs of the gain deck with every block from its schematic on a scratch copy of the project. Longer cascodes raise their own gm/gds but push the sinks into triode, and wider sinks lower the time constant with the gain. With the drawn core and the CMFB amplifier extracted, the ff crossing gives 40.55 dB (`gain --corner ff_hot_wcs --at vcm=0.05` on a copy of signoff/palisade.toml with that corner added).
+These are `signoff sim` runs of the gain deck with every block from its schematic on a scratch copy of the project. Longer cascodes raise their own gm/gds but push the sinks into triode, and wider sinks lower the time constant with the gain. With the drawn core and the CMFB amplifier extracted, the ff crossing gave 40.55 dB (`gain --corner ff_hot_wcs --at vcm=0.05` on a copy of signoff/palisade.toml with that corner added). The same crossing with bcs passives then gave 39.53 dB, and the cascodes are now 4u at 0.18 um over 30u sinks (design note on the preamp gain at ff, 1.08 V, 125 C with bcs passives).

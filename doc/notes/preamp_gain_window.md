@@ -26,4 +26,4 @@ After the change the gain testbench gives 42.2 dB to 47.6 dB and 51 ns to 59.5 n
 
 ## What is left
 
-The hot corners at vcm 0.05 V stay the weak point. At the ff, 1.08 V, 125 C crossing the gain is 40.5 dB. A gain that does not depend on temperature would need a bias current that follows the pair's gm, which the plain mirror tree does not give.
+The hot corners at vcm 0.05 V stay the weak point. At ff, 1.08 V, 125 C the gain is lowest with bcs passives, and the sinks and cascodes were resized for it (design note on the preamp gain at ff, 1.08 V, 125 C with bcs passives). A gain that does not depend on temperature would need a bias current that follows the pair's gm, which the plain mirror tree does not give.

@@ -22,4 +22,4 @@ Smaller bypass capacitors make start-up ring. After the 1 us supply ramp the err
 
 ## Fix
 
-The bypass capacitors are now 27 fF and the Miller capacitors 10.5 fF. The time constant at the crossing is 63.3 ns, the phase margin is at least 66 degrees, and start-up is at most 1.82 us. Its row stands in the core's own configuration at that corner, so it is checked on every landing. The trade leaves about 3% margin on the time constant and 9% on start-up at cold, and a faster start-up would need a stronger error amplifier output during slewing.
+The bypass capacitors became 27 fF and the Miller capacitors 10.5 fF (10.8 fF since the sinks grew, see the design note on the preamp gain at ff, 1.08 V, 125 C with bcs passives). The time constant at the crossing is 63.3 ns, the phase margin is at least 66 degrees, and start-up is at most 1.82 us. Its row stands in the core's own configuration at that corner, so it is checked on every landing. The trade leaves about 3% margin on the time constant and 9% on start-up at cold, and a faster start-up would need a stronger error amplifier output during slewing.
