@@ -71,8 +71,8 @@ bench: check-corner $(COSIM) $(LAYOUTS)
 cal: check-seed build/.setup $(COSIM)
 	$(PYTHON) -m palisade.cal --corner $(CORNER) --seed $(SEED) --vcm $(VCM)
 
-# error model: block runs without mismatch at every corner and our own (about 20 CPU seconds each,
-# `make -j5 model`), then a million samples a corner before and after trim, so that a share of
+# error model: block runs without mismatch at every corner and our own (about a minute of CPU each,
+# `make -j6 model`), then a million samples a corner before and after trim, so that a share of
 # one in a million past the 1.5 mV limit would show
 SAMPLES := 1000000
 FITS := $(foreach corner,$(CORNERS) $(OWN_CORNERS),build/model/$(corner)/fit.json)

@@ -7,6 +7,7 @@ The sign-off corners pair slow transistors with slow passives and fast with fast
 |---|---|---|---|---|---|
 | ss_cold_bcs | ss | 1.08 V | -40 C | bcs | slow transistors, cold, fast passives |
 | ff_hot_wcs | ff | 1.08 V | 125 C | wcs | fast transistors, hot, low supply, slow passives |
+| ff_hot_bcs | ff | 1.08 V | 125 C | bcs | fast transistors, hot, low supply, fast passives (the lowest preamp gain) |
 | sf | sf | 1.2 V | 27 C | typ | slow NMOS, fast PMOS, typical passives |
 | fs | fs | 1.2 V | 27 C | typ | fast NMOS, slow PMOS, typical passives |
 | ss_cold_wcs_high | ss | 1.32 V | -40 C | wcs | slow transistors, cold, high supply, slow passives (the longest output time constant) |
@@ -19,128 +20,148 @@ Start-up and noise run at each crossing's own temperature, and the rows that nam
 |---|---|---|---|---|---|---|
 | ss_cold_bcs | function | - | function | 0 | at most 0 | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
 | ss_cold_bcs | function | - | power_down_current | 0.6056 uA | at most 1 uA | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| ss_cold_bcs | function | - | wake_up | 0.299 us | at most 2 us | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | function | - | wake_up | 0.599 us | at most 2 us | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
 | ss_cold_bcs | function | - | blanked_spike | 0 | at most 0 | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
 | ss_cold_bcs | function | - | blank_recovery | 1 clocks | at most 2 clocks | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| ss_cold_bcs | hysteresis | - | hysteresis | 0.365 % | at most 30 % | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| ss_cold_bcs | trim | vcm=0.05 | trim_range_minus | 42.03 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ss_cold_bcs | trim | vcm=0.3 | trim_range_minus | 42.68 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ss_cold_bcs | trim | vcm=0.05 | trim_range_plus | 42.88 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ss_cold_bcs | trim | vcm=0.3 | trim_range_plus | 43.81 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ss_cold_bcs | delay | vcm=0.05 | delay | 1.031 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| ss_cold_bcs | delay | vcm=0.3 | delay | 1.023 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| ss_cold_bcs | gain | vcm=0.05 | preamp_gain | 46.3 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ss_cold_bcs | gain | vcm=0.3 | preamp_gain | 46.58 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ss_cold_bcs | gain | vcm=0.05 | preamp_time_constant | 49.33 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ss_cold_bcs | gain | vcm=0.3 | preamp_time_constant | 51.21 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ss_cold_bcs | cmfb | vcm=0.05 | cmfb_phase_margin | 65.03 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ss_cold_bcs | cmfb | vcm=0.3 | cmfb_phase_margin | 65.01 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ss_cold_bcs | startup | - | bias_startup | 1.291 us | at most 2 us | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ss_cold_bcs | noise | - | input_noise | 41.02 uV | at most 400 uV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | hysteresis | - | hysteresis | 0.401 % | at most 30 % | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | trim | vcm=0.05 | trim_range_minus | 42.05 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | trim | vcm=0.3 | trim_range_minus | 42.7 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | trim | vcm=0.05 | trim_range_plus | 42.9 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | trim | vcm=0.3 | trim_range_plus | 43.82 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | delay | vcm=0.05 | delay | 1.03 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | delay | vcm=0.3 | delay | 1.022 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | gain | vcm=0.05 | preamp_gain | 46.33 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | gain | vcm=0.3 | preamp_gain | 46.6 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | gain | vcm=0.05 | preamp_time_constant | 49.83 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | gain | vcm=0.3 | preamp_time_constant | 51.63 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | cmfb | vcm=0.05 | cmfb_phase_margin | 65.74 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | cmfb | vcm=0.3 | cmfb_phase_margin | 65.72 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | startup | - | bias_startup | 1.508 us | at most 2 us | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_bcs | noise | - | input_noise | 40.56 uV | at most 400 uV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
 | ff_hot_wcs | function | - | function | 0 | at most 0 | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| ff_hot_wcs | function | - | power_down_current | 1.287 uA | at most 1 uA | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | function | - | power_down_current | 1.284 uA | at most 1 uA | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
 | ff_hot_wcs | function | - | wake_up | 0.299 us | at most 2 us | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
 | ff_hot_wcs | function | - | blanked_spike | 0 | at most 0 | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
 | ff_hot_wcs | function | - | blank_recovery | 1 clocks | at most 2 clocks | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| ff_hot_wcs | hysteresis | - | hysteresis | 2.354 % | at most 30 % | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| ff_hot_wcs | trim | vcm=0.05 | trim_range_minus | 58.15 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ff_hot_wcs | trim | vcm=0.3 | trim_range_minus | 57.64 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ff_hot_wcs | trim | vcm=0.05 | trim_range_plus | 58.79 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ff_hot_wcs | trim | vcm=0.3 | trim_range_plus | 58.88 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ff_hot_wcs | delay | vcm=0.05 | delay | 0.7115 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| ff_hot_wcs | delay | vcm=0.3 | delay | 0.699 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| ff_hot_wcs | gain | vcm=0.05 | preamp_gain | 40.53 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ff_hot_wcs | gain | vcm=0.3 | preamp_gain | 42.07 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ff_hot_wcs | gain | vcm=0.05 | preamp_time_constant | 42.9 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ff_hot_wcs | gain | vcm=0.3 | preamp_time_constant | 50.35 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ff_hot_wcs | cmfb | vcm=0.05 | cmfb_phase_margin | 71.6 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ff_hot_wcs | cmfb | vcm=0.3 | cmfb_phase_margin | 71.65 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ff_hot_wcs | startup | - | bias_startup | 1.458 us | at most 2 us | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ff_hot_wcs | noise | - | input_noise | 59.92 uV | at most 400 uV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | hysteresis | - | hysteresis | 2.322 % | at most 30 % | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | trim | vcm=0.05 | trim_range_minus | 58.26 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | trim | vcm=0.3 | trim_range_minus | 57.66 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | trim | vcm=0.05 | trim_range_plus | 58.84 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | trim | vcm=0.3 | trim_range_plus | 58.9 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | delay | vcm=0.05 | delay | 0.7092 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | delay | vcm=0.3 | delay | 0.6948 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | gain | vcm=0.05 | preamp_gain | 40.91 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | gain | vcm=0.3 | preamp_gain | 42.55 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | gain | vcm=0.05 | preamp_time_constant | 45.52 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | gain | vcm=0.3 | preamp_time_constant | 53.74 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | cmfb | vcm=0.05 | cmfb_phase_margin | 73.28 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | cmfb | vcm=0.3 | cmfb_phase_margin | 73.34 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | startup | - | bias_startup | 1.474 us | at most 2 us | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_wcs | noise | - | input_noise | 58.64 uV | at most 400 uV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_bcs | function | - | function | 0 | at most 0 | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ff_hot_bcs | function | - | power_down_current | 1.257 uA | at most 1 uA | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ff_hot_bcs | function | - | wake_up | 0.299 us | at most 2 us | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ff_hot_bcs | function | - | blanked_spike | 0 | at most 0 | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ff_hot_bcs | function | - | blank_recovery | 1 clocks | at most 2 clocks | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ff_hot_bcs | hysteresis | - | hysteresis | 2.268 % | at most 30 % | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ff_hot_bcs | trim | vcm=0.05 | trim_range_minus | 48.58 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_bcs | trim | vcm=0.3 | trim_range_minus | 48.43 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_bcs | trim | vcm=0.05 | trim_range_plus | 49.28 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_bcs | trim | vcm=0.3 | trim_range_plus | 49.41 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_bcs | delay | vcm=0.05 | delay | 0.7113 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ff_hot_bcs | delay | vcm=0.3 | delay | 0.7041 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ff_hot_bcs | gain | vcm=0.05 | preamp_gain | 40.72 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_bcs | gain | vcm=0.3 | preamp_gain | 41.53 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_bcs | gain | vcm=0.05 | preamp_time_constant | 41.41 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_bcs | gain | vcm=0.3 | preamp_time_constant | 44.72 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_bcs | cmfb | vcm=0.05 | cmfb_phase_margin | 79.78 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_bcs | cmfb | vcm=0.3 | cmfb_phase_margin | 79.73 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_bcs | startup | - | bias_startup | 1.254 us | at most 2 us | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ff_hot_bcs | noise | - | input_noise | 61.44 uV | at most 400 uV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
 | sf | function | - | function | 0 | at most 0 | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| sf | function | - | power_down_current | 0.6485 uA | at most 1 uA | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| sf | function | - | wake_up | 0.299 us | at most 2 us | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| sf | function | - | power_down_current | 0.6519 uA | at most 1 uA | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| sf | function | - | wake_up | 0.399 us | at most 2 us | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
 | sf | function | - | blanked_spike | 0 | at most 0 | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
 | sf | function | - | blank_recovery | 1 clocks | at most 2 clocks | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| sf | hysteresis | - | hysteresis | 0.17 % | at most 30 % | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| sf | trim | vcm=0.05 | trim_range_minus | 48.77 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| sf | trim | vcm=0.3 | trim_range_minus | 48.75 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| sf | trim | vcm=0.05 | trim_range_plus | 49.62 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| sf | trim | vcm=0.3 | trim_range_plus | 49.79 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| sf | delay | vcm=0.05 | delay | 0.6733 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| sf | delay | vcm=0.3 | delay | 0.6679 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| sf | gain | vcm=0.05 | preamp_gain | 44.73 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| sf | gain | vcm=0.3 | preamp_gain | 45.23 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| sf | gain | vcm=0.05 | preamp_time_constant | 51.63 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| sf | gain | vcm=0.3 | preamp_time_constant | 54.28 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| sf | cmfb | vcm=0.05 | cmfb_phase_margin | 65.29 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| sf | cmfb | vcm=0.3 | cmfb_phase_margin | 65.29 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| sf | startup | - | bias_startup | 1.456 us | at most 2 us | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| sf | noise | - | input_noise | 48.01 uV | at most 400 uV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | hysteresis | - | hysteresis | 0.198 % | at most 30 % | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| sf | trim | vcm=0.05 | trim_range_minus | 48.8 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | trim | vcm=0.3 | trim_range_minus | 48.76 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | trim | vcm=0.05 | trim_range_plus | 49.64 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | trim | vcm=0.3 | trim_range_plus | 49.8 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | delay | vcm=0.05 | delay | 0.6708 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| sf | delay | vcm=0.3 | delay | 0.6656 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| sf | gain | vcm=0.05 | preamp_gain | 44.91 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | gain | vcm=0.3 | preamp_gain | 45.4 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | gain | vcm=0.05 | preamp_time_constant | 53.31 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | gain | vcm=0.3 | preamp_time_constant | 55.93 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | cmfb | vcm=0.05 | cmfb_phase_margin | 65.9 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | cmfb | vcm=0.3 | cmfb_phase_margin | 65.9 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | startup | - | bias_startup | 1.466 us | at most 2 us | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| sf | noise | - | input_noise | 47.29 uV | at most 400 uV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
 | fs | function | - | function | 0 | at most 0 | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| fs | function | - | power_down_current | 0.6615 uA | at most 1 uA | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| fs | function | - | power_down_current | 0.686 uA | at most 1 uA | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
 | fs | function | - | wake_up | 0.299 us | at most 2 us | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
 | fs | function | - | blanked_spike | 0 | at most 0 | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
 | fs | function | - | blank_recovery | 1 clocks | at most 2 clocks | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| fs | hysteresis | - | hysteresis | 3.647 % | at most 30 % | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| fs | trim | vcm=0.05 | trim_range_minus | 48.78 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| fs | trim | vcm=0.3 | trim_range_minus | 48.96 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| fs | trim | vcm=0.05 | trim_range_plus | 49.68 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| fs | trim | vcm=0.3 | trim_range_plus | 50.05 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| fs | delay | vcm=0.05 | delay | 0.6417 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| fs | delay | vcm=0.3 | delay | 0.6382 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| fs | gain | vcm=0.05 | preamp_gain | 44.68 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| fs | gain | vcm=0.3 | preamp_gain | 45.09 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| fs | gain | vcm=0.05 | preamp_time_constant | 51.44 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| fs | gain | vcm=0.3 | preamp_time_constant | 53.72 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| fs | cmfb | vcm=0.05 | cmfb_phase_margin | 65.46 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| fs | cmfb | vcm=0.3 | cmfb_phase_margin | 65.46 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| fs | startup | - | bias_startup | 1.447 us | at most 2 us | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| fs | noise | - | input_noise | 48.26 uV | at most 400 uV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | hysteresis | - | hysteresis | 3.62 % | at most 30 % | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| fs | trim | vcm=0.05 | trim_range_minus | 48.81 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | trim | vcm=0.3 | trim_range_minus | 48.97 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | trim | vcm=0.05 | trim_range_plus | 49.7 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | trim | vcm=0.3 | trim_range_plus | 50.06 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | delay | vcm=0.05 | delay | 0.6383 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| fs | delay | vcm=0.3 | delay | 0.6348 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| fs | gain | vcm=0.05 | preamp_gain | 45.04 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | gain | vcm=0.3 | preamp_gain | 45.43 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | gain | vcm=0.05 | preamp_time_constant | 54.1 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | gain | vcm=0.3 | preamp_time_constant | 56.39 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | cmfb | vcm=0.05 | cmfb_phase_margin | 66 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | cmfb | vcm=0.3 | cmfb_phase_margin | 66 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | startup | - | bias_startup | 1.457 us | at most 2 us | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| fs | noise | - | input_noise | 47.35 uV | at most 400 uV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
 | ss_cold_wcs_high | function | - | function | 0 | at most 0 | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
 | ss_cold_wcs_high | function | - | power_down_current | 0.6835 uA | at most 1 uA | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
 | ss_cold_wcs_high | function | - | wake_up | 0.299 us | at most 2 us | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
 | ss_cold_wcs_high | function | - | blanked_spike | 0 | at most 0 | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
 | ss_cold_wcs_high | function | - | blank_recovery | 1 clocks | at most 2 clocks | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| ss_cold_wcs_high | hysteresis | - | hysteresis | 0.594 % | at most 30 % | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| ss_cold_wcs_high | trim | vcm=0.05 | trim_range_minus | 54 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ss_cold_wcs_high | trim | vcm=0.3 | trim_range_minus | 54.29 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ss_cold_wcs_high | trim | vcm=0.05 | trim_range_plus | 55.18 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ss_cold_wcs_high | trim | vcm=0.3 | trim_range_plus | 55.75 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ss_cold_wcs_high | delay | vcm=0.05 | delay | 0.5957 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| ss_cold_wcs_high | delay | vcm=0.3 | delay | 0.5921 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
-| ss_cold_wcs_high | gain | vcm=0.05 | preamp_gain | 47.7 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ss_cold_wcs_high | gain | vcm=0.3 | preamp_gain | 48.11 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ss_cold_wcs_high | gain | vcm=0.05 | preamp_time_constant | 60.42 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ss_cold_wcs_high | gain | vcm=0.3 | preamp_time_constant | 63.06 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ss_cold_wcs_high | cmfb | vcm=0.05 | cmfb_phase_margin | 59.54 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ss_cold_wcs_high | cmfb | vcm=0.3 | cmfb_phase_margin | 59.53 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ss_cold_wcs_high | startup | - | bias_startup | 1.757 us | at most 2 us | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
-| ss_cold_wcs_high | noise | - | input_noise | 39.43 uV | at most 400 uV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | hysteresis | - | hysteresis | 0.622 % | at most 30 % | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | trim | vcm=0.05 | trim_range_minus | 54.03 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | trim | vcm=0.3 | trim_range_minus | 54.31 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | trim | vcm=0.05 | trim_range_plus | 55.2 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | trim | vcm=0.3 | trim_range_plus | 55.76 mV | at least 30 mV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | delay | vcm=0.05 | delay | 0.596 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | delay | vcm=0.3 | delay | 0.5926 ns | at most 15 ns | extracted bias_tree, cal_switch, cmfb_amp, preamp_core, sr_latch, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | gain | vcm=0.05 | preamp_gain | 47.64 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | gain | vcm=0.3 | preamp_gain | 48.03 dB | at least 40 dB | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | gain | vcm=0.05 | preamp_time_constant | 60.53 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | gain | vcm=0.3 | preamp_time_constant | 63.02 ns | at most 65 ns | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | cmfb | vcm=0.05 | cmfb_phase_margin | 59.57 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | cmfb | vcm=0.3 | cmfb_phase_margin | 59.57 deg | at least 55 deg | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | startup | - | bias_startup | 1.804 us | at most 2 us | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
+| ss_cold_wcs_high | noise | - | input_noise | 38.97 uV | at most 400 uV | extracted bias_tree, cmfb_amp, preamp_core, strongarm, trim_dac, trim_ref |
 
 ## Misses
 
 | crossing | bench | condition | row | figure or signoff's line |
 |---|---|---|---|---|
-| - | function | - | power_down_current | 1.2874 uA (at most 1) at ff_hot_wcs; 5 values from 0.6056 to 1.2874, 1 outside |
+| - | function | - | power_down_current | 1.284 uA (at most 1) at ff_hot_wcs; 6 values from 0.6056 to 1.284, 2 outside |
 
 ## Signoff's row summaries
 
 Each bench's run ended with these lines, the worst of each row over the crossings.
 
 ```
-row function, met: 0 (at most 0) at ss_cold_bcs; 5 values from 0 to 0
-row power_down_current, missed: 1.2874 uA (at most 1) at ff_hot_wcs; 5 values from 0.6056 to 1.2874, 1 outside
-row wake_up, met: 0.299 us (at most 2) at ss_cold_bcs; 5 values from 0.299 to 0.299
-row blanked_spike, met: 0 (at most 0) at ss_cold_bcs; 5 values from 0 to 0
-row blank_recovery, met: 1 clocks (at most 2) at ss_cold_bcs; 5 values from 1 to 1
-row hysteresis, met: 3.647 % (at most 30) at fs; 5 values from 0.17 to 3.647
-row trim_range_minus, met on the schematic: 42.02859 mV (at least 30) at ss_cold_bcs vcm=0.05; 10 values from 42.029 to 58.15
-row trim_range_plus, met on the schematic: 42.87757 mV (at least 30) at ss_cold_bcs vcm=0.05; 10 values from 42.878 to 58.884
-row delay, met on the schematic: 1.03116 ns (at most 15) at ss_cold_bcs vcm=0.05; 10 values from 0.59211 to 1.0312
-row preamp_gain, met on the schematic: 40.53119 dB (at least 40) at ff_hot_wcs vcm=0.05; 10 values from 40.531 to 48.111
-row preamp_time_constant, met on the schematic: 63.05986 ns (at most 65) at ss_cold_wcs_high vcm=0.3; 10 values from 42.898 to 63.06
-row cmfb_phase_margin, met on the schematic: 59.5272 deg (at least 55) at ss_cold_wcs_high vcm=0.3; 10 values from 59.527 to 71.649
-row bias_startup, met on the schematic: 1.756636 us (at most 2) at ss_cold_wcs_high; 5 values from 1.2915 to 1.7566
-row input_noise, met on the schematic: 59.92331 uV (at most 400) at ff_hot_wcs; 5 values from 39.425 to 59.923
+row function, met: 0 (at most 0) at ss_cold_bcs; 6 values from 0 to 0
+row power_down_current, missed: 1.284 uA (at most 1) at ff_hot_wcs; 6 values from 0.6056 to 1.284, 2 outside
+row wake_up, met: 0.599 us (at most 2) at ss_cold_bcs; 6 values from 0.299 to 0.599
+row blanked_spike, met: 0 (at most 0) at ss_cold_bcs; 6 values from 0 to 0
+row blank_recovery, met: 1 clocks (at most 2) at ss_cold_bcs; 6 values from 1 to 1
+row hysteresis, met: 3.62 % (at most 30) at fs; 6 values from 0.198 to 3.62
+row trim_range_minus, met on the schematic: 42.05267 mV (at least 30) at ss_cold_bcs vcm=0.05; 12 values from 42.053 to 58.256
+row trim_range_plus, met on the schematic: 42.89975 mV (at least 30) at ss_cold_bcs vcm=0.05; 12 values from 42.9 to 58.9
+row delay, met on the schematic: 1.02987 ns (at most 15) at ss_cold_bcs vcm=0.05; 12 values from 0.59258 to 1.0299
+row preamp_gain, met on the schematic: 40.72119 dB (at least 40) at ff_hot_bcs vcm=0.05; 12 values from 40.721 to 48.034
+row preamp_time_constant, met on the schematic: 63.02265 ns (at most 65) at ss_cold_wcs_high vcm=0.3; 12 values from 41.408 to 63.023
+row cmfb_phase_margin, met on the schematic: 59.5654 deg (at least 55) at ss_cold_wcs_high vcm=0.3; 12 values from 59.565 to 79.776
+row bias_startup, met on the schematic: 1.803626 us (at most 2) at ss_cold_wcs_high; 6 values from 1.2542 to 1.8036
+row input_noise, met on the schematic: 61.43997 uV (at most 400) at ff_hot_bcs; 6 values from 38.972 to 61.44
 ```

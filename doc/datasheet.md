@@ -90,34 +90,34 @@ These rows ride on the end of the function runs, after the 32 decisions, and in 
 
 | row | condition | limit | worst | where |
 |---|---|---|---|---|
-| power-down current, the IP's own (analog supply, gating cells, kit buffers and the logic's share), clock running | every corner | at most 1 uA | 0.836 uA | slow |
+| power-down current, the IP's own (analog supply, gating cells, kit buffers and the logic's share), clock running | every corner | at most 1 uA | 1.257 uA, missed and listed (0.831 uA at slow, the worst of the rest) | ff_hot_bcs |
 | wake-up, enable rising to the first right decision at +-2 mV about zero | slow and cold | at most 2.0 us | 0.299 us | slow and cold |
 | flags after a blanked 20 mV, 200 ns spike, input 1 mV below zero, hysteresis of four steps | slow and cold | 0 | 0 | |
 | reads after blank falls that still carry the spike | slow and cold | at most 2 (the logic's K) | 1 | slow and cold |
-| hysteresis at the four-step setting against four mid-scale steps | typ and cold | within 30% | 0.47% | typ |
+| hysteresis at the four-step setting against four mid-scale steps | typ and cold | within 30% | 0.50% | typ |
 
 The wake-up bound is the start-up row's 2.0 us, because a wake-up repeats the start-up of the bias tree and the common-mode feedback with the supply already up, and ready rises 2.0 us after enable. The function runs have no mismatch, so the calibrated code sits within about two codes of mid-scale and the DAC's own recovery, which brings its unit current within 1% at 1.08 us at cold, moves the trip point little there. The steered bench current (10.0 uA) is counted apart. Verilator draws no current, so the figure adds the logic's share from the flow's power report at 10 MHz with every input still (flow/logic_power_down.toml, written by `make flow`): 0.21 uA with the typical Liberty, 0.47 uA with the slow one and 0.28 uA with the fast one, most of it leakage, and the largest is added at every corner. The hysteresis staircase runs from -5 to +5 mV and back in 0.25 mV steps, one a clock, so each trip point is known to about 0.15 mV, and the four mid-scale steps come from a servo of the same comparator at codes 32 and 31.
 
 ## Performance
 
-Worst figures over the sign-off corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.08 V, 125 C; fast: ff, 1.32 V, -40 C; cold: ss, 1.08 V, -40 C, the last three with the passives at their worst case), our own corner ss_cold_bcs (ss, 1.08 V, -40 C with bcs passives, where the trim step is smallest) for the rows that name no corners, and both input common modes, from the CI sign-off. Every cell is simulated from its Magic extraction, and the kit's standard cells (clock gating, buffers and the flip-flop load) from their netlists.
+Worst figures over the sign-off corners (typ: tt, 1.2 V, 27 C; slow: ss, 1.08 V, 125 C; fast: ff, 1.32 V, -40 C; cold: ss, 1.08 V, -40 C, the last three with the passives at their worst case), our own corners ss_cold_bcs (ss, 1.08 V, -40 C with bcs passives, where the trim step is smallest) and ff_hot_bcs (ff, 1.08 V, 125 C with bcs passives, where the preamp gain is lowest) for the rows that name no corners, and both input common modes, from the CI sign-off. Every cell is simulated from its Magic extraction, and the kit's standard cells (clock gating, buffers and the flip-flop load) from their netlists.
 
 | parameter | condition | limit | worst | unit | bench |
 |---|---|---|---|---|---|
 | wrong decisions after calibration | 32 decisions at +-3 mV, every corner, and shifted by 1.2 mV at slow and cold | 0 | 0 | | function |
 | residual offset after calibration | 4 mismatch samples a corner, both vcm | at most 1.5 | 0.850 | mV | cal |
-| residual drift, code frozen, 27 C to -40 C and 125 C | typ, 2 mismatch samples | at most 2 (stretch) | 0.200 | mV | drift |
-| trim range, negative side | no mismatch | at least 30 | 42.0 | mV | trim |
+| residual drift, code frozen, 27 C to -40 C and 125 C | typ, 2 mismatch samples | at most 2 (stretch) | 0.050 | mV | drift |
+| trim range, negative side | no mismatch | at least 30 | 42.1 | mV | trim |
 | trim range, positive side | no mismatch | at least 30 | 42.9 | mV | trim |
-| clock-to-output delay | 2 mV overdrive, slow, flip-flop load | at most 15 | 1.14 | ns | delay |
-| preamp DC gain | latch load | at least 40 | 41.4 | dB | gain |
-| preamp output time constant | latch load | at most 65 | 56.9 | ns | gain |
-| CMFB phase margin | | at least 55 | 57.8 | deg | cmfb |
-| start-up, supply ramp to common mode within 10 mV of vcm_ref | -40 C and 125 C | at most 2.0 | 1.87 | us | startup |
-| input-referred noise | 125 C, 1 Hz to 100 MHz | at most 400 (stretch 250) | 68.1 | uV rms | noise |
+| clock-to-output delay | 2 mV overdrive, slow, flip-flop load | at most 15 | 1.13 | ns | delay |
+| preamp DC gain | latch load | at least 40 | 40.7 (ff_hot_bcs) | dB | gain |
+| preamp output time constant | latch load | at most 65 | 56.3 | ns | gain |
+| CMFB phase margin | | at least 55 | 57.9 | deg | cmfb |
+| start-up, supply ramp to common mode within 10 mV of vcm_ref | -40 C and 125 C | at most 2.0 | 1.89 | us | startup |
+| input-referred noise | 125 C, 1 Hz to 100 MHz | at most 400 (stretch 250) | 64.3 | uV rms | noise |
 | supply current | typ, 10 MHz, output toggling | at most 200 | 139.2 | uA | current |
 
-The core sign-off adds the preamp's gain with the extracted core and StrongARM at each corner (41.4 dB at worst, slow and vcm 0.05 V) and its output time constant at ss, 1.32 V, -40 C, the worst crossing for it (62.4 ns against 65 ns). The start-up bench refuses any run whose output common mode ends more than 10 mV from vcm_ref, and every corner ended within 0.24 mV of it in single-bench runs (see the design note on the static common-mode error of the CMFB loop).
+The gain is lowest at ff_hot_bcs, where the low rppd puts the folded nodes nearest the sinks' knee and the summing resistors are at their lowest, and the same figure stands there in a row of our own (design note on the preamp gain at ff, 1.08 V, 125 C with bcs passives). The core sign-off adds the preamp's gain with the extracted core and StrongARM at each of its corners (41.8 dB at worst, slow and vcm 0.05 V) and its output time constant at ss, 1.32 V, -40 C, the worst crossing for it (62.4 ns against 65 ns). The start-up bench refuses any run whose output common mode ends more than 10 mV from vcm_ref, and every corner ended within 0.24 mV of it in single-bench runs (see the design note on the static common-mode error of the CMFB loop).
 
 At typ the preamp takes 59 uA, the bias tree 23 uA, the CMFB amplifier 5 uA, trim_ref 15.7 uA and trim_dac about 21.5 uA (block runs of the schematic).
 The noise figure is an estimate from `.noise` of the preamp, integrated from 1 Hz to 100 MHz and divided by the DC gain, because ngspice has no periodic noise analysis and its devices are silent in a transient.
@@ -161,11 +161,11 @@ Every cell of the analog top is drawn from the kit's PCells, each by a short scr
 
 | cell | area (um) | extracted devices | wiring | matching | own row, extracted cell | limit | worst |
 |---|---|---|---|---|---|---|---|
-| preamp_core | 86.2 x 96.4 | 82 transistors, dummies included, 34 rhigh pieces, 4 cmim | 452 fF | input pair ABBA over BAAB with dummies, sinks and loads ABAB, summing segments ABBA, the tail's eight units in one row on the pair's axis, the capacitors in pairs over the cascode column | gain with the drawn StrongARM as load; time constant at ss, 1.32 V, -40 C | at least 40 dB; at most 65 ns | 41.43 dB (slow, vcm 0.05 V); 62.36 ns |
+| preamp_core | 86.2 x 96.9 | 82 transistors, dummies included, 34 rhigh pieces, 4 cmim | 457 fF | input pair ABBA over BAAB with dummies, sinks and loads ABAB, summing segments ABBA, the tail's eight units in one row on the pair's axis, the capacitors in pairs over the cascode column | gain with the drawn StrongARM as load; time constant at ss, 1.32 V, -40 C | at least 40 dB; at most 65 ns | 41.77 dB (slow, vcm 0.05 V); 62.42 ns |
 | trim_dac | 104.1 x 85.5 | 93 transistors | 586 fF | one common-centroid unit array, every bit centred on the bit 0 unit | bit weights; rounding source | within 0.1 LSB; within 0.05 LSB | 0.0027 LSB (cold); 0.0042 LSB (slow) |
 | trim_ref | 62.9 x 117.1 | 45 transistors, 24 rppd and 4 rhigh pieces | 399 fF | reference mirror fingers interleaved, replica pair ABBAABBA, NMOS mirrors common-centroid | 8 units' current over the replica's gm times its step | 1.03 to 1.18 | 1.064 (cold) to 1.136 |
-| bias_tree | 43.3 x 135.7 | 34 transistors, 20 rppd pieces | 449 fF | tail and reference sinks between the two diodes (D T R D), each with its cascode above and its power-down footer below | tail, load and reference branches against 5 uA | within 2% | 0.67% (fast) |
-| cmfb_amp | 27.9 x 28.2 | 23 transistors (2 dummies) | 46 fF | input pair and diode loads ABBA, pair with end dummies | DC gain; unity-gain frequency | at least 30 dB; at least 1 MHz | 34.5 dB; 2.25 MHz (slow) |
+| bias_tree | 43.3 x 136.0 | 34 transistors, 20 rppd pieces | 450 fF | tail and reference sinks between the two diodes (D T R D), each with its cascode above and its power-down footer below | tail, load and reference branches against 5 uA | within 2% | 0.67% (fast) |
+| cmfb_amp | 27.9 x 28.2 | 23 transistors (2 dummies) | 46 fF | input pair and diode loads ABBA, pair with end dummies | DC gain; unity-gain frequency into the folding sinks | at least 30 dB; at least 1 MHz | 33.8 dB; 1.64 MHz (slow) |
 | strongarm | 12.0 x 18.2 | 11 transistors | 15 fF | input and both cross-coupled pairs mirrored about the axis, clock devices on it | regeneration at 1 mV into the SR latch's buffers | at most 5 ns | 1.37 ns (cold) |
 | sr_latch | 18.5 x 7.9 | 16 transistors | 13 fF | the two halves mirrored | delay into the flip-flop's D pin | at most 5 ns | 0.74 ns (cold) |
 | cal_switch | 13.6 x 20.7 | 6 transistors | 19 fF | both sides alike, stripe for stripe | on resistance at vcm 0.3 V; leakage open at 125 C | at most 2 kOhm; at most 100 nA | 1.25 kOhm (slow); 2.98 nA (fast) |
@@ -201,25 +201,25 @@ On three shared mismatch samples at each corner the model bench runs the block r
 
 | row | limit | worst | where |
 |---|---|---|---|
-| trim code, model against transistors | at most 1 step | 1 step | fast, sample 1; the other 11 agree |
-| residual, model against transistors | at most 1 mV | 1.250 mV, missed and listed | fast, sample 1; 0.108 mV at worst on the other 11 |
-| trim range from each sample's end codes, by servo (own row) | at least 30 mV | 44.0 mV | fast, sample 2 |
-| the same at ss_cold_bcs (own row) | at least 30 mV | 41.6 mV | sample 2 |
-| raw offset at the start code, the model's equations with the sample's device deltas against its servo (own row) | at most 0.6 mV | 0.257 mV | slow, sample 1 |
-| mid-scale step, the same (own row) | at most 3% | 0.28% | cold, sample 1 |
+| trim code, model against transistors | at most 1 step | 0 steps | every sample |
+| residual, model against transistors | at most 1 mV | 0.133 mV | fast, sample 1 |
+| trim range from each sample's end codes, by servo (own row) | at least 30 mV | 43.2 mV | fast, sample 2 |
+| the same at ss_cold_bcs (own row) | at least 30 mV | 41.8 mV | sample 2 |
+| raw offset at the start code, the model's equations with the sample's device deltas against its servo (own row) | at most 0.6 mV | 0.227 mV | slow, sample 3 |
+| mid-scale step, the same (own row) | at most 3% | 0.82% | cold, sample 3 |
 
 | corner | codes (model and transistors) | residuals, model / transistors (mV) | latch shift (uV) |
 |---|---|---|---|
-| typ | 32, 31, 31 | -0.531 / -0.550, -0.545 / -0.650, -0.233 / -0.150 | +54.7, +142.2, -170.3 |
-| slow | 32, 31, 31 | -0.607 / -0.600, -0.680 / -0.700, -0.081 / -0.050 | +17.2, +98.4, -157.8 |
-| fast | 33 and 32, 31, 31 | +0.600 / -0.650, -0.658 / -0.550, -0.101 / -0.150 | -67.2, -39.1, +14.1 |
-| cold | 32, 31, 31 | -0.539 / -0.500, -0.570 / -0.650, -0.302 / -0.250 | -14.1, +104.7, -114.1 |
+| typ | 32, 32, 30 | +0.368 / +0.450, +0.413 / +0.400, -0.535 / -0.550 | -101.6, +20.3, -7.8 |
+| slow | 32, 32, 30 | +0.613 / +0.650, +0.560 / +0.500, -0.707 / -0.800 | -4.7, +54.7, +39.1 |
+| fast | 32, 32, 30 | +0.267 / +0.400, +0.196 / +0.300, -0.378 / -0.350 | -107.8, -98.4, -32.8 |
+| cold | 32, 32, 30 | +0.567 / +0.650, +0.523 / +0.500, -0.587 / -0.550 | -51.6, +20.3, -39.1 |
 
 All figures come from the CI sign-off with every cell extracted.
-The transistors' residual comes from a staircase with 0.1 mV steps, so it is known to about 0.05 mV, and the model's residual falls within 0.108 mV of it on every sample but fast sample 1. That sample sits on a rounding boundary: the model puts its trip point at code 33 (round on) 48 uV below zero and keeps bit 0, the transistors drop it, and the residuals end a step apart. It stands as a listed miss (design note on a sample on a rounding boundary).
-A model run took 46 to 80 CPU seconds of block runs beside its calibration's 59 to 78, and a model_range run 10 to 20.
+The transistors' residual comes from a staircase with 0.1 mV steps, so it is known to about 0.05 mV, and the model's residual falls within 0.133 mV of it on every sample, with the same code on all twelve.
+A model run took 80 to 112 CPU seconds of block runs beside its calibration's 77 to 88, and a model_range run 21 to 29.
 The model_range bench reads the device deltas that ngspice drew for the sample (delvto, factuo, w and l of every device that the equations use, found in the netlist by their nets), and the equations predict the sample's trip point at the start code and its mid-scale step from them (see the design note on the model's equations against each sample).
-The planted fault model_no_sinks leaves the sinks' term out of the raw offset. On the present samples the sinks' terms are small (0.28 to 0.78 mV), so it is caught on one sample only (0.613 mV at cold, sample 1). The planted fault model_no_mirror_sizes leaves out the step's two largest new terms and is caught on fast sample 3 (3.62%).
+The planted fault model_no_sinks leaves the sinks' term out of the raw offset and is caught on 8 of the 12 samples (1.13 mV at fast, sample 1). The planted fault model_no_mirror_sizes leaves out the step's two largest new terms, and on these samples the step then errs by at most 1.32% (fast, sample 2), under the row's 3%, so it is not caught and stands in signoff/pending.
 
 For the statistics the model draws each device's threshold, current factor, width and length from the kit's own mismatch coefficients, and takes the operating points, gain, time constant, noise and bit weights from block runs without mismatch at each corner (schematic, `make model`).
 The raw offset is the input pair's, plus the sinks' and loads' current errors over the pair's transconductance, plus the cascodes' errors through the output conductance on their source nodes, plus the latch's offset over the preamp gain, plus the DAC's own imbalance at the start code.
@@ -228,20 +228,21 @@ The step is drawn per sample from the replica pair, its drive and step resistor,
 
 | corner | before: mean | sigma | worst | after: mean | sigma | worst | within 1.5 mV | codes | trim range: mean | sigma | least | below 30 mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
-| typ | +0.423 | 1.737 | +8.43 | +0.000 | 0.426 | -1.34 | 100% | 25 to 37 | 49.5 | 1.96 | 39.0 | 0 |
-| slow | +0.550 | 1.714 | +8.89 | +0.003 | 0.482 | -1.42 | 100% | 26 to 36 | 55.1 | 1.73 | 47.0 | 0 |
-| fast | +0.308 | 1.754 | +8.41 | -0.003 | 0.380 | -1.31 | 100% | 25 to 38 | 44.7 | 2.14 | 34.1 | 0 |
-| cold | +0.410 | 1.774 | +8.64 | +0.001 | 0.442 | -1.46 | 100% | 25 to 37 | 55.0 | 2.54 | 42.0 | 0 |
-| ss_cold_bcs | +0.350 | 1.712 | +8.56 | -0.000 | 0.369 | -1.27 | 100% | 25 to 38 | 43.3 | 2.05 | 34.1 | 0 |
+| typ | +0.420 | 1.626 | +7.95 | -0.000 | 0.426 | -1.33 | 100% | 26 to 37 | 49.5 | 1.96 | 39.0 | 0 |
+| slow | +0.544 | 1.581 | +8.18 | +0.003 | 0.483 | -1.42 | 100% | 26 to 36 | 55.1 | 1.73 | 47.0 | 0 |
+| fast | +0.308 | 1.650 | +7.98 | -0.003 | 0.380 | -1.26 | 100% | 25 to 37 | 44.7 | 2.14 | 34.1 | 0 |
+| cold | +0.410 | 1.675 | +8.17 | +0.001 | 0.442 | -1.42 | 100% | 26 to 37 | 55.0 | 2.54 | 42.1 | 0 |
+| ss_cold_bcs | +0.350 | 1.612 | +8.06 | -0.000 | 0.370 | -1.24 | 100% | 25 to 38 | 43.3 | 2.05 | 34.1 | 0 |
+| ff_hot_bcs | +0.612 | 1.587 | +7.99 | +0.002 | 0.435 | -1.30 | 100% | 26 to 36 | 48.9 | 1.60 | 41.3 | 0 |
 
 "Before" is the trip point at the power-up code with round on, "after" the trip point once round has fallen.
-Every one of the 5,000,000 samples ends within 1.5 mV, with the worst at 1.46 mV (cold), where decision noise has flipped the last bit. None of a million a corner lies outside, which bounds the share outside at 3 in a million (95% confidence), the two-sided tail of a normal distribution beyond 4.6 sigma.
+Every one of the 6,000,000 samples ends within 1.5 mV, with the worst at 1.42 mV (slow and cold), where decision noise has flipped the last bit. None of a million a corner lies outside, which bounds the share outside at 3 in a million (95% confidence), the two-sided tail of a normal distribution beyond 4.6 sigma.
 The trim range is half the span of the trip point from code 0 to code 63, round off, and without mismatch it equals the trim bench's at every corner, because the fit servos the end codes as that bench does.
-Its mean lies 6.5 sigma above 30 mV at ss_cold_bcs and at least 6.9 sigma above it at the four sign-off corners, and the least of the million samples is 34.1 mV.
-The trim range's spread is 3.1 to 4.8% of its mean. It grew from 2.6 to 4.0% when the step's equations gained the terms that a comparison with samples beyond CI's showed missing (the bias tree's mirror diodes, each device's current against its width and length, the replica's and the pair's transfer slopes, the DAC's switches and the rppd step pieces; see the design note on the model's equations against each sample). The bias tree's two mirror paths (the replica's tail and the input pair's tail) are still the largest part, so larger mirrors there are what would cut it (the next issue).
+Its mean lies 6.5 sigma above 30 mV at ss_cold_bcs, at least 6.9 sigma above it at the four sign-off corners and 11.8 sigma above it at ff_hot_bcs, and the least of the million samples is 34.1 mV.
+The trim range's spread is 3.1 to 4.8% of its mean. It grew from 2.6 to 4.0% when the step's equations gained the terms that a comparison with samples beyond CI's showed missing (the bias tree's mirror diodes, each device's current against its width and length, the replica's and the pair's transfer slopes, the DAC's switches and the rppd step pieces; see the design note on the model's equations against each sample). The bias tree's two mirror paths (the replica's tail and the input pair's tail) are still the largest part, so larger mirrors there are what would cut it.
 The statistics take each DAC bit as its schematic device, whose width is drawn once for all of its fingers, while each finger of the drawn DAC draws its own, so the statistics understate the DAC's width mismatch.
-A die with less range still trims, as long as its offset is inside that range. The raw offset has a sigma of 1.71 to 1.77 mV, so no sample was left outside.
-The statistics take about 31 CPU seconds after the block runs, which take 50 to 60 CPU seconds a corner (`make -j5 model`, run on the landed code with every cell drawn; the ss_cold_bcs latch deck converged only with the default solver).
+A die with less range still trims, as long as its offset is inside that range. The raw offset has a sigma of 1.58 to 1.68 mV, so no sample was left outside.
+The statistics take about 47 CPU seconds after the block runs, which take 55 to 78 CPU seconds a corner (`make -j2 model`, run on the landed code with every cell drawn, at the four sign-off corners and our own two).
 
 ## Crossings
 
@@ -281,7 +282,7 @@ Offset of 1,000,000 model samples a corner before trim and after calibration (`m
 
 ![Drawn preamp core](preamp_core.png)
 
-The drawn preamp core, 86.2 by 96.4 um (palisade/layout.py). The tail's eight units form the top row on the pair's axis, the input pair is in two rows, ABBA over BAAB, with dummies at both ends, the four cmim capacitors sit over the cascode column, and the eight summing segments stand to the right as 32 pieces of 73.25 um, interleaved the same way.
+The drawn preamp core, 86.2 by 96.9 um (palisade/layout.py). The tail's eight units form the top row on the pair's axis, the input pair is in two rows, ABBA over BAAB, with dummies at both ends, the four cmim capacitors sit over the cascode column, and the eight summing segments stand to the right as 32 pieces of 73.25 um, interleaved the same way.
 
 ![Drawn trim DAC](trim_dac.png)
 
@@ -293,7 +294,7 @@ The drawn trim reference, 62.9 by 117.1 um (palisade/layout_ref.py). The referen
 
 ![Drawn bias tree](bias_tree.png)
 
-The drawn bias tree, 43.3 by 135.7 um (palisade/layout_bias_tree.py). The mirror row holds the tail and reference sinks between the two diodes, each with its cascode above and its power-down footer below, and the vcm_ref divider and the cascode replicas' resistors stand as rppd chains.
+The drawn bias tree, 43.3 by 136.0 um (palisade/layout_bias_tree.py). The mirror row holds the tail and reference sinks between the two diodes, each with its cascode above and its power-down footer below, and the vcm_ref divider and the cascode replicas' resistors stand as rppd chains.
 
 ![Drawn small cells](cells.png)
 
