@@ -163,8 +163,9 @@ def document(rows, results):
         "# Crossings",
         "",
         "The sign-off corners pair slow transistors with slow passives and fast with fast. "
-        "Before the corners count as closed, each block's shortest bench also runs once at the crossings that the "
-        "ranges allow, outside CI, and signoff holds every figure to its row's limit. "
+        "Before the corners count as closed, each block's shortest bench also runs once, outside CI, at the crossings "
+        "below, and signoff holds every figure to its row's limit. The ranges allow more crossings than these, and each "
+        "of these is the worst case of some row. "
         f"This table was made by `{COMMAND}`, which writes its own signoff configuration to "
         "`build/crossings/crossings.toml` and runs `signoff sim` on it bench by bench, with the run folders in "
         "`build/crossings/BENCH/spec/`.",

@@ -54,7 +54,7 @@ The mode rows ride on the end of the function runs (a blanked spike with hystere
 | supply current at 10 MHz | at most 200 uA | 139.2 uA | typ | current |
 | residual drift, trim code frozen, 2 samples (stretch) | at most 2 mV | 0.050 mV | typ, both samples | drift |
 | power-down current, clock running, bench current apart, the logic's share included (own row) | at most 1 uA | **1.257 uA, missed** (0.831 uA at slow, the worst of the other corners) | ff_hot_bcs | function |
-| wake-up, enable to the first right decision at +-2 mV (own row) | at most 2.0 us | 0.299 us | slow and cold | function |
+| wake-up, enable to the first right decision at +-2 mV (own row) | at most 2.0 us | 0.299 us in the CI runs, one clock more where the first ungated decision is wrong | slow and cold | function |
 | false flags after a blanked 20 mV spike, hysteresis on (own row) | 0 | 0 | slow and cold | function |
 | reads after blank that still carry the spike (own row) | at most 2 clocks | 1 clock | slow and cold | function |
 | hysteresis at four steps against four mid-scale steps (own row) | within 30% | 0.50% | typ | hysteresis |
@@ -104,7 +104,7 @@ Every planted fault but one was caught in the same run:
 
 The 32 calibrations ended on codes 30 to 32.
 `signoff/pending` lists that fault, the power-down current at ff_hot_bcs (1.257 uA, of which 0.47 uA is the logic's share from the slow Liberty, three attempts recorded in the design note on power-down), the macro and the behavioural view, and the review cases still open (P1 for the macro and P3).
-The crossings of process, supply, temperature and passives that the specification's ranges allow are in `doc/crossings.md`, made by `make crossings` outside CI with every cell extracted, and every row was met there but that power-down current.
+Six crossings of process, supply, temperature and passives that the specification's ranges allow, each the worst case of some row, are in `doc/crossings.md`, made by `make crossings` outside CI with every cell extracted, and every row was met there but that power-down current (1.284 uA at ff, 1.08 V, 125 C with wcs passives). One of them, ff at 1.08 V and 125 C with bcs passives, is also our own corner ff_hot_bcs in CI, where the preamp gain is 40.72 dB against 40 dB.
 
 ## CPU time
 

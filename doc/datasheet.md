@@ -76,7 +76,7 @@ All mode timing is in clocks of clk, counted from the edge that first samples th
 
 **Power-down.** With enable low the bias tree steers the bench current from ibias to vss (ibias then sits 5 to 11 mV above vss), pulls its mirror and NMOS cascode gates to vss and its PMOS gates to vdd, opens the vcm_ref divider, and the CMFB amplifier's output is held at vss. Every mirror device of the bias tree also has a footer switch of its own in its source, so that no off mirror has the supply across it. The preamp, the CMFB amplifier, trim_ref and the DAC then carry no current, and the kit's clock-gating cell (sg13g2_lgcp_1, buffered by a sg13g2_buf_4 because its own output edges the latch's clock too slowly) holds the latch clock low, so the StrongARM stays in its reset phase and the SR latch keeps its last decision. power follows enable two clocks later, and ready and flag fall with it. A search that is running is aborted and its code marked invalid (done low), so the next wake-up calibrates again. The logic then stops its own clocks: the free clock reaches only one gating cell, which enable itself opens again, and the rest of the logic sits behind a second gate that opens only once enable has passed the synchronizer. A recal or trim_load in power-down opens the second gate for the edges that take it.
 
-**Wake-up.** When power rises with a valid code, the logic waits 18 clocks for the bias tree and the common-mode feedback and then raises ready, 20 clocks (2.0 us) after enable rose. Without a valid code, or with a recal pending, it runs the whole calibration instead, whose 15-clock wait covers the same start-up. The first right decision came 0.30 us after enable rose in the runs below, on the first edge of the ungated latch clock, so the bias lines and the preamp's differential path are back within one clock. The output common mode takes longer (1.43 us at cold, the design note on power-down), and ready waits for it.
+**Wake-up.** When power rises with a valid code, the logic waits 18 clocks for the bias tree and the common-mode feedback and then raises ready, 20 clocks (2.0 us) after enable rose. Without a valid code, or with a recal pending, it runs the whole calibration instead, whose 15-clock wait covers the same start-up. The first right decision came 0.30 us after enable rose in the runs below, on the first edge of the ungated latch clock. That first decision can also be wrong, because the preamp outputs can still sit near vdd then, and the decisions are right from the next edge on, one clock later. The output common mode takes longer (1.43 us at cold, the design note on power-down), and ready waits for it.
 
 **Recalibration.** A rising edge of recal while ready starts a new search (ready and flag fall, cal rises), which takes 47 clocks and writes the new code at its end. A recal while enable is low waits for the wake-up, and one during a search is ignored.
 
@@ -91,7 +91,7 @@ These rows ride on the end of the function runs, after the 32 decisions, and in 
 | row | condition | limit | worst | where |
 |---|---|---|---|---|
 | power-down current, the IP's own (analog supply, gating cells, kit buffers and the logic's share), clock running | every corner | at most 1 uA | 1.257 uA, missed and listed (0.831 uA at slow, the worst of the rest) | ff_hot_bcs |
-| wake-up, enable rising to the first right decision at +-2 mV about zero | slow and cold | at most 2.0 us | 0.299 us | slow and cold |
+| wake-up, enable rising to the first right decision at +-2 mV about zero | slow and cold | at most 2.0 us | 0.299 us in the CI runs, one clock more where the first ungated decision is wrong | slow and cold |
 | flags after a blanked 20 mV, 200 ns spike, input 1 mV below zero, hysteresis of four steps | slow and cold | 0 | 0 | |
 | reads after blank falls that still carry the spike | slow and cold | at most 2 (the logic's K) | 1 | slow and cold |
 | hysteresis at the four-step setting against four mid-scale steps | typ and cold | within 30% | 0.50% | typ |
@@ -246,7 +246,9 @@ The statistics take about 47 CPU seconds after the block runs, which take 55 to 
 
 ## Crossings
 
-The sign-off corners pair slow transistors with slow passives. The crossings that the ranges allow (ss at -40 C with bcs passives, ff at 125 C and 1.08 V with wcs passives, sf and fs at 27 C, and ss at -40 C and 1.32 V with wcs passives) are in `doc/crossings.md`, from `make crossings` with every cell extracted and the mode rows included. Every figure there meets its row but one. The power-down current at ff, 1.08 V, 125 C is 1.29 uA against 1 uA: 0.82 uA of the analog top, where the bias tree's footers took its own share from about 1 uA to 0.03 uA, and the logic's 0.47 uA from the slow Liberty, the only 125 C Liberty the kit has (design note on power-down). The case is listed in signoff/pending. The tightest of the others are the gain at ff, 1.08 V, 125 C and vcm 0.05 V (40.53 dB against 40 dB, 40.25 dB before the NMOS cascodes were narrowed) and the output time constant at ss, 1.32 V, -40 C and vcm 0.3 V (63.06 ns against 65 ns).
+The sign-off corners pair slow transistors with slow passives. `doc/crossings.md` holds six crossings that the ranges allow, from `make crossings` with every cell extracted and the mode rows included: ss at -40 C with bcs passives, ff at 125 C and 1.08 V with wcs passives and with bcs passives, sf and fs at 27 C, and ss at -40 C and 1.32 V with wcs passives. The ranges allow more, and each of these is the worst case of some row. ff at 1.08 V and 125 C with bcs passives is also our own corner ff_hot_bcs in CI, because the preamp gain is lowest there: 40.72 dB at vcm 0.05 V against 40 dB (39.53 dB before the sinks and cascodes were resized, design note on the preamp gain at that crossing).
+
+Every figure there meets its row but one. The power-down current at ff, 1.08 V, 125 C is 1.284 uA with wcs passives and 1.257 uA with bcs passives, against 1 uA: about 0.8 uA of the analog top, where the bias tree's footers took its own share from about 1 uA to 0.03 uA, and the logic's 0.47 uA from the slow Liberty, the only 125 C Liberty the kit has (design note on power-down). The case is listed in signoff/pending. The tightest of the others are the output time constant at ss, 1.32 V, -40 C and vcm 0.3 V (63.02 ns against 65 ns), the start-up there (1.80 us against 2.0 us) and the wake-up at ss, 1.08 V, -40 C with bcs passives (0.599 us against 2.0 us, where the first decision of a -2 mV run after four at +2 mV was still wrong).
 
 ## Plots
 
