@@ -25,7 +25,7 @@ stays open with P3 for the macro and the behavioural view, both listed in signof
      - The model takes each seed's trip point from the transistors to 5 uV, measures each bit's weight, models the
        preamp settling between trials and compares with decision noise off. A seed that still parts stays a listed miss.
      - model bench, rows model_trim_code and model_residual, 3 samples at 4 corners. In the final CI run all
-       12 codes agreed and the residuals agreed within 0.028 mV, so no sample is a listed miss.
+       12 codes agreed and the residuals agreed within 0.133 mV, so no sample is a listed miss.
    * - R2
      - high
      - At cold the summing resistors are 5.5 MOhm each. With 120 to 150 fF across them the output common mode takes
@@ -143,9 +143,9 @@ stays open with P3 for the macro and the behavioural view, both listed in signof
        with a 25 ns largest step, which takes a clock from about 93 timepoints to 44. One calibration run went from
        229 to 33 CPU seconds, and its residual moved by 4.5 uV. The bench clock is now a PWL with every corner written
        out, because the looser tolerance let a timestep cross a clock edge whose PULSE breakpoint ngspice had dropped.
-     - the CPU time of a clean clone's `.ci/run`, in the README: 176.9 CPU minutes and 25.9 minutes of wall time on 8
-       cores in the final CI run with every cell extracted (155.4 in the run before, on nearly the same code), over the
-       130-minute aim and under the 180-minute ceiling.
+     - the CPU time of a clean clone's `.ci/run`, in the README: 188.4 and 221.0 CPU minutes (27.6 and 32.8 minutes
+       of wall time on 8 cores) in two final CI runs on the same code, over the 180-minute ceiling, which stays listed
+       in signoff/pending.
        Extraction made every whole-circuit transient about half again as dear (213 CPU minutes in the first run), and
        ngspice's KLU solver took most of that back (design note on the CPU time of the whole-circuit transients)
    * - M2
@@ -191,7 +191,7 @@ stays open with P3 for the macro and the behavioural view, both listed in signof
        prediction and the statistics alike: the bias tree's mirror diodes, each device's current against its width
        and length, the replica's and the pair's transfer slopes, the DAC's switches, the rppd step pieces and the
        replica's shared tail. The planted fault model_no_mirror_sizes drops the two largest.
-     - model_step on CI's samples (at most 0.28% in the final CI run); 17 samples other than CI's at fast and at
+     - model_step on CI's samples (at most 0.82% in the final CI run); 17 samples other than CI's at fast and at
        cold, worst 0.99% and 0.88% against 4.20% and 4.12% before (`signoff sim signoff/palisade.toml model_range
        --corner fast,cold --samples 20`, the design note on the model's equations against each sample)
    * - F2
@@ -230,8 +230,8 @@ stays open with P3 for the macro and the behavioural view, both listed in signof
        the schematic alike, so LVS matches while the range falls to about 55%. Its two entries stay. A first choice,
        the MSB's steering gates swapped, collapsed the range to a step, but the model's servo did not converge on
        one sample of it, and a run that gives no figure catches nothing.
-     - the faults dac_msb_four_units_range (trim_range_plus, 21.95 mV at ss_cold_bcs and vcm 0.05 V) and
-       dac_msb_four_units_model (model_trim_range, 22.9 to 28.8 mV, all 12 samples under 30 mV), in the final CI run
+     - the faults dac_msb_four_units_range (trim_range_plus, 22.49 mV at ss_cold_bcs and vcm 0.05 V) and
+       dac_msb_four_units_model (model_trim_range, 22.5 to 29.4 mV, all 12 samples under 30 mV), in the final CI run
    * - F6
      - low
      - `make cal VCM=0.9` ends in a traceback, and `make cal CORNER=ss_cold_bcs` is refused.
@@ -253,7 +253,7 @@ stays open with P3 for the macro and the behavioural view, both listed in signof
        at ss, 1.32 V, -40 C past 65 ns in wiring that no netlist holds.
      - The tail's eight units sit in one row on the core's axis and the four cmim capacitors over the cascode column,
        each output reaching its bottom plates by a via stack straight up from its climb. The core's rows run with the
-       drawn StrongARM as the load: 62.36 ns against 65 ns at ss, 1.32 V, -40 C.
+       drawn StrongARM as the load: 62.42 ns against 65 ns at ss, 1.32 V, -40 C.
      - core_time_constant_crossing (`signoff run signoff/preamp_core.toml`)
    * - P3
      - medium
