@@ -105,6 +105,7 @@ SPINE_PITCH = 0.8
 SPINE_END = 0.8
 STRIP_PITCH = 1.4
 VIA = 0.19
+GRID = 0.005
 
 
 def make_devices(path, devices, lengths=(), prefix="core"):
@@ -421,7 +422,13 @@ def merge_tracks(drawing):
         drawing.tracks[net] = [[y, x0, x1] for y, (x0, x1) in spans.items()]
 
 
+def on_grid(value):
+    """A coordinate on the kit's 5 nm drawing grid; the middle of a span between grid points can fall off it."""
+    return round(round(value / GRID) * GRID, 3)
+
+
 def label(drawing, net, x, y, layer, pin=True):
+    x, y = on_grid(x), on_grid(y)
     if pin:
         drawing.box((layer, 2), x - 0.1, y - 0.1, x + 0.1, y + 0.1)
     drawing.cell.add(gdstk.Label(net, (x, y), layer=layer, texttype=25))

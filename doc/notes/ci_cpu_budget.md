@@ -24,3 +24,7 @@ The looser tolerance then showed a fault of the clock source. With the drawn tri
 The model bench's latch bisection used a 0.5 ns largest step, which put some 800 points in each of its seven trials. It now runs with a 5 ns print step and a 25 ns largest step, as the other transients do, and judges the decision made four clocks after the input is applied, as the SAR does now.
 
 The error model's servo runs spend their time in operating points, not transients. The servo's loop gain defeats Newton from a cold start, so every one of the servo's operating points fell back to ngspice's dynamic gmin stepping at about 1,400 iterations, some 2 CPU seconds each. With `.option gminsteps=5` the fixed gmin steps reach the same point in about 580 iterations. The model_range bench at cold then took 36 CPU seconds for its three samples against 63, and its figures agreed to 1 uV in the raw offset and 0.004% in the step.
+
+## Over the ceiling
+
+With every cell drawn and our own corner ff_hot_bcs added, two clean-clone runs of `.ci/run` on the same code took 188.4 and 221.0 CPU minutes, with the same figures. Every bench took about 18% more CPU in the second run, so the machine's speed moves the total by about a fifth, and the new corner costs about 4.7 minutes of it. The model's servo and latch decks spend their time in about 680 operating points, each 2.5 to 3.5 CPU seconds of dynamic gmin stepping. Fixed gmin steps, source stepping, a shunt conductance and a continuation sweep over the codes made none of them cheaper. Bisecting the latch in one transient, stopped and resumed between trials, halved that deck but moved one sample's latch shift from +20 to -133 uV, because the latch remembers the decisions before it, so the fresh operating point per trial stays. The overrun is listed in signoff/pending.

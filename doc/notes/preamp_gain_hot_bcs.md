@@ -25,8 +25,10 @@ The longer resistors load the outputs less, but their own capacitance along the 
 
 ## Fix
 
-The sinks are 30u/1u, which lowers their saturation voltage by about 15 mV, and the NMOS cascodes are 4u at 0.18 um, whose intrinsic gain is higher than at 0.13 um. The bias tree's cascode replica has the same length (2.6u/0.18u), so the folded nodes stay within 5 mV of where they were. At ff, 1.08 V, 125 C with bcs passives the sinks now keep 20 mV above their saturation voltage and the NMOS side rises to about 400 kOhm. At ss, 1.32 V, -40 C it stays at 543 kOhm against 550 kOhm before, because the sinks there are deep in saturation and the wider ones have a little more output conductance, so the time constant hardly moves. The Miller capacitors grew from 2.6 to 2.64 um (10.5 to 10.8 fF) to give back the phase margin that the larger sinks and cascodes took. At 2.65 um the layout put a pin off the 5 nm grid, and at 2.7 um the time constant rose by 0.3 ns.
+The sinks are 30u/1u, which lowers their saturation voltage by about 15 mV, and the NMOS cascodes are 4u at 0.18 um, whose intrinsic gain is higher than at 0.13 um. The bias tree's cascode replica has the same length (2.6u/0.18u), so the folded nodes stay within 5 mV of where they were. At ff, 1.08 V, 125 C with bcs passives the sinks now keep 20 mV above their saturation voltage and the NMOS side rises to about 400 kOhm. At ss, 1.32 V, -40 C it stays at 543 kOhm against 550 kOhm before, because the sinks there are deep in saturation and the wider ones have a little more output conductance, so the time constant hardly moves. The Miller capacitors grew from 2.6 to 2.64 um (10.5 to 10.8 fF) to give back the phase margin that the larger sinks and cascodes took. At 2.7 um the time constant rose by 0.3 ns. At 2.65 um the kit's DRC found a port pin off the 5 nm grid, because the layout script put labels at the middle of a track span without snapping; its label primitive now snaps to the grid, which leaves every drawn cell as it was at the sizes in use and passes DRC at 2.65 um.
 
 With every cell extracted (`signoff sim` of the gain, cmfb and startup decks and `signoff sim signoff/preamp_core.toml core_gain`), the gain at ff_hot_bcs is 40.72 dB at vcm 0.05 V, the time constant at ss, 1.32 V, -40 C is 62.42 ns (62.4 ns before), the phase margin at fast 57.9 degrees (57.8 before) and the start-up at slow and -40 C 1.89 us (1.87 us before). The CMFB amplifier's own rows now drive the larger sinks: 33.8 dB and 1.64 MHz at slow, against at least 30 dB and 1 MHz. The power-down current at ff, 1.08 V, 125 C with wcs passives reads 1.284 uA, against 1.287 uA before.
 
 `make crossings` with the resized core met every row at every crossing but the power-down current at ff, 1.08 V, 125 C (1.284 uA with wcs passives, 1.257 uA with bcs). The gain there is 40.91 dB with wcs passives, and the time constant at ss, 1.32 V, -40 C is 63.02 ns. At ss, 1.08 V, -40 C with bcs passives the wake-up row now reads 0.599 us against 0.299 us before: the first decision of a -2 mV run that followed four at +2 mV, 0.5 us after enable rose, was still wrong, and every decision after it was right, inside the row's 2.0 us.
+
+The model's equations were held to samples beyond CI's on the resized core: `signoff sim signoff/palisade.toml model_range --corner fast,cold,ff_hot_bcs --samples 20` gave a raw offset within 0.291 mV of each sample's servo (at most 0.6 mV), a mid-scale step within 1.18% (at most 3%, ff_hot_bcs sample 17) and a trim range of at least 41.6 mV (fast, sample 8) over the 60 runs.
