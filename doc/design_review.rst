@@ -280,6 +280,11 @@ stays open with P3 for the macro and the behavioural view, both listed in signof
      - Gain 39.53 dB at ff, 1.08 V, 125 C with bcs passives, the folded nodes on the sinks' knee.
      - Sinks 30u/1u, NMOS cascodes 0.18 um long, Miller capacitors 10.8 fF.
      - preamp_gain_crossing at our own corner ff_hot_bcs
+   * - G2
+     - low
+     - Decisions up to 0.599 us after enable can be wrong while the preamp's common mode recovers.
+     - Documents: decisions are used once ready has risen.
+     - wake_up at the crossings
 
 Changes since the review
 ------------------------

@@ -54,7 +54,7 @@ The mode rows ride on the end of the function runs (a blanked spike with hystere
 | supply current at 10 MHz | at most 200 uA | 139.2 uA | typ | current |
 | residual drift, trim code frozen, 2 samples (stretch) | at most 2 mV | 0.050 mV | typ, both samples | drift |
 | power-down current, clock running, bench current apart, the logic's share included (own row) | at most 1 uA | **1.257 uA, missed** (0.831 uA at slow, the worst of the other corners) | ff_hot_bcs | function |
-| wake-up, enable to the first right decision at +-2 mV (own row) | at most 2.0 us | 0.299 us in the CI runs, one clock more where the first ungated decision is wrong | slow and cold | function |
+| wake-up, enable to the first right decision at +-2 mV (own row) | at most 2.0 us | 0.299 us in the CI runs, and 0.599 us at ss, 1.08 V, -40 C with bcs passives (crossings) | slow and cold | function |
 | false flags after a blanked 20 mV spike, hysteresis on (own row) | 0 | 0 | slow and cold | function |
 | reads after blank that still carry the spike (own row) | at most 2 clocks | 1 clock | slow and cold | function |
 | hysteresis at four steps against four mid-scale steps (own row) | within 30% | 0.50% | typ | hysteresis |

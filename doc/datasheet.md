@@ -76,7 +76,7 @@ All mode timing is in clocks of clk, counted from the edge that first samples th
 
 **Power-down.** With enable low the bias tree steers the bench current from ibias to vss (ibias then sits 5 to 11 mV above vss), pulls its mirror and NMOS cascode gates to vss and its PMOS gates to vdd, opens the vcm_ref divider, and the CMFB amplifier's output is held at vss. Every mirror device of the bias tree also has a footer switch of its own in its source, so that no off mirror has the supply across it. The preamp, the CMFB amplifier, trim_ref and the DAC then carry no current, and the kit's clock-gating cell (sg13g2_lgcp_1, buffered by a sg13g2_buf_4 because its own output edges the latch's clock too slowly) holds the latch clock low, so the StrongARM stays in its reset phase and the SR latch keeps its last decision. power follows enable two clocks later, and ready and flag fall with it. A search that is running is aborted and its code marked invalid (done low), so the next wake-up calibrates again. The logic then stops its own clocks: the free clock reaches only one gating cell, which enable itself opens again, and the rest of the logic sits behind a second gate that opens only once enable has passed the synchronizer. A recal or trim_load in power-down opens the second gate for the edges that take it.
 
-**Wake-up.** When power rises with a valid code, the logic waits 18 clocks for the bias tree and the common-mode feedback and then raises ready, 20 clocks (2.0 us) after enable rose. Without a valid code, or with a recal pending, it runs the whole calibration instead, whose 15-clock wait covers the same start-up. The first right decision came 0.30 us after enable rose in the runs below, on the first edge of the ungated latch clock. That first decision can also be wrong, because the preamp outputs can still sit near vdd then, and the decisions are right from the next edge on, one clock later. The output common mode takes longer (1.43 us at cold, the design note on power-down), and ready waits for it.
+**Wake-up.** When power rises with a valid code, the logic waits 18 clocks for the bias tree and the common-mode feedback and then raises ready, 20 clocks (2.0 us) after enable rose. Without a valid code, or with a recal pending, it runs the whole calibration instead, whose 15-clock wait covers the same start-up. The first right decision came 0.30 us after enable rose in the runs below, on the first edge of the ungated latch clock. That first decision can also be wrong, because the preamp outputs can still sit near vdd then, and the next few decisions can be wrong too (up to 0.599 us after enable, at ss, 1.08 V, -40 C with bcs passives in the crossings), so decisions are to be used once ready has risen. The output common mode takes longer (1.43 us at cold, the design note on power-down), and ready waits for it.
 
 **Recalibration.** A rising edge of recal while ready starts a new search (ready and flag fall, cal rises), which takes 47 clocks and writes the new code at its end. A recal while enable is low waits for the wake-up, and one during a search is ignored.
 
@@ -91,7 +91,7 @@ These rows ride on the end of the function runs, after the 32 decisions, and in 
 | row | condition | limit | worst | where |
 |---|---|---|---|---|
 | power-down current, the IP's own (analog supply, gating cells, kit buffers and the logic's share), clock running | every corner | at most 1 uA | 1.257 uA, missed and listed (0.831 uA at slow, the worst of the rest) | ff_hot_bcs |
-| wake-up, enable rising to the first right decision at +-2 mV about zero | slow and cold | at most 2.0 us | 0.299 us in the CI runs, one clock more where the first ungated decision is wrong | slow and cold |
+| wake-up, enable rising to the first right decision at +-2 mV about zero | slow and cold | at most 2.0 us | 0.299 us in the CI runs, and 0.599 us at ss, 1.08 V, -40 C with bcs passives (crossings) | slow and cold |
 | flags after a blanked 20 mV, 200 ns spike, input 1 mV below zero, hysteresis of four steps | slow and cold | 0 | 0 | |
 | reads after blank falls that still carry the spike | slow and cold | at most 2 (the logic's K) | 1 | slow and cold |
 | hysteresis at the four-step setting against four mid-scale steps | typ and cold | within 30% | 0.50% | typ |
