@@ -143,9 +143,9 @@ stays open with P3 for the macro and the behavioural view, both listed in signof
        with a 25 ns largest step, which takes a clock from about 93 timepoints to 44. One calibration run went from
        229 to 33 CPU seconds, and its residual moved by 4.5 uV. The bench clock is now a PWL with every corner written
        out, because the looser tolerance let a timestep cross a clock edge whose PULSE breakpoint ngspice had dropped.
-     - the CPU time of a clean clone's `.ci/run`, in the README: 188.4 and 221.0 CPU minutes (27.6 and 32.8 minutes
-       of wall time on 8 cores) in two final CI runs on the same code, over the 180-minute ceiling, which stays listed
-       in signoff/pending.
+     - the CPU time of a clean clone's `.ci/run`, in the README: 188.4, 221.0 and 292.5 CPU minutes (27.6, 32.8 and
+       42.7 minutes of wall time on 8 cores) in three CI runs on the same circuits and benches, over the 180-minute
+       ceiling, which stays listed in signoff/pending.
        Extraction made every whole-circuit transient about half again as dear (213 CPU minutes in the first run), and
        ngspice's KLU solver took most of that back (design note on the CPU time of the whole-circuit transients)
    * - M2

@@ -108,21 +108,21 @@ Six crossings of process, supply, temperature and passives that the specificatio
 
 ## CPU time
 
-Two clean-clone runs of `.ci/run` with an empty HOME on the landed code (`time bash .ci/run` on this 8-core machine, build and tests included) took 188.4 CPU minutes (185.7 user and 2.7 system) in 27.6 minutes of wall time, and 221.0 CPU minutes (217.7 user and 3.3 system) in 32.8 minutes, with every figure the same. Both are over the ceiling of 180 CPU minutes as well as the aim of 130, and the overrun stands in `signoff/pending`. Every bench took about 18% more CPU time in the second run than in the first, and one calibration deck alone took 69 to 76 CPU seconds at different hours, so the machine's own speed moves the total by about a fifth. On a 2-core machine the slower run would take about 110 minutes, against CI's 120.
-The last landing took 176.9 and 155.4 CPU minutes. This landing adds our own corner ff_hot_bcs, where every row that names no corners runs, which costs about 4.7 CPU minutes (a function run, the short benches and three planted faults' reruns).
+A clean-clone run of `.ci/run` with an empty HOME on the code of this landing (`time bash .ci/run` on this 8-core machine, build and tests included) took 292.5 CPU minutes (288.5 user and 4.0 system) in 42.7 minutes of wall time. The two runs of the last landing, on the same circuits and benches (only documents changed since), took 188.4 CPU minutes in 27.6 minutes and 221.0 CPU minutes in 32.8 minutes, and all three runs gave the same figures. All three are over the ceiling of 180 CPU minutes as well as the aim of 130, and the overrun stands in `signoff/pending`. Every bench took 40 to 70% more CPU time in this run than in the first, and one calibration deck alone took 69 to 76 CPU seconds at different hours of the first runs, so the machine's own speed moves the total by half. On a 2-core machine the slowest run would take about 146 minutes, over CI's 120.
+The landing before took 176.9 and 155.4 CPU minutes. The last one added our own corner ff_hot_bcs, where every row that names no corners runs, which costs about 4.7 CPU minutes (a function run, the short benches and three planted faults' reruns).
 Most of the time goes into 63 whole-circuit transients (calibration, model, function, drift, hysteresis and current) and about 680 operating points of the model's servo and latch decks, each 2.5 to 3.5 CPU seconds through ngspice's dynamic gmin stepping. Fixed gmin steps, source stepping, a shunt conductance and a continuation sweep over the codes made those operating points no cheaper. Bisecting the latch in one transient instead of nine halved its deck's cost, but it moved one sample's latch shift by 153 uV, because the latch remembers the decisions before it, so it was not kept. The model bench still runs its own calibration of each sample, which the cal bench also runs for the same samples at vcm 0.3 V, and the benches share no results.
 
-| bench | runs | CPU seconds a run (first and second CI run) |
+| bench | runs | CPU seconds a run (the last landing's two CI runs, then this one) |
 |---|---|---|
-| cal | 32 | 80 to 95, 86 to 120 |
-| model | 12 | 80 to 112 of block runs and 77 to 88 of calibration; 86 to 127 and 82 to 102 |
-| function | 10 | 75 to 84, 79 to 95 |
-| drift | 2 | 62 to 81, 67 to 101 for each of its three runs |
-| hysteresis | 2 | 67 to 79, 91 to 98 of transient, and 6 to 7 of servo |
-| model_range | 15 | 21 to 29, 24 to 33 |
-| current | 1 | 44, 52 |
+| cal | 32 | 80 to 95, 86 to 120; 114 to 149 |
+| model | 12 | 80 to 112 of block runs and 77 to 88 of calibration; 86 to 127 and 82 to 102; 126 to 166 and 119 to 148 |
+| function | 10 | 75 to 84, 79 to 95; 121 to 141 |
+| drift | 2 | 62 to 81, 67 to 101; 95 to 138 for each of its three runs |
+| hysteresis | 2 | 67 to 79, 91 to 98, 129 to 133 of transient, and 6 to 7, 10 to 12 of servo |
+| model_range | 15 | 21 to 29, 24 to 33; 33 to 43 |
+| current | 1 | 44, 52; 63 |
 
-ngspice now and then collapses its timestep at a clock edge in this circuit, and the whole-circuit benches then repeat the run with the next integration setting and say so in their output. Eight runs needed that in each of the two CI runs.
+ngspice now and then collapses its timestep at a clock edge in this circuit, and the whole-circuit benches then repeat the run with the next integration setting and say so in their output. Eight runs needed that in each of the three CI runs.
 
 ## Use
 

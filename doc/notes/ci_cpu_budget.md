@@ -27,4 +27,4 @@ The error model's servo runs spend their time in operating points, not transient
 
 ## Over the ceiling
 
-With every cell drawn and our own corner ff_hot_bcs added, two clean-clone runs of `.ci/run` on the same code took 188.4 and 221.0 CPU minutes, with the same figures. Every bench took about 18% more CPU in the second run, so the machine's speed moves the total by about a fifth, and the new corner costs about 4.7 minutes of it. The model's servo and latch decks spend their time in about 680 operating points, each 2.5 to 3.5 CPU seconds of dynamic gmin stepping. Fixed gmin steps, source stepping, a shunt conductance and a continuation sweep over the codes made none of them cheaper. Bisecting the latch in one transient, stopped and resumed between trials, halved that deck but moved one sample's latch shift from +20 to -133 uV, because the latch remembers the decisions before it, so the fresh operating point per trial stays. The overrun is listed in signoff/pending.
+With every cell drawn and our own corner ff_hot_bcs added, two clean-clone runs of `.ci/run` on the same code took 188.4 and 221.0 CPU minutes, with the same figures. Every bench took about 18% more CPU in the second run, so the machine's speed moves the total by about a fifth, and the new corner costs about 4.7 minutes of it. The model's servo and latch decks spend their time in about 680 operating points, each 2.5 to 3.5 CPU seconds of dynamic gmin stepping. Fixed gmin steps, source stepping, a shunt conductance and a continuation sweep over the codes made none of them cheaper. Bisecting the latch in one transient, stopped and resumed between trials, halved that deck but moved one sample's latch shift from +20 to -133 uV, because the latch remembers the decisions before it, so the fresh operating point per trial stays. A third clean-clone run, after a change to documents alone, took 292.5 CPU minutes in 42.7 minutes of wall time with the same figures, every bench 40 to 70% dearer than in the first, so the machine's speed moves the total by half. The overrun is listed in signoff/pending.
