@@ -31,7 +31,7 @@ A half-unit rounding source is on during the search and off after it, which leav
 Every cell of the analog top is drawn: the preamp core (with its tail and capacitors), the trim DAC, the trim reference, the bias tree, the CMFB amplifier, the StrongARM, the SR latch and the calibration switches.
 Every row below simulates their Magic extractions, with the kit's standard cells (clock gating, buffers, the flip-flop load) from their netlists.
 signoff's own table labels these rows "schematic", because those kit cells have no layout here and the analog top is not yet one drawn macro.
-Each figure is the worst over the corners and conditions that its row names, from the final CI runs on a clean clone (`.ci/run`, which calls `signoff run` on every configuration in signoff/; both runs gave the same figures on the code as it lands, and later commits changed only documents, comments, the crossings document's generated opening, signoff/pending's wording and its row on CI's budget, two tests of bench copies, and the label primitive of the layout scripts, which snaps to the grid and leaves all eight drawn cells' shapes and labels as they were), and the bench that printed it is named.
+Each figure is the worst over the corners and conditions that its row names, from the CI runs on a clean clone (`.ci/run`, which calls `signoff run` on every configuration in signoff/; the last, on the code as it lands but for the documents written after it, gave the same figures as the two runs of the landing before), and the bench that printed it is named.
 Rows that name no corners run at the four sign-off corners and at two corners of our own: ss_cold_bcs (ss, 1.08 V, -40 C, bcs passives), where the trim step is smallest, and ff_hot_bcs (ff, 1.08 V, 125 C, bcs passives), where the preamp gain is lowest.
 The model rows compare the error model (Python, fitted to block runs of the same sample) with the transistors, and the logic rows come from Verilator, Icarus and the routed logic block.
 The mode rows ride on the end of the function runs (a blanked spike with hysteresis on, a power-down and a wake-up) and on a hysteresis run of their own.
